@@ -1,0 +1,43 @@
+# ==============================================================================
+# Makefile  build and check pa26
+# ==============================================================================
+
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+BUILD   := build
+
+CONFIGS := $(wildcard signoff/*.toml)
+SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
+
+.PHONY: all logic chain test check clean
+
+all: logic
+
+# ------------------------------------------------------------------------------
+# Search logic for d_cosim
+# ------------------------------------------------------------------------------
+
+logic: $(BUILD)/logic/trim_sar.vvp
+
+$(BUILD)/logic/trim_sar.vvp: $(SAR_SRC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(SAR_SRC)
+
+# ------------------------------------------------------------------------------
+# Benches and checks
+# ------------------------------------------------------------------------------
+
+chain: logic
+	$(SIGNOFF) sim signoff/pa26.toml chain --corner typ
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: logic test
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

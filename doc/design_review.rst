@@ -1,0 +1,84 @@
+.. ==============================================================================
+.. design_review.rst  review findings on the pa26 plan and their cover
+.. ==============================================================================
+
+Design review of the pa26 plan
+==============================
+
+1. Findings
+-----------
+
+The plan was read by reviewers who had no part in it and worked concrete cases
+through it by hand. Each finding below is kept with its failing case, its
+severity, the fix that the design carries and the bench figure that covers it.
+The figures named here are printed by the benches at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A tone near OP1dB held longer than about 300 ns: the replica's base came
+       from vbo, so the loop pulled the boost back out.
+     - Blocking
+     - The bias follower's emitter vbf feeds the replica and vbd, and vbo hangs
+       from vbf through R_iso, so the detector's boost never reaches the replica.
+     - loop: ``boost_kept_pct`` (at least 90 %); chain: ``boost_mv``
+   * - 2
+     - CW at OP1dB: the output-stage bases swing only about 0.1 V, too little for
+       an emitter-follower detector to lift vbo.
+     - Blocking
+     - The detector bases take the driver collectors through cap_cmim dividers,
+       with their DC level a few Vt below conduction.
+     - chain: ``boost_mv``
+   * - 3
+     - At OP1dB the pairs' tails rise with the average current and cancel most
+       of the boost; unbypassed tails carry the 53 GHz even-order current.
+     - Degrades margin
+     - The boost is sized for about 210 mV at OP1dB and each tail is bypassed
+       with cap_cmim.
+     - chain: ``tail_rise_mv`` beside ``boost_mv``
+   * - 4
+     - The driver compressed first at the chain's OP1dB, where the adaptive bias
+       does not act.
+     - Degrades margin
+     - The core carries +14 dB and the driver 6 mA, so the driver stays within
+       0.3 dB of linear at the chain's OP1dB.
+     - chain: ``driver_comp_db``
+   * - 5
+     - The driver's bias came from the boosted node and rose 2.3 times with level.
+     - Degrades margin
+     - vbd is a filtered copy of vbf, never of vbo.
+     - loop: ``vbd_shift_mv``; chain: ``driver_comp_db``
+   * - 6
+     - At fast_hot over mismatch the error budget of the quiescent current did not
+       close, and at typical the first decision was a tie.
+     - Blocking
+     - Half an LSB in the comparator, so the search rounds to the nearest code;
+       32 output and 16 replica units; tails of equal rppd units; a comparator
+       copy device of at least 230 um2.
+     - trim: ``iq_err_pct`` over 10 samples at every corner; ``code`` in sparam,
+       chain and trim
+   * - 7
+     - Gain at slow_hot with the current held by the search fell to about 10.5 dB.
+     - Blocking
+     - The typical gain is sized for about 21.8 dB, with each input network at
+       -2 dB.
+     - sparam: ``gain_db`` at every corner
+   * - 8
+     - vddl and en up while vcc ramps: the search trimmed a dead mirror and ended
+       at code 31.
+     - Serious in use
+     - The search waits for the bias-ready flag held 2 us and restarts when it
+       falls.
+     - trim (vcc ramped last); chain (vcc ramped first)
+   * - 9
+     - The chain run at a 0.5 ps step limit would take about 88 minutes a corner.
+     - Blocks CI
+     - No global step limit in chain; one recorded comparison at 0.5 ps.
+     - README: CPU time of each bench and of CI
