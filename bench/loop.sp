@@ -1,0 +1,104 @@
+loop: bias loop stability and the share of the detector boost it keeps
+* ==============================================================================
+* loop.sp  bias loop gain, phase margin and kept boost
+* ==============================================================================
+
+* The pa26 blocks are placed here one by one, so that the loop can be opened at
+* the OTA output. The break inductor closes the loop at DC and opens it for .ac.
+
+.include ../rf/passive/balun_in.sp
+.include ../rf/driver.sp
+.include ../rf/passive/xfmr_is.sp
+.include ../rf/core.sp
+.include ../rf/passive/combiner.sp
+.include ../rf/casc_bias.sp
+.include ../bias/ota.sp
+.include ../bias/ref.sp
+.include ../bias/dac5.sp
+.include ../bias/mirror.sp
+.include ../bias/comp.sp
+
+* ---- supplies and reference ----
+vvcc    vcc    0  {vdd}
+vvddl   vddl   0  {vddl}
+ven     en_s   0  {vddl}
+ren     en_s   en 1k
+iiref   0      iref  10u
+
+* ---- code 16 ----
+vcode4  c4     0  {vddl}
+vcode0  c0     0  0
+rd4     c4     d4  2k
+rd3     c0     d3  2k
+rd2     c0     d2  2k
+rd1     c0     d1  2k
+rd0     c0     d0  2k
+
+* ---- rf chain, terminated ----
+rsrc    rf_in  0      50
+xbalun  rf_in drv_inp drv_inn vbd 0                            balun_in
+xdrv    drv_inp drv_inn dp dn vcas vcc 0                       driver
+xis     dp dn cip cin vcc vbo 0                                xfmr_is
+xcore   cip cin dp dn oap oan obp obn vbo vbd vbref vcas idet repc vcc 0  core
+xcomb   oap oan obp obn rf_out vcc 0                           combiner
+rload   rf_out 0      50
+
+* ---- bias loop, opened at the OTA output ----
+xcasc   vcas vref en vcc 0                                     casc_bias
+xota    repc vref vota ib_ota en vcc 0                         ota
+xref    iu ib_ota idet en vcc 0                                ref
+lbreak  vota   vbref  1e6
+cinj    vbref  vac    1
+vac     vac    0      dc 0 ac 1
+
+* ---- trim path ----
+xdac    idac iu d0 d1 d2 d3 d4 vddl vcc 0                      dac5
+xmir    idac repc icmp en vcc 0                                mirror
+xcomp   icmp iref cmp rdy en vddl 0                            comp
+
+* ---- detector stand-in and R_iso sample ----
+* The detector's full-scale current is injected into vbo. A lone resistor of the
+* R_iso geometry gives the boost that an ideal, loop-free bias would keep.
+idet_inj 0     vbo    0
+xrsample rs_a  0      0  rppd  w=2u  l=1.3u
+irsample 0     rs_a   1m
+
+.control
+* detector current at full scale, the current that lifts vbo by about 210 mV
+let idet_fs = 1.05e-3
+
+op
+let vbo0   = v(vbo)
+let vbf0   = v(xcore.vbf)
+let vbd0   = v(vbd)
+let riso   = v(rs_a)/1m
+alter idet_inj dc = $&idet_fs
+op
+let vbo0   = op1.vbo0
+let vbf0   = op1.vbf0
+let vbd0   = op1.vbd0
+let riso   = op1.riso
+let idet_fs = op1.idet_fs
+let vbo1   = v(vbo)
+let vbf1   = v(xcore.vbf)
+let vbd1   = v(vbd)
+let boost_kept_pct = 100*(vbo1-vbo0)/(idet_fs*riso)
+let vbf_shift_mv   = 1000*(vbf1-vbf0)
+let vbd_shift_mv   = 1000*(vbd1-vbd0)
+let boost_mv       = 1000*(vbo1-vbo0)
+let boost_lost_to_loop_pct = -100*(vbf1-vbf0)/(idet_fs*riso)
+print boost_kept_pct boost_lost_to_loop_pct vbf_shift_mv vbd_shift_mv boost_mv
+alter idet_inj dc = 0
+
+ac dec 40 1k 1g
+let loopgain = -v(vota)/v(vbref)
+let gain_db  = db(loopgain)
+let phase    = 180/pi*ph(loopgain)
+meas ac ugf_hz  when gain_db=0 fall=last
+meas ac ph_ugf  find phase when gain_db=0 fall=last
+meas ac dc_gain_db find gain_db at=1e3
+let pm_deg = 180 - abs(ph_ugf)
+print pm_deg ugf_hz
+.endc
+
+.end

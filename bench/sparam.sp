@@ -1,0 +1,118 @@
+pa26 small-signal S-parameters after the trim search
+* ==============================================================================
+* sparam.sp  code search, then S-parameters from 1 to 80 GHz
+* ==============================================================================
+
+.include ../rf/pa26.sp
+
+.param b4 = 1  b3 = 0  b2 = 0  b1 = 0  b0 = 0
+
+* Some trial codes fail every op homotopy at slow_hot without a 1 Tohm shunt
+* on each node, and the failed op then costs a minute of transient op.
+.option rshunt=1e12
+
+* ---- supplies and enable ----
+vcc     vcc     0       {vdd}
+vddl    vddl    0       {vddl}
+ven     en_s    0       {vddl}
+ren     en_s    en      1k
+
+* ---- bench reference, 10 uA into the pin ----
+iref    0       iref    10u
+rrefp   iref    0       100meg
+
+* ---- code bits ----
+vd4     d4_s    0       {b4*vddl}
+vd3     d3_s    0       {b3*vddl}
+vd2     d2_s    0       {b2*vddl}
+vd1     d1_s    0       {b1*vddl}
+vd0     d0_s    0       {b0*vddl}
+rd4     d4_s    d4      1k
+rd3     d3_s    d3      1k
+rd2     d2_s    d2      1k
+rd1     d1_s    d1      1k
+rd0     d0_s    d0      1k
+
+* ---- comparator outputs, light load ----
+rcmp    cmp     0       1meg
+rrdy    rdy     0       1meg
+
+* ---- RF ports ----
+vp1     rf_in   0       dc 0  ac 1  portnum=1  z0=50
+vp2     rf_out  0       dc 0  ac 0  portnum=2  z0=50
+
+xdut    rf_in rf_out vcc vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy  pa26
+
+.control
+let code = 0
+
+* ---- successive approximation, bit 4 down to 0 ----
+alterparam b4=1
+reset
+op
+if v(cmp) > v(vddl) / 2
+  let code = code + 16
+else
+  alterparam b4=0
+end
+
+alterparam b3=1
+reset
+op
+if v(cmp) > v(vddl) / 2
+  let code = code + 8
+else
+  alterparam b3=0
+end
+
+alterparam b2=1
+reset
+op
+if v(cmp) > v(vddl) / 2
+  let code = code + 4
+else
+  alterparam b2=0
+end
+
+alterparam b1=1
+reset
+op
+if v(cmp) > v(vddl) / 2
+  let code = code + 2
+else
+  alterparam b1=0
+end
+
+alterparam b0=1
+reset
+op
+if v(cmp) > v(vddl) / 2
+  let code = code + 1
+else
+  alterparam b0=0
+end
+
+* ---- S-parameters at the final code, 0.5 GHz grid ----
+reset
+sp lin 159 1e9 80e9
+
+let gain = db(s_2_1)
+let refl = db(s_1_1)
+let gain_db = gain[51]
+let s11_db = refl[51]
+
+* ---- Edwards-Sinsky mu ----
+let s11r = real(s_1_1)
+let s11i = imag(s_1_1)
+let s22r = real(s_2_2)
+let s22i = imag(s_2_2)
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let br = real(delta) * s11r + imag(delta) * s11i
+let bi = imag(delta) * s11r - real(delta) * s11i
+let mu = (1 - mag(s_1_1)^2) / (sqrt((s22r - br)^2 + (s22i - bi)^2) + mag(s_1_2 * s_2_1))
+let mu_min = vecmin(mu)
+
+print gain_db mu_min s11_db code
+.endc
+
+.end

@@ -1,0 +1,75 @@
+* ==============================================================================
+* mirror.sp  cascoded PMOS mirror to replica and comparator
+* ==============================================================================
+
+.subckt mirror in rep cmp en vcc gnd
+
+* ---- input, low-voltage cascode ----
+* The DAC current through the resistor sets the cascode gate 0.45 V below the mirror gate.
+xmin    sin   gate  vcc   vcc   sg13_hv_pmos w=960u  l=4.8u  ng=80  ; 200 uA at code 16, 2.5 uA a finger
+xcin    gate  in    sin   vcc   sg13_hv_pmos w=320u  l=1u    ng=80  ; input cascode
+xrcas   gate  in    gnd         rppd  w=2u   l=17u                  ; 2.25 k, 0.45 V at 200 uA
+
+* ---- replica output ----
+* The replica device hangs off the mirror gate through a resistor. It carries no DC
+* current, but it keeps the 50 pF of this gate off the node that the comparator copy
+* follows during the search.
+xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm, 40 ns with the gate
+xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=4800u l=4.8u  ng=400 ; 1 mA replica current, k = 5
+xcrep   rep   in    srep  vcc   sg13_hv_pmos w=1600u l=1u    ng=400 ; keeps repc off the ratio
+xcrp    rep   gnd               cap_cmim w=115u l=115u              ; 20 pF, slows the replica node for the loop
+
+* ---- comparator output ----
+xmcmp   scmp  gate  vcc   vcc   sg13_hv_pmos w=48u   l=4.8u  ng=4   ; 230 um2 copy, 10 uA at target
+xccmp   dcmp  in    scmp  vcc   sg13_hv_pmos w=16u   l=1u    ng=4   ; comparator cascode
+xmpass  cmp   hok   dcmp  gnd   sg13_hv_nmos w=4u    l=0.5u  ng=1   ; passes the copy only with headroom
+
+* ---- headroom sense ----
+* The copy is blocked until the replica has pulled repc a PMOS threshold below vcc, which
+* happens only once the loop regulates with the mirror saturated.
+xmsen   hraw  rep   vcc   vcc   sg13_hv_pmos w=1u    l=2u    ng=1   ; turns on near 0.85 V of headroom
+xmsnk   hraw  en    gnd   gnd   sg13_hv_nmos w=0.5u  l=20u   ng=1   ; 0.4 uA sink while enabled
+xmh1p   hb    hraw  vcc   vcc   sg13_hv_pmos w=1u    l=0.5u  ng=1
+xmh1n   hb    hraw  gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
+
+* ---- supply canary ----
+* The loop can regulate from about 1.7 V, where the reference has not reached its final
+* current yet. The canary stacks the reference core's PMOS diode and Vbe over a margin
+* resistor and passes its current only above about 1.95 V (2.14 V at slow_cold, 1.69 V
+* at fast_hot), each about 0.15 V above the supply at which the reference settles.
+xmkp    k1    k1    vcc   vcc   sg13_hv_pmos w=4u    l=3u    ng=1   ; reference diode stand-in
+xqk     k1    k1    k2    gnd   npn13G2 Nx=1                        ; reference Vbe stand-in
+xrkm    k2    k3    gnd         rhigh w=0.5u l=92u                  ; 250 k margin
+xmks1   k3    en    gnd   gnd   sg13_hv_nmos w=1u    l=8u    ng=1   ; 2 uA sink while enabled
+xmkc    k4    k1    vcc   vcc   sg13_hv_pmos w=4u    l=3u    ng=1   ; copies the stack current
+xmks2   k4    en    gnd   gnd   sg13_hv_nmos w=0.5u  l=8u    ng=1   ; half the stack current
+xmk1p   kb    k4    vcc   vcc   sg13_hv_pmos w=1u    l=0.5u  ng=1
+xmk1n   kb    k4    gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
+
+* ---- pass gate drive ----
+xmnrpa  hok   hb    nrm   vcc   sg13_hv_pmos w=2u    l=0.5u  ng=1   ; hok = headroom and supply
+xmnrpb  nrm   kb    vcc   vcc   sg13_hv_pmos w=2u    l=0.5u  ng=1
+xmnrna  hok   hb    gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
+xmnrnb  hok   kb    gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
+
+* ---- wire loads ----
+xcw1    gate  gnd   cparasitic c=40f                             ; gate line across 84 fingers
+xcw2    in    gnd   cparasitic c=100f                            ; cascode gates and DAC route
+xcw3    rep   gnd   cparasitic c=80f                             ; route to the replica
+xcw4    cmp   gnd   cparasitic c=40f                             ; route to the comparator
+xcw5    srep  gnd   cparasitic c=50f                             ; wide internal node
+xcw6    sin   gnd   cparasitic c=30f                             ; wide internal node
+xcw7    scmp  gnd   cparasitic c=3f                              ; short local net
+xcw8    dcmp  gnd   cparasitic c=3f                              ; short local net
+xcw9    hraw  gnd   cparasitic c=3f                              ; short local net
+xcw10   hok   gnd   cparasitic c=3f                              ; short local net
+xcw11   grep  gnd   cparasitic c=110f                            ; gate line across 400 fingers
+xcw12   hb    gnd   cparasitic c=2f                              ; short local net
+xcw13   k1    gnd   cparasitic c=3f                              ; short local net
+xcw14   k2    gnd   cparasitic c=3f                              ; short local net
+xcw15   k3    gnd   cparasitic c=3f                              ; short local net
+xcw16   k4    gnd   cparasitic c=3f                              ; short local net
+xcw17   kb    gnd   cparasitic c=2f                              ; short local net
+xcw18   nrm   gnd   cparasitic c=2f                              ; short local net
+
+.ends mirror

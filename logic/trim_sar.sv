@@ -1,0 +1,113 @@
+// ==============================================================================
+// trim_sar.sv  successive-approximation search of the quiescent-current code
+// ==============================================================================
+
+module trim_sar (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       rdy,
+  input  logic       cmp,
+  output logic [4:0] code,
+  output logic       ready
+);
+
+  localparam logic [4:0] CODE_RESET  = 5'd16;
+  localparam int         WAIT_CLOCKS = 20;
+  localparam int         BIT_CLOCKS  = 4;
+
+  typedef enum logic [1:0] {WAIT, TEST, DONE} state_t;
+
+  // ---- reset synchroniser ----
+  // Assertion is asynchronous, release follows the clock so that no flop sees
+  // rst_n rise inside its recovery window.
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_pipe <= 2'b00;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+  end
+
+  assign reset_n = reset_pipe[1];
+
+  // ---- input synchronisers ----
+  logic [1:0] en_pipe, rdy_pipe, cmp_pipe;
+  logic       en_sync, rdy_sync, cmp_sync;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      en_pipe  <= 2'b00;
+      rdy_pipe <= 2'b00;
+      cmp_pipe <= 2'b00;
+    end else begin
+      en_pipe  <= {en_pipe[0],  en};
+      rdy_pipe <= {rdy_pipe[0], rdy};
+      cmp_pipe <= {cmp_pipe[0], cmp};
+    end
+  end
+
+  assign en_sync  = en_pipe[1];
+  assign rdy_sync = rdy_pipe[1];
+  assign cmp_sync = cmp_pipe[1];
+
+  // ---- search ----
+  // The decision at the fourth clock of a bit reads the comparator as it was
+  // two clocks earlier, because of the synchroniser. The comparator path is
+  // the DAC and mirror alone, which settle well inside those 200 ns.
+  state_t     state;
+  logic [4:0] wait_count;
+  logic [2:0] bit_index;
+  logic [1:0] phase;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state      <= WAIT;
+      wait_count <= '0;
+      bit_index  <= 3'd4;
+      phase      <= '0;
+      code       <= CODE_RESET;
+      ready      <= 1'b0;
+    end else if (!en_sync || !rdy_sync) begin
+      state      <= WAIT;
+      wait_count <= '0;
+      bit_index  <= 3'd4;
+      phase      <= '0;
+      code       <= CODE_RESET;
+      ready      <= 1'b0;
+    end else begin
+      case (state)
+        WAIT: begin
+          if (wait_count == 5'(WAIT_CLOCKS - 1)) begin
+            state      <= TEST;
+            wait_count <= '0;
+          end else begin
+            wait_count <= wait_count + 5'd1;
+          end
+        end
+
+        TEST: begin
+          if (phase == 2'(BIT_CLOCKS - 1)) begin
+            phase <= '0;
+            if (bit_index == 3'd0) begin
+              code[0] <= cmp_sync;
+              state   <= DONE;
+              ready   <= 1'b1;
+            end else begin
+              code[bit_index]        <= cmp_sync;
+              code[bit_index - 3'd1] <= 1'b1;
+              bit_index              <= bit_index - 3'd1;
+            end
+          end else begin
+            phase <= phase + 2'd1;
+          end
+        end
+
+        DONE: ;
+
+        default: state <= WAIT;
+      endcase
+    end
+  end
+
+endmodule

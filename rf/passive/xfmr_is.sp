@@ -1,0 +1,46 @@
+* ==============================================================================
+* xfmr_is.sp  interstage transformer, driver to output pairs
+* ==============================================================================
+
+.subckt xfmr_is inp inn outp outn vcc vbo gnd
+
+.param lp   = 349p     ; each primary half
+.param ls   = 76p      ; each secondary half
+.param kh   = 0.6      ; between halves of one winding
+.param kps  = 0.64     ; half to half across, 0.8 differential
+.param cp_w = 1.64u    ; primary tuning
+.param cs_w = 5.24u    ; secondary tuning
+.param wq   = 1.665e11/12
+
+* ---- primary halves, centre tap at vcc ----
+lp1     inp     np1     {lp}
+rp1     np1     vcc     {wq*lp*(1+kh)}
+lp2     vcc     np2     {lp}
+rp2     np2     inn     {wq*lp*(1+kh)}
+
+* ---- secondary halves, centre tap at vbo ----
+ls1     outp    ns1     {ls}
+rs1     ns1     vbo     {wq*ls*(1+kh)}
+ls2     vbo     ns2     {ls}
+rs2     ns2     outn    {wq*ls*(1+kh)}
+
+* ---- coupling ----
+kpp     lp1     lp2     {kh}
+kss     ls1     ls2     {kh}
+k11     lp1     ls1     {kps}
+k12     lp1     ls2     {kps}
+k21     lp2     ls1     {kps}
+k22     lp2     ls2     {kps}
+
+* ---- tuning ----
+xcp     inp     inn     cap_cmim  w=cp_w  l=cp_w
+xcs     outp    outn    cap_cmim  w=cs_w  l=cs_w
+
+* ---- wire loads ----
+xw_inp  inp     gnd     cparasitic c=8f
+xw_inn  inn     gnd     cparasitic c=8f
+xw_outp outp    gnd     cparasitic c=10f   ; spans both pairs
+xw_outn outn    gnd     cparasitic c=10f
+xw_vbo  vbo     gnd     cparasitic c=5f
+
+.ends xfmr_is
