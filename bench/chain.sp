@@ -21,7 +21,9 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 
 * ---- tone staircase ----
 * Amplitudes are open-circuit, set by available power (dBm) into 50 ohm. Each
-* level is reached over four cycles and then held for 1.5 ns.
+* level is reached over four cycles and then held for 1.5 ns. The top steps
+* reach 6 dB past the 1 dB point at slow_hot too, where the gain is 9 dB lower.
+* Nine steps only: each step deep in compression costs fast_cold about 30 s.
 .param f_tone  = 26.5e9
 .param t_ramp  = {4/f_tone}
 .param t_hold  = 1.5n
@@ -29,10 +31,9 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 .func  amp(p)  {sqrt(0.4*pwr(10, p/10))}
 .func  ts(k)   {t_tone+k*t_step}
 
-.param p1  = -35     p2  = -26     p3  = -21     p4  = -18     p5  = -15.5
-.param p6  = -13.5   p7  = -12     p8  = -10.5   p9  = -9      p10 = -7
-.param p11 = -2
-.param n_steps = 11
+.param p1  = -35     p2  = -21     p3  = -18     p4  = -15.5   p5  = -13.5
+.param p6  = -12     p7  = -10.5   p8  = -4.5    p9  = 2.5
+.param n_steps = 9
 
 venv    env    0  pwl(0 0 {ts(0)} 0
 +  {ts(0)+t_ramp}   {amp(p1)}   {ts(1)} {amp(p1)}
@@ -43,9 +44,7 @@ venv    env    0  pwl(0 0 {ts(0)} 0
 +  {ts(5)+t_ramp}   {amp(p6)}   {ts(6)} {amp(p6)}
 +  {ts(6)+t_ramp}   {amp(p7)}   {ts(7)} {amp(p7)}
 +  {ts(7)+t_ramp}   {amp(p8)}   {ts(8)} {amp(p8)}
-+  {ts(8)+t_ramp}   {amp(p9)}   {ts(9)} {amp(p9)}
-+  {ts(9)+t_ramp}   {amp(p10)}  {ts(10)} {amp(p10)}
-+  {ts(10)+t_ramp}  {amp(p11)}  {ts(11)} {amp(p11)})
++  {ts(8)+t_ramp}   {amp(p9)}   {ts(9)} {amp(p9)})
 
 * The tone is a bench instrument behind the 50 ohm source resistance.
 btone   src    0       v = v(env)*sin(2*pi*f_tone*time)
@@ -59,12 +58,13 @@ vout_i  rf_out load    0
 rload   load   0       50
 
 * ---- run ----
-* No step limit: the simulator takes long steps until the tone starts. The
-* transient runs from the control section alone, because a .tran line would
-* run a second time in batch mode and the co-simulation can start only once.
+* No step limit below the print step, so the simulator takes long steps until
+* the tone starts. The analysis is started once, by run in the control
+* section, because the co-simulation can start only once per process; a tran
+* command with its stop time from a .csparam ran three times slower here.
 * KLU gives the same waveforms here as the default solver in 20 % less time.
 .option klu
-.csparam t_stop    = {ts(n_steps)}
+.tran 50n {ts(n_steps)}
 .csparam t_tone    = {t_tone}
 .csparam vddl_half = {vddl/2}
 
@@ -79,7 +79,7 @@ set wr_vecnames
 * XSPICE tightens trtol to 1 whenever A devices are present. The logic is
 * static during the tone, so the analog default is restored for speed.
 set xtrtol=7
-tran 50n $&t_stop
+run
 
 meas tran t_ready when v(ready)=$&vddl_half rise=1
 meas tran code    find v(trim_code) at=$&t_tone

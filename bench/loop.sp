@@ -56,39 +56,45 @@ xdac    idac iu d0 d1 d2 d3 d4 vddl vcc 0                      dac5
 xmir    idac repc icmp en vcc 0                                mirror
 xcomp   icmp iref cmp rdy en vddl 0                            comp
 
-* ---- detector stand-in and R_iso sample ----
-* The detector's full-scale current is injected into vbo. A lone resistor of the
-* R_iso geometry gives the boost that an ideal, loop-free bias would keep.
-idet_inj 0     vbo    0
-xrsample rs_a  0      0  rppd  w=2u  l=1.3u
-irsample 0     rs_a   1m
+* ---- detector stand-in and vbref hold ----
+* The detector's full-scale current is injected into vbo. rhold is open in the
+* closed-loop case and ties vbref to its quiescent value in the held case,
+* which is the state that a fast staircase sees before the loop can act.
+idet_inj 0      vbo      0
+vhold    hold   0        0
+rhold    vbref  hold     1e12
 
 .control
-* detector current at full scale, the current that lifts vbo by about 210 mV
+* full-scale detector current, about 210 mV across R_iso
 let idet_fs = 1.05e-3
 
 op
 let vbo0   = v(vbo)
 let vbf0   = v(xcore.vbf)
 let vbd0   = v(vbd)
-let riso   = v(rs_a)/1m
+let vbref0 = v(vbref)
+
 alter idet_inj dc = $&idet_fs
 op
-let vbo0   = op1.vbo0
-let vbf0   = op1.vbf0
-let vbd0   = op1.vbd0
-let riso   = op1.riso
-let idet_fs = op1.idet_fs
-let vbo1   = v(vbo)
-let vbf1   = v(xcore.vbf)
-let vbd1   = v(vbd)
-let boost_kept_pct = 100*(vbo1-vbo0)/(idet_fs*riso)
-let vbf_shift_mv   = 1000*(vbf1-vbf0)
-let vbd_shift_mv   = 1000*(vbd1-vbd0)
-let boost_mv       = 1000*(vbo1-vbo0)
-let boost_lost_to_loop_pct = -100*(vbf1-vbf0)/(idet_fs*riso)
-print boost_kept_pct boost_lost_to_loop_pct vbf_shift_mv vbd_shift_mv boost_mv
+let vbo_closed = v(vbo)
+let vbf_closed = v(xcore.vbf)
+let vbd_closed = v(vbd)
+
+alter vhold dc = $&op1.vbref0
+alter rhold resistance = 1e-3
+op
+let vbo_held = v(vbo)
+let vbf_held = v(xcore.vbf)
+alter rhold resistance = 1e12
 alter idet_inj dc = 0
+
+let boost_mv        = 1000*(op2.vbo_closed - op1.vbo0)
+let boost_held_mv   = 1000*(vbo_held - op1.vbo0)
+let boost_kept_pct  = 100*(op2.vbo_closed - op1.vbo0)/(vbo_held - op1.vbo0)
+let vbf_shift_mv    = 1000*(op2.vbf_closed - op1.vbf0)
+let vbd_shift_mv    = 1000*(op2.vbd_closed - op1.vbd0)
+let vbf_held_shift_mv = 1000*(vbf_held - op1.vbf0)
+print boost_kept_pct boost_mv boost_held_mv vbf_shift_mv vbd_shift_mv vbf_held_shift_mv
 
 ac dec 40 1k 1g
 let loopgain = -v(vota)/v(vbref)

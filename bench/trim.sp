@@ -13,6 +13,7 @@ trim: quiescent current after the search, vcc ramped last
 .param t_en    = 1.0u
 .param t_vcc   = 1.5u
 .param t_rise  = 1u
+.param t_stop  = {t_vcc+t_rise+7u}
 
 vvcc    vcc    0     pwl(0 0 {t_vcc} 0 {t_vcc+t_rise} {vdd})
 vvddl   vddl   0     pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} {vddl})
@@ -21,6 +22,12 @@ ren     en_s   en    1k
 iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 
 .include cosim.inc
+
+* ---- run length ----
+* The analysis is started once, by run in the control section, because the
+* co-simulation can start only once per process.
+.tran 2n {t_stop}
+.csparam t_end  = {t_stop-1u}
 
 * ---- device, no RF ----
 rsrc    rf_in  0     50
@@ -44,7 +51,7 @@ rload   rf_out 0     50
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the analog part needs no such step control.
 set xtrtol=7
-tran 2n 9.5u
+run
 
 * ---- currents ----
 let iq = @q.xdut.xcore.xqo1.qnpn13g2[ic] + @q.xdut.xcore.xqo2.qnpn13g2[ic] + @q.xdut.xcore.xqo3.qnpn13g2[ic] + @q.xdut.xcore.xqo4.qnpn13g2[ic]
@@ -74,25 +81,28 @@ let done      = v(ready) gt vddl_set/2
 let t_ready   = vecmin(done*time + (1-done)*1)
 let t_ready_us = t_ready*1e6
 
-* ---- untrimmed, reset code 16 ----
-let w_unt     = (time ge t_move-100n)*(time le t_move-20n)
-let iq_unt    = mean(iq*w_unt)/mean(w_unt)
-let irep_set  = mean(irep*w_unt)/mean(w_unt)
-let iq_err_untrimmed_pct = 100*(iq_unt/8m - 1)
-
-* ---- start-up ----
-let off_band  = (abs(irep/irep_set - 1) gt 0.01)*(time lt t_move-100n)*(time ge t_vcc_ok)
-let t_settle  = vecmax(off_band*time)
-let startup_ns = (t_settle gt t_vcc_ok)*(t_settle - t_vcc_ok)*1e9
-
 * ---- after the search ----
-let w_end     = time ge 8.5u
+let w_end     = time ge $&t_end
 let iq_end    = mean(iq*w_end)/mean(w_end)
 let iq_err_pct = 100*(iq_end/8m - 1)
 let pq_mw     = 1e3*mean((v(vcc)*ivcc + v(vddl)*ivddl)*w_end)/mean(w_end)
 let code      = floor(mean(v(trim_code)*w_end)/mean(w_end) + 0.5)
 
-print iq_err_pct iq_err_untrimmed_pct pq_mw startup_ns code t_ready_us
+print iq_err_pct pq_mw code t_ready_us
+
+* ---- untrimmed and start-up, reset code 16 ----
+* With a slow vcc the search is over before vcc is in range, and the reset
+* code is never held at full supply, so neither figure exists then.
+if t_move lt t_end
+  let w_unt     = (time ge t_move-100n)*(time le t_move-20n)
+  let iq_unt    = mean(iq*w_unt)/mean(w_unt)
+  let irep_set  = mean(irep*w_unt)/mean(w_unt)
+  let iq_err_untrimmed_pct = 100*(iq_unt/8m - 1)
+  let off_band  = (abs(irep/irep_set - 1) gt 0.01)*(time lt t_move-100n)*(time ge t_vcc_ok)
+  let t_settle  = vecmax(off_band*time)
+  let startup_ns = (t_settle gt t_vcc_ok)*(t_settle - t_vcc_ok)*1e9
+  print iq_err_untrimmed_pct startup_ns
+end
 .endc
 
 .end

@@ -22,7 +22,7 @@ xcrp    rep   gnd               cap_cmim w=115u l=115u              ; 20 pF, slo
 * ---- comparator output ----
 xmcmp   scmp  gate  vcc   vcc   sg13_hv_pmos w=48u   l=4.8u  ng=4   ; 230 um2 copy, 10 uA at target
 xccmp   dcmp  in    scmp  vcc   sg13_hv_pmos w=16u   l=1u    ng=4   ; comparator cascode
-xmpass  cmp   hok   dcmp  gnd   sg13_hv_nmos w=4u    l=0.5u  ng=1   ; passes the copy only with headroom
+xmpass  cmp   hokb  dcmp  vcc   sg13_hv_pmos w=4u    l=0.5u  ng=1   ; passes the copy only with headroom
 
 * ---- headroom sense ----
 * The copy is blocked until the replica has pulled repc a PMOS threshold below vcc, which
@@ -51,6 +51,8 @@ xmnrpa  hok   hb    nrm   vcc   sg13_hv_pmos w=2u    l=0.5u  ng=1   ; hok = head
 xmnrpb  nrm   kb    vcc   vcc   sg13_hv_pmos w=2u    l=0.5u  ng=1
 xmnrna  hok   hb    gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 xmnrnb  hok   kb    gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
+xmpgp   hokb  hok   vcc   vcc   sg13_hv_pmos w=1u    l=0.5u  ng=1   ; PMOS pass gate, full drive at a low vcc
+xmpgn   hokb  hok   gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 
 * ---- wire loads ----
 xcw1    gate  gnd   cparasitic c=40f                             ; gate line across 84 fingers
@@ -71,5 +73,6 @@ xcw15   k3    gnd   cparasitic c=3f                              ; short local n
 xcw16   k4    gnd   cparasitic c=3f                              ; short local net
 xcw17   kb    gnd   cparasitic c=2f                              ; short local net
 xcw18   nrm   gnd   cparasitic c=2f                              ; short local net
+xcw19   hokb  gnd   cparasitic c=3f                              ; short local net
 
 .ends mirror

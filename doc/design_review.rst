@@ -82,3 +82,50 @@ The figures named here are printed by the benches at every corner.
      - Blocks CI
      - No global step limit in chain; one recorded comparison at 0.5 ps.
      - README: CPU time of each bench and of CI
+
+2. Cases from the second review
+-------------------------------
+
+A second reading of the plan raised three cases. Each was run on the first
+cut, and each is kept as a row of the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - vddl and en up, vcc rising to 2.4 V in 1 ms. The comparator copy passed a
+       quarter of iref at about 1.7 V, the search ran on a starved reference
+       and ended at code 31 (+25 to +40 %), and rdy never fell. This held for
+       the first cut.
+     - Serious in use
+     - A supply canary in the mirror passes the comparator copy only once vcc
+       is above the level where the reference has settled (1.95 V at typical),
+       through an hv PMOS pass device. The search ends at code 16 with the 1 ms
+       ramp, as with a fast one.
+     - own row ``slow_vcc`` (trim with a 50 us ramp, three corners); one
+       recorded 1 ms run
+   * - 11
+     - Drive well above OP1dB: the detector could out-pull the follower's
+       pull-down, cut the follower off and let the output bias run away.
+     - Serious in use
+     - The detector's collector resistor limits its current below the
+       pull-down current at every corner, so the boost saturates.
+     - own row ``overdrive_vbf`` (chain step 6 dB past the input 1 dB point,
+       which also prints the supply current there)
+   * - 12
+     - A tone held at OP1dB: the follower loses the detector current, its Vbe
+       falls and vbf first rises, then the 3 MHz loop pulls vbf back and part
+       of the boost with it. The first cut lost 0.25 dB of gain within 150 ns,
+       which the 1.5 ns staircase cannot see. This held for the first cut.
+     - Serious for the OP1dB margin
+     - A sink on vbf, an npn13G2 driven from vbo with an emitter resistance
+       equal to R_iso, takes what the detector returns, so the follower and
+       the OTA output stay put. The gain now moves 0.014 dB over 236 ns.
+     - own row ``boost_kept`` (loop bench, settled loop against vbref held);
+       one recorded held-tone run

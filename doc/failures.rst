@@ -8,3 +8,174 @@ Design failures
 Each failure met while building pa26 is kept here with its cause and its fix.
 Figures name the bench and corner that produced them.
 
+1. Failures in the RF chain
+---------------------------
+
+1.1 Early gain dip from the tails
+   The first large-signal runs gave an OP1dB of only -2.6 dBm although the
+   saturated power was 15 dBm. The pairs' tails drop 3 Vt for matching, and
+   they rise with the average current as soon as the class-AB drive grows, so
+   the gain fell 2.2 dB near 5 dBm out before the detector turned on. The
+   driver collectors swing about 0.2 V peak at OP1dB, not the 1 V of the plan,
+   so a detector held 3 to 4 Vt below conduction started far too late.
+   The detector is now biased at conduction, the divider passes about 0.9 of
+   the driver swing, and a 1/8 dummy detector puts the same quiescent lift into
+   the replica's base resistor, so the loop trims it out. The dip is now about
+   0.9 dB at typical.
+
+1.2 Dummy detector lowered the driver current
+   The dummy first lowered vbf by 18 mV, and the driver, biased from vbf
+   through vbd, fell from 6.0 to 4.8 mA and cost 1 dB. The driver tail was
+   rebuilt from 25 ohm units for 6.0 mA at the new vbf.
+
+1.3 Larger detector gave less boost
+   A detector of Nx 8 with R_iso of 260 ohm loaded the driver collectors and
+   detuned the interstage, so the boost fell. The detector went back to
+   Nx 4 in total and R_iso to 200 ohm.
+
+1.4 Output cascode saturation at OP1dB
+   With 290 ohm per pair and the even-order swing at the primary centre tap,
+   the cascode's Vce fell to 0.13 V at OP1dB and pairs A and B split unevenly.
+   A 215 ohm load raised AM-PM to 8 degrees and detuned primaries raised it to
+   13 to 19 degrees, so 290 ohm was kept.
+
+1.5 Optimiser runaways
+   Sizing the passives with ngspice in the loop first gave a 5 % efficient
+   combiner (the cost held only the load impedance) and then a 43 dB chain on
+   the edge of oscillation (the cost held only the typical gain). The cost now
+   holds the efficiency, the slow_hot gain and mu above 1.1.
+
+1.6 Slow corners compress early
+   At slow_cold the first 1 dB of compression comes at small drive, because at
+   0.25 mA a unit the pairs are in large signal from about 25 mV a side and the
+   78 mV tail is 3.9 Vt at -40 C. Tails at 2 Vt with a larger detector offset,
+   R_iso of 260 ohm and more detector diode current did not help. Tails at
+   1.5 Vt with the detector at conduction moved the slow_cold OP1dB to
+   12.4 dBm (scratch run with an ideal bias loop), but double the ratio
+   mismatch term, so they were not taken.
+
+1.7 Operating point failure at slow_hot
+   In the sparam search the third trial operating point failed gmin and source
+   stepping at slow_hot and fell back to a transient one (87 s of CPU).
+   ``.option rshunt=1e12`` in the bench lets every corner converge in about
+   18 s.
+
+1.8 Held tone lost gain to the bias loop
+   With a tone held at OP1dB the first cut lost 0.25 dB of gain within
+   150 ns. The detector's current returned through R_iso and the follower, so
+   vbf and vbref rose 18 to 25 mV within each 1.5 ns step, and the 3 MHz loop
+   then pulled them back. A larger follower current (6.6 mA, 120 ohm
+   pull-down) did not help, because most of the rise was the OTA output, not
+   the follower's Vbe. A sink on vbf now takes what the detector returns: an
+   npn13G2 with its base on vbo and an emitter resistor that, with its re,
+   equals R_iso. A held tone at typical now moves the gain by 0.014 dB between
+   30 and 236 ns.
+
+1.9 Staircase figures that leaned on the short steps
+   The first cut's chain figures at typical (OP1dB 14.8 dBm, PAE 21.6 %, boost
+   241 mV) and at slow_hot (OP1dB 12.4 dBm) relied on the vbf lift of each
+   short step, which a held tone gives back. With the sink, typical reads
+   OP1dB 12.6 dBm, PAE 17.9 % and AM-PM 4.0 degrees, and slow_hot reads
+   -0.5 dBm, because its gain shelves 1.2 to 1.5 dB low from -1 to 11 dBm out
+   (see 1.6). The row op1db_corners is open at slow_hot. Recorded attempts on
+   the slow corners: tails at 2 Vt with a larger detector offset, R_iso of
+   260 ohm, more detector diode current, and a larger detector (1.3, 1.6).
+
+1.10 AM-PM depends on where the 1 dB rule lands
+   At typical the gain sits 0.99 to 1.01 dB below the first step from about
+   12.5 to 13.5 dBm out while the phase falls 4 degrees. One 9-step plan read
+   AM-PM 6.9 degrees and another 4.0 degrees on the same curve. The kept plan
+   has the typical crossing on the same step as the 12-step plan. The
+   driver's own compression at OP1dB (1.0 dB, planned 0.3 dB) is the lever
+   not yet tried.
+
+1.11 Integration step and AM-PM
+   A copy of the chain with a 0.5 ps step limit read AM-PM 2.1 degrees higher
+   than the bench at its default steps, with OP1dB 0.08 dB lower and the same
+   PAE (first-cut blocks). Gear's phase error through the Q = 12 networks
+   changes with the step, which changes with level. Trapezoidal integration
+   came within 0.5 degrees of the 0.5 ps run, but stopped with "timestep too
+   small" during start-up, so gear stays.
+
+2. Failures in the bias and trim blocks
+---------------------------------------
+
+2.1 Two integrators in the bias loop
+   The replica collector and the OTA output were both high-impedance nodes,
+   and the first loop crossed at 9 MHz. The replica collector now carries
+   20 pF, the OTA's transconductance is cut to about 3 uS by a resistor between
+   its split-tail sources, and an 8 kohm and 20 pF zero sits at its internal
+   node. The crossover is 2.1 to 4.8 MHz over the corners.
+
+2.2 OTA slew at start-up
+   The degeneration resistor limited the OTA's large-signal current, so vbref
+   took 4 us to rise. Diode-connected lv PMOS devices across the resistor
+   restore the slew.
+
+2.3 OTA input range
+   vref is one Vbe above ground, where an NMOS pair's tail has no headroom.
+   Level-shifting followers made the pair carry the follower's base current.
+   A PMOS pair and a PMOS source-follower output now serve.
+
+2.4 Slow mirror gate
+   The 230 um2 comparator copy put 64 pF on the mirror gate, and the copy was
+   still moving 200 ns after a code step. The 1 mA replica output hangs from
+   the gate through 800 ohm, so the comparator copy follows a 10 pF gate.
+
+2.5 Comparator threshold off by a third of an LSB
+   Drain-voltage mismatch in the lv NMOS mirrors moved the trip point by
+   0.8 % with vddl. Stacked cascode diodes at both inputs and a first stage
+   that trips at the reference diode's own voltage hold it within 0.1 %.
+
+2.6 Comparator slower than the search
+   One-LSB decisions took up to 350 ns at slow_hot, while the search read the
+   comparator 200 ns after each trial code, so slow_hot and fast_hot ended one
+   to two codes off. The search now samples the comparator on the falling edge
+   before each decision, 350 ns after the trial code.
+
+2.7 Slow vcc with en already high
+   With vcc rising to 2.4 V in 1 ms, a first headroom sense let the loop
+   regulate from about 1.7 V while the reference was still starved, and the
+   search ended at code 31. A supply canary in the mirror now gates the
+   comparator copy, and its pass device is an hv PMOS driven to ground, since
+   an hv NMOS pass device passed only part of the copy near the threshold and
+   still let the search end at code 31.
+
+2.8 Reference start-up at slow_cold
+   The widened reference PMOS put 7 pF on its gate line, charged by a 2 uA
+   trickle, and startup took 2.1 us. A shorter device at equal W/L and a 3 uA
+   trickle bring it to 1.6 us.
+
+3. Failures in the benches and the search
+-----------------------------------------
+
+3.1 d_cosim port order
+   The first co-simulation gave code 2 for 16, because ivlng maps a vector
+   most significant bit first. The fragment lists cmp and ready first.
+
+3.2 Analysis run twice
+   A ``.tran`` line with ``tran`` in the control section ran the analysis
+   twice in batch mode, and the second co-simulation could not start. The
+   transient now runs from the control section alone.
+
+3.3 Chain CPU time
+   A 20-step staircase took 757 s of CPU. KLU (19 % faster on the same
+   waveforms), 12 steps spaced closer near the 1 dB point and an earlier tone
+   bring typical to about 260 s.
+
+3.4 Repeated time points
+   ngspice repeats a time point at breakpoints, which the staircase script
+   first refused. Repeated rows are now dropped; time that runs backwards
+   still fails.
+
+3.5 Chain CPU time at fast_cold
+   At fast_cold the gain is 33.6 dB and more steps lie deep in compression, so
+   the chain took 378 s of CPU against 300 s. A 9-step plan that thinned the
+   top steps brought it to 285 s but moved the typical AM-PM reading (1.10).
+   A second 9-step plan kept the typical crossing and took 360 s.
+
+3.6 A tran command with a .csparam stop time
+   trim and chain ran three times slower when the control section started
+   the transient as ``tran 2n $&t_stop``, with the same number of time points
+   as a literal stop time. Both decks now give the stop time on a ``.tran``
+   line and start it once with ``run``.

@@ -32,29 +32,31 @@ module trim_sar (
   assign reset_n = reset_pipe[1];
 
   // ---- input synchronisers ----
-  logic [1:0] en_pipe, rdy_pipe, cmp_pipe;
-  logic       en_sync, rdy_sync, cmp_sync;
+  logic [1:0] en_pipe, rdy_pipe;
+  logic       en_sync, rdy_sync, cmp_late;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       en_pipe  <= 2'b00;
       rdy_pipe <= 2'b00;
-      cmp_pipe <= 2'b00;
     end else begin
       en_pipe  <= {en_pipe[0],  en};
       rdy_pipe <= {rdy_pipe[0], rdy};
-      cmp_pipe <= {cmp_pipe[0], cmp};
     end
   end
 
   assign en_sync  = en_pipe[1];
   assign rdy_sync = rdy_pipe[1];
-  assign cmp_sync = cmp_pipe[1];
+
+  // The comparator is sampled on the falling edge, half a clock before each
+  // decision, so that a trial code gets 350 ns to settle. The half clock is
+  // the sampling flop's time to resolve before the decision register reads it.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) cmp_late <= 1'b0;
+    else          cmp_late <= cmp;
+  end
 
   // ---- search ----
-  // The decision at the fourth clock of a bit reads the comparator as it was
-  // two clocks earlier, because of the synchroniser. The comparator path is
-  // the DAC and mirror alone, which settle well inside those 200 ns.
   state_t     state;
   logic [4:0] wait_count;
   logic [2:0] bit_index;
@@ -90,11 +92,11 @@ module trim_sar (
           if (phase == 2'(BIT_CLOCKS - 1)) begin
             phase <= '0;
             if (bit_index == 3'd0) begin
-              code[0] <= cmp_sync;
+              code[0] <= cmp_late;
               state   <= DONE;
               ready   <= 1'b1;
             end else begin
-              code[bit_index]        <= cmp_sync;
+              code[bit_index]        <= cmp_late;
               code[bit_index - 3'd1] <= 1'b1;
               bit_index              <= bit_index - 3'd1;
             end

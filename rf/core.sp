@@ -127,6 +127,12 @@ xcbf    vbf     gnd     cap_cmim  w=20u  l=20u
 xrbd    vbf     vbd     gnd  rppd  w=2u  l=0.65u   ; driver bias filter
 xcbd    vbd     gnd     cap_cmim  w=35u  l=35u
 
+* ---- detector current sink ----
+* The sink takes from vbf what the detector returns through R_iso, so the
+* follower's current, and with it vbf and vbref, stays put under a held tone.
+xqt      vbf     vbo     tt      gnd  npn13G2  Nx=8   ; 0.45 mA, 1/16 of the output area
+xrt     tt      gnd     gnd  rppd  w=2u  l=1.1u    ; 180 ohm, with re about R_iso
+
 * ---- envelope detector ----
 xqdp1    dc      dtp     vbo     gnd  npn13G2  Nx=1   ; four units a side, matched to the dummy
 xqdp2    dc      dtp     vbo     gnd  npn13G2  Nx=1
@@ -183,6 +189,7 @@ xw_rb     rb      gnd     cparasitic c=5f
 xw_rb1    rb1     gnd     cparasitic c=3f
 xw_tr     tr      gnd     cparasitic c=5f
 xw_vbf    vbf     gnd     cparasitic c=10f
+xw_tt     tt      gnd     cparasitic c=3f
 xw_vbo    vbo     gnd     cparasitic c=15f
 xw_vbref  vbref   gnd     cparasitic c=5f
 xw_vbd    vbd     gnd     cparasitic c=10f
