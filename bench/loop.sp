@@ -45,7 +45,7 @@ rload   rf_out 0      50
 
 * ---- bias loop, opened at the OTA output ----
 xcasc   vcas vref en vcc 0                                     casc_bias
-xota    repc vref vota ib_ota en vcc 0                         ota
+xota    repc_s vref vota ib_ota en vcc 0                         ota
 xref    iu ib_ota idet en vcc 0                                ref
 lbreak  vota   vbref  1e6
 cinj    vbref  vac    1
@@ -57,12 +57,17 @@ xmir    idac repc icmp en vcc 0                                mirror
 xcomp   icmp iref cmp rdy en vddl 0                            comp
 
 * ---- detector stand-in and vbref hold ----
-* The detector's full-scale current is injected into vbo. rhold is open in the
-* closed-loop case and ties vbref to its quiescent value in the held case,
-* which is the state that a fast staircase sees before the loop can act.
-idet_inj 0      vbo      0
-vhold    hold   0        0
-rhold    vbref  hold     1e12
+* The detector's full-scale current is injected into vbo. In the held case the
+* OTA's input is tied to its own quiescent level, so vbref stays where it was,
+* which is the state that a fast staircase sees before the loop can act. The
+* replica collector is then clamped near its level too, since with the loop
+* open nothing else holds it off the rails.
+idet_inj 0       vbo      0
+rsense   repc_s  repc     1e-3
+rhold    repc_s  hold     1e12
+vhold    hold    0        0
+rclamp   repc    clamp    1e12
+vclamp   clamp   0        0
 
 .control
 * full-scale detector current, about 210 mV across R_iso
@@ -72,7 +77,7 @@ op
 let vbo0   = v(vbo)
 let vbf0   = v(xcore.vbf)
 let vbd0   = v(vbd)
-let vbref0 = v(vbref)
+let repc0  = v(repc)
 
 alter idet_inj dc = $&idet_fs
 op
@@ -80,13 +85,21 @@ let vbo_closed = v(vbo)
 let vbf_closed = v(xcore.vbf)
 let vbd_closed = v(vbd)
 
-alter vhold dc = $&op1.vbref0
-alter rhold resistance = 1e-3
-op
-let vbo_held = v(vbo)
-let vbf_held = v(xcore.vbf)
-alter rhold resistance = 1e12
+* The held case is reached by a sweep of the injected current, which
+* converges where a single operating point fails at the cold corners.
 alter idet_inj dc = 0
+alter vhold dc = $&op1.repc0
+alter rsense resistance = 1e12
+alter rhold resistance = 1e-3
+alter vclamp dc = $&op1.repc0
+alter rclamp resistance = 1e3
+dc idet_inj 0 $&idet_fs 1.05e-4
+let last     = length(v(vbo)) - 1
+let vbo_held = v(vbo)[$&last]
+let vbf_held = v(xcore.vbf)[$&last]
+alter rhold resistance = 1e12
+alter rclamp resistance = 1e12
+alter rsense resistance = 1e-3
 
 let boost_mv        = 1000*(op2.vbo_closed - op1.vbo0)
 let boost_held_mv   = 1000*(vbo_held - op1.vbo0)
@@ -105,6 +118,10 @@ meas ac ph_ugf  find phase when gain_db=0 fall=last
 meas ac dc_gain_db find gain_db at=1e3
 let pm_deg = 180 - abs(ph_ugf)
 print pm_deg ugf_hz
+
+* ngspice 45 can free a vector twice on its own exit after the swept and
+* altered analyses above, so the run quits here.
+quit
 .endc
 
 .end

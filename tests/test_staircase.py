@@ -248,3 +248,12 @@ def test_tone_before_the_search_ends_fails(tmp_path, capsys):
     data["ready"] = np.where(data["time"] < 6e-9, 0.0, 1.2)
     assert run_main(write(tmp_path / "chain.dat", data)) != 0
     assert "not ready" in capsys.readouterr().err
+
+
+def test_ampm_left_out_when_the_first_step_is_inside_its_range(tmp_path, capsys):
+    data = synthetic(steps_db=[-6.2, -4.2, -3.2, -2.2, -1.2, -0.2, 0.8, 1.8, 2.8, 3.8, 4.8, 5.8, 6.8])
+    assert run_main(write(tmp_path / "chain.dat", data)) == 0
+    out = capsys.readouterr()
+    assert "op1db_dbm" in out.out
+    assert "ampm_deg" not in out.out
+    assert "ampm_deg not measured" in out.err

@@ -255,12 +255,18 @@ def analyse(data):
         "pin_op1db_dbm":    pin_1db,
         "gain_ss_db":       steps["gain_db"][0],
         "pae_pct":          point["pae_pct"],
-        "ampm_deg":         ampm(steps["pout_dbm"][:k + 1], steps["phase_deg"][:k + 1], op1db),
         "boost_mv":         1e3 * (point["vbo"] - quiescent["vbo"]),
         "tail_rise_mv":     1e3 * (point["vtail"] - quiescent["vtail"]),
         "driver_comp_db":   steps["drv_db"][0] - point["drv_db"],
         "steps":            len(steps["pin_dbm"]),
     }
+
+    # Where the first step already lies inside the AM-PM range the figure is
+    # left out, so that a row that needs it fails as not measured.
+    try:
+        figures["ampm_deg"] = ampm(steps["pout_dbm"][:k + 1], steps["phase_deg"][:k + 1], op1db)
+    except StaircaseError as reason:
+        print(f"staircase: note: ampm_deg not measured, {reason}", file=sys.stderr)
 
     # The overdrive step is judged on input power, since the output has
     # stopped rising there.

@@ -70,4 +70,31 @@ The project needs these tools, which the machine image provides:
 | IHP SG13G2 kit under PDK_ROOT | device models |
 | Python 3 with numpy and pytest | the staircase measurement and its tests |
 
-CPU_TABLE
+## 5. CPU time
+
+Each bench was timed alone at the typical corner on this machine with
+`signoff sim signoff/pa26.toml BENCH --corner typ -j 1`, except where the table
+says otherwise. The budget is the plan's, for one run at one corner.
+
+| Bench | CPU time | Budget | Note |
+|---|---|---|---|
+| sparam | 10 to 18 s | 30 s | slow_hot is the slowest corner |
+| loop | 6 s | 30 s | |
+| trim | 42 to 55 s | 60 s | one run, also one mismatch sample |
+| trim, 50 us vcc ramp | about 200 s | 60 s | own row slow_vcc, over the trim budget |
+| chain | 245 s | 300 s | fast_cold took 442 s with three other runs on the machine, over budget |
+| whole .ci/run | CI_TIME | 30 min | 8 cores, clean clone |
+
+The chain sets no step limit of its own, so steps are long until the tone
+starts. Its staircase was compared once, outside CI, with a copy that holds
+the searched code and runs the staircase at a 0.5 ps step limit (first-cut
+blocks, schematic, typical corner).
+
+| Run | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Small-signal gain (dB) |
+|---|---|---|---|---|
+| default steps | 14.92 | 21.85 | 9.16 | 25.30 |
+| 0.5 ps step limit | 14.84 | 21.85 | 11.26 | 25.62 |
+
+At the default steps the chain reads AM-PM about 2 degrees low, so the
+AM-PM row has less margin than the bench shows. OP1dB and PAE agree within
+0.1 dB and 0.1 point.
