@@ -45,7 +45,42 @@ The top level, `pa26` in rf/pa26.sp, has the pins below.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from the full `signoff run signoff/pa26.toml` made by
+.ci/run in a clean clone on 2026-12-20, with every block simulated from its
+schematic (no block is drawn yet). Each row is given at its worst corner or
+sample; rows marked open are on the list of open items.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Small-signal gain at 26.5 GHz | at least 12 dB | 17.9 dB | slow_hot | met, schematic |
+| Output P1dB, typical | at least 8 dBm | 12.56 dBm | typ | met, schematic |
+| Output P1dB, every corner | at least 7 dBm | -2.74 dBm | slow_cold | open, schematic |
+| PAE at output P1dB | at least 15 % | 17.9 % | typ | met, schematic |
+| AM-PM, OP1dB - 10 dB to OP1dB | at most 6 deg | 4.04 deg | typ | met, schematic |
+| Quiescent power | at most 75 mW | 46.4 mW | typ | met, schematic |
+| Quiescent current after the search, 10 samples | within +/-5 % | +5.57 % | slow_hot sample 4 | open, schematic |
+| Quiescent current at the reset code (printed) | none | -20.5 to +31.2 % | all | stretch, schematic |
+| Stability factor mu, 1 to 80 GHz | at least 1 | 1.063 | all corners | met, schematic |
+| Bias loop phase margin | at least 50 deg | 74.3 deg | slow_hot | met, schematic |
+| Start-up | at most 2000 ns | 1606 ns | slow_cold | met, schematic |
+| S11 at 26.5 GHz (stretch) | at most -10 dB | -6.4 dB | fast_hot | missed, schematic |
+| Quiescent current, vcc rising last over 50 us (own row) | within +/-5 % | +1.52 % | typ | met, schematic |
+| Boost kept by the settled loop (own row) | at least 95 % | 89.1 % | slow_hot | open, schematic |
+| vbf shift 6 dB past the input 1 dB point (own row) | within +/-50 mV | 5.5 mV | fast_cold | met, schematic |
+
+The model rows, the logic rows and the flow rows are not measured yet. The
+chain bench prints these figures as well, from the same run (schematic).
+
+| Corner | Code | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Boost (mV) | Tail rise (mV) | Driver compression (dB) |
+|---|---|---|---|---|---|---|---|
+| typ | 16 | 12.56 | 17.9 | 4.0 | 133 | 179 | 1.03 |
+| slow_cold | 24 | -2.74 | 2.0 | not measured | 7 | 16 | -0.04 |
+| slow_hot | 26 | -0.51 | 1.9 | 2.3 | 9 | 18 | 0.28 |
+| fast_cold | 7 | 12.26 | 10.6 | 4.3 | 334 | 347 | 2.47 |
+| fast_hot | 10 | 15.73 | 20.6 | 21.0 | 256 | 348 | 0.88 |
+
+At slow_cold the first step already lies within 10 dB of OP1dB, so AM-PM is
+not measured there.
 
 ## 4. Use
 
@@ -83,7 +118,7 @@ says otherwise. The budget is the plan's, for one run at one corner.
 | trim | 42 to 55 s | 60 s | one run, also one mismatch sample |
 | trim, 50 us vcc ramp | about 200 s | 60 s | own row slow_vcc, over the trim budget |
 | chain | 245 s | 300 s | fast_cold took 442 s with three other runs on the machine, over budget |
-| whole .ci/run | CI_TIME | 30 min | 8 cores, clean clone |
+| whole .ci/run | 11.5 min (76 min of CPU) | 30 min | 8 cores, clean clone |
 
 The chain sets no step limit of its own, so steps are long until the tone
 starts. Its staircase was compared once, outside CI, with a copy that holds
@@ -98,3 +133,20 @@ blocks, schematic, typical corner).
 At the default steps the chain reads AM-PM about 2 degrees low, so the
 AM-PM row has less margin than the bench shows. OP1dB and PAE agree within
 0.1 dB and 0.1 point.
+
+## 6. Design notes
+
+The circuit departs from the plan in the ways below, each for a failure that
+doc/failures.rst records.
+
+| Part | Plan | As built | Reason |
+|---|---|---|---|
+| Detector bias | 3 to 4 Vt below conduction | at conduction, with a 1/8 dummy detector in the replica's base path | the driver collectors swing about 0.2 V at OP1dB, not 1 V, and the tails rise from small drive |
+| vbf | follower with a pull-down | follower, pull-down and a sink driven from vbo | the sink takes what the detector returns, so a held tone keeps its boost |
+| Bias current | at most 3.5 mA besides the RF stages | about 5.3 mA (19.3 mA on vcc in all, trim bench, typical) | follower, sink and dummy detector; the quiescent power stays at 46 mW |
+| Search timing | 4 clocks a bit | 4 clocks a bit, the comparator sampled 350 ns after each trial code | one-LSB decisions take up to 350 ns at slow_hot |
+| Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror | a slow vcc let the search run on a starved reference |
+
+The core's layout, the real-number model, the logic bench, the reset test,
+the flow and the datasheet are not built yet, and the rows that need them are
+open. signoff/pending lists them with every row that is measured and not met.
