@@ -69,7 +69,7 @@ Figures name the bench and corner that produced them.
    the follower's Vbe. A sink on vbf now takes what the detector returns: an
    npn13G2 with its base on vbo and an emitter resistor that, with its re,
    equals R_iso. A held tone at typical now moves the gain by 0.014 dB between
-   30 and 236 ns.
+   30 and 236 ns (held-tone run outside CI, schematic).
 
 1.9 Staircase figures that leaned on the short steps
    The first cut's chain figures at typical (OP1dB 14.8 dBm, PAE 21.6 %, boost

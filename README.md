@@ -134,6 +134,13 @@ At the default steps the chain reads AM-PM about 2 degrees low, so the
 AM-PM row has less margin than the bench shows. OP1dB and PAE agree within
 0.1 dB and 0.1 point.
 
+Two more runs were made outside CI, on the schematic at the typical corner,
+with scratch decks that the project does not keep. A tone held 0.4 dB below
+the 1 dB step with the code fixed at 16 moved the gain by 0.014 dB between 30
+and 236 ns of tone (final blocks; the first-cut blocks lost 0.25 dB by
+100 ns). A trim run with vcc rising to 2.4 V over 1 ms, en already high, saw
+rdy rise once at vcc = 1.954 V and ended at code 16, the code of the fast ramp.
+
 ## 6. Design notes
 
 The circuit departs from the plan in the ways below, each for a failure that
