@@ -57,57 +57,58 @@ module trim_sar (
   end
 
   // ---- search ----
-  state_t     state;
-  logic [4:0] wait_count;
-  logic [2:0] bit_index;
-  logic [1:0] phase;
+  typedef struct packed {
+    state_t     state;
+    logic [4:0] wait_count;
+    logic [2:0] bit_index;
+    logic [1:0] phase;
+    logic       ready;
+  } search_t;
+
+  localparam search_t IDLE = {WAIT, 5'd0, 3'd4, 2'd0, 1'b0};
+
+  search_t search;
+
+  assign ready = search.ready;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state      <= WAIT;
-      wait_count <= '0;
-      bit_index  <= 3'd4;
-      phase      <= '0;
-      code       <= CODE_RESET;
-      ready      <= 1'b0;
+      search <= IDLE;
+      code   <= CODE_RESET;
     end else if (!en_sync || !rdy_sync) begin
-      state      <= WAIT;
-      wait_count <= '0;
-      bit_index  <= 3'd4;
-      phase      <= '0;
-      code       <= CODE_RESET;
-      ready      <= 1'b0;
+      search <= IDLE;
+      code   <= CODE_RESET;
     end else begin
-      case (state)
+      case (search.state)
         WAIT: begin
-          if (wait_count == 5'(WAIT_CLOCKS - 1)) begin
-            state      <= TEST;
-            wait_count <= '0;
+          if (search.wait_count == 5'(WAIT_CLOCKS - 1)) begin
+            search.state      <= TEST;
+            search.wait_count <= '0;
           end else begin
-            wait_count <= wait_count + 5'd1;
+            search.wait_count <= search.wait_count + 5'd1;
           end
         end
 
         TEST: begin
-          if (phase == 2'(BIT_CLOCKS - 1)) begin
-            phase <= '0;
-            if (bit_index == 3'd0) begin
-              code[0] <= cmp_late;
-              state   <= DONE;
-              ready   <= 1'b1;
+          if (search.phase == 2'(BIT_CLOCKS - 1)) begin
+            search.phase <= '0;
+            if (search.bit_index == 3'd0) begin
+              code[0]        <= cmp_late;
+              search.state   <= DONE;
+              search.ready   <= 1'b1;
             end else begin
-              code[bit_index]        <= cmp_late;
-              code[bit_index - 3'd1] <= 1'b1;
-              bit_index              <= bit_index - 3'd1;
+              code[search.bit_index]        <= cmp_late;
+              code[search.bit_index - 3'd1] <= 1'b1;
+              search.bit_index              <= search.bit_index - 3'd1;
             end
           end else begin
-            phase <= phase + 2'd1;
+            search.phase <= search.phase + 2'd1;
           end
         end
 
         DONE: ;
 
-        default: state <= WAIT;
+        default: search.state <= WAIT;
       endcase
     end
   end

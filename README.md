@@ -150,7 +150,7 @@ doc/failures.rst records.
 |---|---|---|---|
 | Detector bias | 3 to 4 Vt below conduction | at conduction, with a 1/8 dummy detector in the replica's base path | the driver collectors swing about 0.2 V at OP1dB, not 1 V, and the tails rise from small drive |
 | vbf | follower with a pull-down | follower, pull-down and a sink driven from vbo | the sink takes what the detector returns, so a held tone keeps its boost |
-| Bias current | at most 3.5 mA besides the RF stages | about 5.3 mA (19.3 mA on vcc in all, trim bench, typical) | follower, sink and dummy detector; the quiescent power stays at 46 mW |
+| Bias current | at most 3.5 mA besides the RF stages | about 5.3 mA (19.3 mA on vcc in all, chain bench before the tone, typical, schematic) | follower, sink and dummy detector; the quiescent power stays at 46 mW |
 | Search timing | 4 clocks a bit | 4 clocks a bit, the comparator sampled 350 ns after each trial code | one-LSB decisions take up to 350 ns at slow_hot |
 | Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror | a slow vcc let the search run on a starved reference |
 
