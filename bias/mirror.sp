@@ -2,7 +2,7 @@
 * mirror.sp  cascoded PMOS mirror to replica and comparator
 * ==============================================================================
 
-.subckt mirror in rep cmp en vcc gnd
+.subckt mirror in rep cmp det cap drv en vcc gnd
 
 * ---- input, low-voltage cascode ----
 * The DAC current through the resistor sets the cascode gate 0.45 V below the mirror gate.
@@ -10,14 +10,18 @@ xmin    sin   gate  vcc   vcc   sg13_hv_pmos w=960u  l=4.8u  ng=80  ; 200 uA at 
 xcin    gate  in    sin   vcc   sg13_hv_pmos w=320u  l=1u    ng=80  ; input cascode
 xrcas   gate  in    gnd         rppd  w=2u   l=17u                  ; 2.25 k, 0.45 V at 200 uA
 
-* ---- replica output ----
-* The replica device hangs off the mirror gate through a resistor. It carries no DC
-* current, but it keeps the 50 pF of this gate off the node that the comparator copy
-* follows during the search.
-xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm, 40 ns with the gate
-xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=4800u l=4.8u  ng=400 ; 1 mA replica current, k = 5
-xcrep   rep   in    srep  vcc   sg13_hv_pmos w=1600u l=1u    ng=400 ; keeps repc off the ratio
+* ---- replica and bias outputs ----
+* The big outputs hang off the mirror gate through a resistor. They carry no DC
+* gate current, but they keep about 350 pF of gate off the node that the
+* comparator copy follows during the search.
+xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm
+xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=14400u l=4.8u ng=1200 ; 3 mA replica current, k = 15
+xcrep   rep   in    srep  vcc   sg13_hv_pmos w=4800u l=1u    ng=1200 ; keeps repc off the ratio
 xcrp    rep   gnd               cap_cmim w=115u l=115u              ; 20 pF, slows the replica node for the loop
+xmdet   det   grep  vcc   vcc   sg13_hv_pmos w=480u  l=4.8u  ng=40  ; 100 uA, detector bias diode
+xmcap   cap   grep  vcc   vcc   sg13_hv_pmos w=1920u l=4.8u  ng=160 ; 400 uA, detector collectors, sets the boost cap
+xmdrv   sdrv  grep  vcc   vcc   sg13_hv_pmos w=2400u l=4.8u  ng=200 ; 500 uA, driver replica
+xcdrv   drv   in    sdrv  vcc   sg13_hv_pmos w=800u  l=1u    ng=200
 
 * ---- comparator output ----
 xmcmp   scmp  gate  vcc   vcc   sg13_hv_pmos w=48u   l=4.8u  ng=4   ; 230 um2 copy, 10 uA at target
@@ -65,7 +69,7 @@ xcw7    scmp  gnd   cparasitic c=3f                              ; short local n
 xcw8    dcmp  gnd   cparasitic c=3f                              ; short local net
 xcw9    hraw  gnd   cparasitic c=3f                              ; short local net
 xcw10   hok   gnd   cparasitic c=3f                              ; short local net
-xcw11   grep  gnd   cparasitic c=110f                            ; gate line across 400 fingers
+xcw11   grep  gnd   cparasitic c=300f                            ; gate line across 1600 fingers
 xcw12   hb    gnd   cparasitic c=2f                              ; short local net
 xcw13   k1    gnd   cparasitic c=3f                              ; short local net
 xcw14   k2    gnd   cparasitic c=3f                              ; short local net
@@ -74,5 +78,9 @@ xcw16   k4    gnd   cparasitic c=3f                              ; short local n
 xcw17   kb    gnd   cparasitic c=2f                              ; short local net
 xcw18   nrm   gnd   cparasitic c=2f                              ; short local net
 xcw19   hokb  gnd   cparasitic c=3f                              ; short local net
+xcw20   det   gnd   cparasitic c=40f                             ; route to the core
+xcw21   cap   gnd   cparasitic c=40f                             ; route to the core
+xcw22   drv   gnd   cparasitic c=40f                             ; route to the driver
+xcw23   sdrv  gnd   cparasitic c=20f                             ; wide internal node
 
 .ends mirror

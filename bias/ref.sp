@@ -1,8 +1,8 @@
 * ==============================================================================
-* ref.sp  untrimmed Vbe/R currents for DAC, OTA and detector
+* ref.sp  untrimmed Vbe/R currents for the DAC and the OTA
 * ==============================================================================
 
-.subckt ref iu ib idet en vcc gnd
+.subckt ref iu ib en vcc gnd
 
 * ---- enable level shift ----
 xmlsn   enx   en    gnd   gnd   sg13_hv_nmos w=2u    l=1u    ng=1  ; pulls enx low when en is high
@@ -26,17 +26,12 @@ xmoff   pg    ens   vcc   vcc   sg13_hv_pmos w=2u    l=0.5u  ng=1  ; holds the m
 * ---- outputs ----
 xmiu    iu    pg    vcc   vcc   sg13_hv_pmos w=70u   l=2u    ng=16 ; 10.9 uA, twice the DAC LSB, centres code 16
 xmib    ib    pg    vcc   vcc   sg13_hv_pmos w=64u   l=2u    ng=16 ; 10 uA OTA bias
-xmdp    dn    pg    vcc   vcc   sg13_hv_pmos w=128u  l=2u    ng=32 ; 20 uA into the sink diode
-xmdn1   dn    dn    gnd   gnd   sg13_hv_nmos w=4u    l=4u    ng=2  ; detector sink diode
-xmdn2   idet  dn    gnd   gnd   sg13_hv_nmos w=4u    l=4u    ng=2  ; 20 uA sunk from idet
 
 * ---- wire loads ----
 xcw1    pg    gnd   cparasitic c=80f                             ; 150 um of gate line
 xcw2    core  gnd   cparasitic c=5f                              ; short local net
-xcw3    dn    gnd   cparasitic c=5f                              ; short local net
 xcw4    iu    gnd   cparasitic c=15f                             ; route to the DAC
 xcw5    ib    gnd   cparasitic c=15f                             ; route to the OTA
-xcw6    idet  gnd   cparasitic c=30f                             ; route into the core
 xcw7    enx   gnd   cparasitic c=3f                              ; short local net
 xcw8    ens   gnd   cparasitic c=3f                              ; short local net
 xcw9    base  gnd   cparasitic c=5f                              ; resistor head

@@ -2,12 +2,12 @@
 * driver.sp  neutralized cascode driver pair
 * ==============================================================================
 
-.subckt driver inp inn outp outn vcas vcc gnd
+.subckt driver inp inn outp outn vcas vbd ib vcc gnd
 
 .param cn_w = 2.6u   ; neutralization, 10 fF
 
 * ---- common-emitter devices ----
-xq1     mp      inp     tail    gnd  npn13G2  Nx=4   ; 1 mA each, near half peak fT
+xq1     mp      inp     tail    gnd  npn13G2  Nx=4   ; 1 mA each, 250 uA a finger
 xq2     mp      inp     tail    gnd  npn13G2  Nx=4
 xq3     mp      inp     tail    gnd  npn13G2  Nx=4
 xq4     mn      inn     tail    gnd  npn13G2  Nx=4
@@ -25,17 +25,29 @@ xcn1    inp     mn      cap_cmim  w=cn_w  l=cn_w
 xcn2    inn     mp      cap_cmim  w=cn_w  l=cn_w
 
 * ---- tail ----
-xrt1     tail    gnd     gnd  rppd  w=8u  l=0.5u    ; 10 x 25 ohm, sets 6 mA from vbd
-xrt2     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt3     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt4     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt5     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt6     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt7     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt8     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt9     tail    gnd     gnd  rppd  w=8u  l=0.5u
-xrt10    tail    gnd     gnd  rppd  w=8u  l=0.5u
+xrt1     tail    gnd     gnd  rppd  w=8u  l=0.65u   ; 12 x 30 ohm, 15 mV at 6 mA
+xrt2     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt3     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt4     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt5     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt6     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt7     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt8     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt9     tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt10    tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt11    tail    gnd     gnd  rppd  w=8u  l=0.65u
+xrt12    tail    gnd     gnd  rppd  w=8u  l=0.65u
 xct     tail    gnd     cap_cmim  w=35u  l=35u     ; 1.8 pF, even-order bypass
+
+* ---- bias replica ----
+* The mirror's trimmed current ib runs through a diode-connected 1/12 copy of
+* the pair with a 1/12 tail, so the search sets the driver current with the
+* output stage's.
+xqr1    ib      ib      tr      gnd  npn13G2  Nx=1   ; 250 uA each, the units' density
+xqr2    ib      ib      tr      gnd  npn13G2  Nx=1
+xrtr    tr      gnd     gnd  rppd  w=8u  l=0.65u   ; one tail unit
+xrbd    ib      vbd     gnd  rppd  w=2u  l=0.5u    ; 100 ohm into the balun centre tap
+xcbd    vbd     gnd     cap_cmim  w=35u  l=35u     ; 1.8 pF
 
 * ---- cascode base decoupling ----
 xcca    vcas    gnd     cap_cmim  w=20u  l=20u
@@ -48,6 +60,9 @@ xw_mn   mn      gnd     cparasitic c=4f
 xw_outp outp    gnd     cparasitic c=8f    ; to the interstage primary
 xw_outn outn    gnd     cparasitic c=8f
 xw_tail tail    gnd     cparasitic c=5f
+xw_ib   ib      gnd     cparasitic c=5f
+xw_tr   tr      gnd     cparasitic c=2f
+xw_vbd  vbd     gnd     cparasitic c=10f   ; to the balun centre tap
 xw_vcas vcas    gnd     cparasitic c=8f
 
 .ends driver

@@ -6,19 +6,19 @@
 
 * rf chain
 xbalun  rf_in drv_inp drv_inn vbd gnd                          balun_in
-xdrv    drv_inp drv_inn dp dn vcas vcc gnd                     driver
+xdrv    drv_inp drv_inn dp dn vcas vbd idrv vcc gnd            driver
 xis     dp dn cip cin vcc vbo gnd                              xfmr_is
-xcore   cip cin dp dn oap oan obp obn vbo vbd vbref vcas idet repc vcc gnd  core
+xcore   cip cin oap oan obp obn vbo vbref vcas repc idd icap vcc gnd  core
 xcomb   oap oan obp obn rf_out vcc gnd                         combiner
 
 * bias loop
 xcasc   vcas vref en vcc gnd                                   casc_bias
 xota    repc vref vbref ib_ota en vcc gnd                      ota
-xref    iu ib_ota idet en vcc gnd                              ref
+xref    iu ib_ota en vcc gnd                                   ref
 
 * quiescent current trim
 xdac    idac iu d0 d1 d2 d3 d4 vddl vcc gnd                    dac5
-xmir    idac repc icmp en vcc gnd                              mirror
+xmir    idac repc icmp idd icap idrv en vcc gnd                mirror
 xcomp   icmp iref cmp rdy en vddl gnd                          comp
 
 .ends pa26

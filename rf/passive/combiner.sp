@@ -36,6 +36,14 @@ kpb     lpb1    lpb2    {kh}
 kb1     lpb1    lsb     {kps}
 kb2     lpb2    lsb     {kps}
 
+* ---- odd-mode damping ----
+* The secondaries in series force equal currents, so the voltage split between
+* the pairs is held only by the magnetizing inductance, which the pairs' output
+* capacitance resonates. The resistors carry no current while the pairs swing
+* alike and damp the split that starts where one pair saturates first.
+xrbp    oap     obp     gnd  rppd  w=2u  l=0.5u    ; 100 ohm
+xrbn    oan     obn     gnd  rppd  w=2u  l=0.5u
+
 * ---- output tuning ----
 xco     out     gnd     cap_cmim  w=co_w  l=co_w
 
