@@ -2,16 +2,17 @@
 # Makefile  build and check pa26
 # ==============================================================================
 
-SIGNOFF ?= signoff
-PYTHON  ?= python3
-BUILD   := build
+SIGNOFF    ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+BUILD      := build
 
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all logic chain test check clean
+.PHONY: all logic layout figures chain test check clean
 
-all: logic
+all: logic layout
 
 # ------------------------------------------------------------------------------
 # Search logic for d_cosim
@@ -24,6 +25,20 @@ $(BUILD)/logic/trim_sar.vvp: $(SAR_SRC)
 	iverilog -g2012 -o $@ $(SAR_SRC)
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py $@
+
+figures: doc/figures/core_layout.png
+
+doc/figures/core_layout.png: $(BUILD)/layout/core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
+# ------------------------------------------------------------------------------
 # Benches and checks
 # ------------------------------------------------------------------------------
 
@@ -33,7 +48,7 @@ chain: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic test
+check: logic layout test
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
