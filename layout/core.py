@@ -64,7 +64,7 @@ BIAS_RIGHT = [
 BASE_CHAIN = ("2u", "1.3u", ["vbf", "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb"])
 
 # ---- capacitors: w, top plate, its channel, bottom plate, its channel ----
-CAP_TOP = [("cca", "30u", "vcas", "mid", "gnd", "top_gnd")]
+CAP_TOP = [("cca", "30u", "vcas", "strap", "gnd", "top_gnd")]
 CAP_BIAS_LEFT = [
     ("cbd", "35u", "vbd", "bias", "gnd", "bottom_gnd"),
     ("cbf", "20u", "vbf", "bias", "gnd", "bottom_gnd"),
@@ -84,23 +84,28 @@ CAP_BIAS_RIGHT = [
 CHANNELS = {
     "top_gnd":    [["gnd"]],
     "out":        [["oan", "obn"], ["oap", "obp"]],
-    "mid":        [["vcas"], ["ma_n", "mb_n"], ["ma_p", "mb_p"], ["repc"]],
-    "base":       [["inp"], ["inn"], ["rb"], ["tr"], ["ta", "tb"]],
+    "mid":        [["ma_n", "mb_n"], ["ma_p", "mb_p"], ["repc"]],
+    "base":       [["ta", "tb"], ["tr"], ["rb"], ["inp"], ["inn"]],
     "ground":     [["gnd"]],
     "bias":       [["vcc"], ["vbref", "xd"], ["vbf"], ["tt", "dc"], ["vbo"],
                    ["dtp"], ["dtn"], ["idet"], ["rb1"], ["vbd", "rb"]],
     "bottom_gnd": [["gnd"]],
 }
 TRACK_WIDTH = {"oap": 3.0, "oan": 3.0, "obp": 3.0, "obn": 3.0, "gnd": 3.0,
-               "ma_p": 2.0, "ma_n": 2.0, "mb_p": 2.0, "mb_n": 2.0, "vcas": 2.0,
-               "inp": 2.0, "inn": 2.0, "ta": 3.0, "tb": 3.0, "tr": 1.5, "vbo": 1.5,
+               "ma_p": 1.5, "ma_n": 1.5, "mb_p": 1.5, "mb_n": 1.5,
+               "inp": 1.2, "inn": 1.2, "ta": 3.0, "tb": 3.0, "tr": 1.5, "vbo": 1.5,
                "vbf": 1.2, "vcc": 1.2}
-TRACK_GAP     = 0.6
+TRACK_GAP     = {"base": 2.0, "mid": 2.0, "out": 1.5}   # elsewhere 0.6
 CHANNEL_EDGE  = 1.0
 
 # ---- bands from top to bottom ----
 BANDS = ["top_gnd", "cap_top", "out", "cascode", "mid", "ce", "base", "tail",
          "ground", "bias_row", "bias", "cap_bias", "bottom_gnd"]
+
+# ---- cascode bases on a Metal5 strap over their row, local y span ----
+# The strap keeps vcas out of the channel, where its crossings with the
+# cascode emitters added about 60 fF to each ma_ and mb_ net.
+STRAPS = {"vcas": ("cascode", -2.4, -0.9)}
 
 # ---- nets joined at the sides ----
 RISERS = {"gnd": ("left", "right"), "rb": ("right",)}
@@ -263,9 +268,12 @@ def npn(nx, nets):
     half = STUB_WIDTH / 2
     collector = [box(x - half, collector_strip.bottom + 0.03, x + half, collector_strip.bottom + 0.58)
                  for x in fingers]
+    # Base and emitter stubs take alternate fingers, 1.5 um apart, since at the
+    # minimum spacing their coupling put about 40 fF from inp to the tail.
     base = [box(x + 0.6 - half, base_strip.bottom - 0.49, x + 0.6 + half, base_strip.top - 0.06)
-            for x in fingers]
-    emitter = [box(x - 0.6 - half, -0.55, x - 0.6 + half, 0.55) for x in fingers]
+            for x in fingers[::2]]
+    emitter_x = [x + 0.6 for x in fingers[1::2]] if nx > 1 else [-0.6]
+    emitter = [box(x - half, -0.55, x + half, 0.55) for x in emitter_x]
     terminals = [Terminal(nets[0], "M1", collector, collector_strip),
                  Terminal(nets[1], "M1", base, base_strip),
                  Terminal(nets[2], "M2", emitter, emitter_strip)]
@@ -453,8 +461,8 @@ for band in BANDS:
             width = max(TRACK_WIDTH.get(net, 0.8) for net in level)
             for net in level:
                 track_y[(band, net)] = (y - width, y)
-            y -= width + TRACK_GAP
-        y += TRACK_GAP - CHANNEL_EDGE
+            y -= width + TRACK_GAP.get(band, 0.6)
+        y += TRACK_GAP.get(band, 0.6) - CHANNEL_EDGE
     elif band in cap_rows:
         height = max(cap.width for cap in cap_rows[band]) + 1.2
         row_origin[band] = y - 1.0 - height / 2
@@ -518,11 +526,21 @@ for net in chain_nets:
     first, second = ends
     rect("M1", box(first.strip.left, first.strip.bottom, second.strip.right, first.strip.top), net)
 
+strap_x = {}
 for row in ROW_CHANNELS:
     for part in rows[row]:
         for terminal in part.terminals:
-            if terminal.net not in chain_nets:
+            if STRAPS.get(terminal.net, ("",))[0] == row:
+                for pad in terminal.pads:
+                    stack(terminal.layer, "M5", pad, terminal.net)
+                    strap_x.setdefault(terminal.net, []).extend([pad.left, pad.right])
+            elif terminal.net not in chain_nets:
                 connect(row, terminal)
+
+for net, (row, low, high) in STRAPS.items():
+    track_y[("strap", net)] = (row_origin[row] + low, row_origin[row] + high)
+    rect("M5", box(min(strap_x[net]) - 0.5, row_origin[row] + low,
+                   max(strap_x[net]) + 0.5, row_origin[row] + high), net)
 
 # ==============================================================================
 # Capacitor landings
@@ -531,6 +549,8 @@ for row in ROW_CHANNELS:
 
 def landing_fits(cap, plate_net, channel, x):
     low, high = track_y[(channel, plate_net)]
+    if channel == "strap":
+        return clear("TM1", box(x - TM1_WIDTH / 2, low - 0.45, x + TM1_WIDTH / 2, cap.top_plate.top), plate_net)
     island = box(x - 0.5, (low + high) / 2 - 0.5, x + 0.5, (low + high) / 2 + 0.5)
     pad = box(x - 0.5, min(low, island.bottom), x + 0.5, max(high, island.top))
     if not clear("M4", pad, plate_net):
@@ -562,6 +582,10 @@ def land(cap, plate_net, channel, preferred):
 def draw_landing(cap, plate_net, channel, x):
     low, high = track_y[(channel, plate_net)]
     middle_y = (low + high) / 2
+    if channel == "strap":
+        rect("TM1", box(x - TM1_WIDTH / 2, low - 0.45, x + TM1_WIDTH / 2, cap.top_plate.top), plate_net)
+        cuts("TV1", box(x - 0.5, low, x + 0.5, high), TOPVIA_SIZE, TOPVIA_SPACE, 0.1)
+        return
     if plate_net == cap.top_net:
         island = box(x - 0.5, middle_y - 0.5, x + 0.5, middle_y + 0.5)
         rect("M5", island, plate_net)
@@ -629,9 +653,9 @@ def place_twins(cap, twin, x, y):
     raise RuntimeError(f"no landing for {cap.name}")
 
 
-# ---- tail bypass caps ----
+# ---- tail bypass caps, landing off the pair's centre line ----
 for cap, x in tail_caps:
-    place_cap(cap, x, row_origin["tail"] - cap.width / 2, x + cap.width / 2)
+    place_cap(cap, x, row_origin["tail"] - cap.width / 2, x + cap.width / 2 + slot_width / 2 - 3.3)
 
 # ---- neutralization over the output row, mirrored about each pair's centre ----
 NEUTRAL_NETS = {"a": (("inp", "ma_n"), ("inn", "ma_p")), "b": (("inn", "mb_p"), ("inp", "mb_n"))}
@@ -716,6 +740,9 @@ for net, area in risers:
 
 for net in PORTS:
     spans = [(channel, span) for (channel, name), span in track_x.items() if name == net]
+    if net in STRAPS:
+        low, high = track_y[("strap", net)]
+        label("M5", net, (min(strap_x[net]) + max(strap_x[net])) / 2, (low + high) / 2)
     if not spans:
         continue
     channel, (left, right) = spans[0]
