@@ -179,3 +179,54 @@ Figures name the bench and corner that produced them.
    the transient as ``tran 2n $&t_stop``, with the same number of time points
    as a literal stop time. Both decks now give the stop time on a ``.tran``
    line and start it once with ``run``.
+
+4. Failures in the layout
+-------------------------
+
+4.1 Wire loads refused by LVS
+   The first LVS run refused the schematic, because the estimated wire loads
+   (cparasitic) are ideal elements that can't be drawn. They were deleted
+   from the core's schematic, since extraction now supplies the wiring
+   capacitance.
+
+4.2 Kit substrate tie misread by Magic
+   With the kit's ptap1 cell in a two-transistor test cell, Magic put the
+   nearest npn13G2's collector on the substrate and read its emitter as
+   50 nm long, so LVS reported the collector and emitter ports shorted. The
+   ptap1 cell carries a Substrate-layer (40/0) shape and a sub! label. A tie
+   drawn from Activ, pSD, Cont and Metal1 extracted correctly, so the core's
+   ties are drawn that way, under the ground risers at both sides.
+
+4.3 Instance mirrored instead of moved
+   ``db.DTrans(0, 8)`` reads two integers as a rotation and a mirror flag, so
+   a test resistor was mirrored in place instead of moved by 8 um, and LVS
+   found it on the wrong nets. Every placement now gives its displacement as
+   a ``DVector``.
+
+4.4 TopVia1 enclosure
+   The first DRC of the core gave 15 TV1.d errors. The TopMetal1 straps from
+   the capacitor top plates ended 0.1 um past their landing, which left
+   0.39 um of TopMetal1 around the TopVia1 against 0.42 um. The straps now
+   run 0.25 um past the landing, and 0.45 um past the vcas strap, where the
+   same error came back once the strap was added.
+
+4.5 Wiring capacitance far above the estimates
+   The first extraction gave 208 fF on inp and 143 fF on ma_p, against the
+   20 and 6 fF that the schematic had estimated (1941 fF in all). Most of it
+   was coupling to nets that are grounded at RF: the cascode emitter stubs
+   crossing and running beside the vcas track (55 to 67 fF on each ma_ and
+   mb_ net), base stubs beside emitter stubs at minimum spacing (56 fF from
+   inp to each tail) and long tracks 0.6 um apart (36 to 47 fF between
+   neighbours). vcas now runs on a Metal5 strap over the cascodes, base and
+   emitter stubs take alternate fingers 1.5 um apart, the tail tracks sit
+   next to the output row and long tracks are 2 um apart. The extraction now
+   gives 120 fF on inp, 79 fF on ma_p and 1414 fF in all. The output row is
+   516 um long, so these are still several times the estimates, and the
+   chain has not yet been simulated with the extracted core.
+
+4.6 Ratio bench operating point at the hot corners
+   The core's ratio bench first drove vbref from an unbounded 100 kohm
+   transresistance, which started the operating point near 100 V at zero
+   replica current. The self-heating nodes then received NaN, and every
+   homotopy failed at slow_hot and fast_hot. The drive is now limited to
+   1.2 to 2.4 V by a tanh, and every corner converges in about a second.
