@@ -230,3 +230,10 @@ Figures name the bench and corner that produced them.
    replica current. The self-heating nodes then received NaN, and every
    homotopy failed at slow_hot and fast_hot. The drive is now limited to
    1.2 to 2.4 V by a tanh, and every corner converges in about a second.
+
+4.7 Metal4 notch between landings of one net
+   Once mirrored caps were made to land on mirrored spots, a tail cap's
+   ground landing came to sit 0.2 um from a tail resistor's ground stub, and
+   DRC gave M4.b and M4.e errors at both tails. The script's clearance test
+   had let shapes of one net come as close as they liked. Such shapes must
+   now either join or keep the full spacing.

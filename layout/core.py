@@ -168,7 +168,12 @@ def rect(layer, area, net=None):
 def clear(layer, area, net):
     margin = SPACE[layer]
     grown = area.enlarged(margin - 0.001, margin - 0.001)
-    return not any(other != net and grown.overlaps(shape) for shape, other in drawn[layer])
+    for shape, other in drawn[layer]:
+        if grown.overlaps(shape):
+            # a shape of the same net must join, since a near miss is a notch
+            if other != net or not (area.overlaps(shape) or area.touches(shape)):
+                return False
+    return True
 
 
 def cuts(layer, area, size, space, enclosure):
@@ -571,11 +576,15 @@ def land(cap, plate_net, channel, preferred):
         lowest, highest = cap.top_plate.left + TM1_WIDTH / 2, cap.top_plate.right - TM1_WIDTH / 2
     else:
         lowest, highest = cap.plate.left + 0.5, cap.plate.right - 0.5
-    steps = int((highest - lowest) / 0.05) + 1
-    candidates = sorted((snap(lowest + k * 0.05) for k in range(steps)), key=lambda x: abs(x - preferred))
-    for x in candidates:
-        if landing_fits(cap, plate_net, channel, x):
-            return x
+    # Candidates step out from the preferred spot, to the left first on the right
+    # of the centre line, so that mirrored caps land on mirrored spots.
+    signs = (-1, 1) if preferred > middle else (1, -1)
+    steps = int(max(abs(preferred - lowest), abs(highest - preferred)) / 0.05) + 1
+    for k in range(steps):
+        for sign in signs:
+            x = snap(preferred + sign * k * 0.05)
+            if lowest <= x <= highest and landing_fits(cap, plate_net, channel, x):
+                return x
     return None
 
 
@@ -655,7 +664,9 @@ def place_twins(cap, twin, x, y):
 
 # ---- tail bypass caps, landing off the pair's centre line ----
 for cap, x in tail_caps:
-    place_cap(cap, x, row_origin["tail"] - cap.width / 2, x + cap.width / 2 + slot_width / 2 - 3.3)
+    offset = slot_width / 2 - 3.3
+    centre = x + cap.width / 2
+    place_cap(cap, x, row_origin["tail"] - cap.width / 2, centre - offset if centre > middle else centre + offset)
 
 # ---- neutralization over the output row, mirrored about each pair's centre ----
 NEUTRAL_NETS = {"a": (("inp", "ma_n"), ("inn", "ma_p")), "b": (("inn", "mb_p"), ("inp", "mb_n"))}
