@@ -4,135 +4,148 @@
 
 .subckt core inp inn oap oan obp obn vbo vbref vcas repc idd icap vcc gnd
 
-.param cn_w   = 3.25u   ; neutralization, 16 fF, about Cbc of sixteen units
+.param cn_w   = 1.6u    ; neutralization, 4 fF a group
 .param cc_w   = 8u      ; detector coupling from the pair bases
 .param cd_w   = 5u      ; detector divider to ground
 
-* ---- output pairs, common-emitter units ----
-* Sixteen Nx=1 units a side at 125 uA keep fT near its peak slope, so the
-* phase moves less with the class-AB current than with larger units.
-xqo1    ma_p    inp     ta      gnd  npn13G2  Nx=1 ; 125 uA quiescent, pair A plus
-xqo2    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo3    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo4    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo5    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo6    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo7    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo8    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo9    ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo10   ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo11   ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo12   ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo13   ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo14   ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo15   ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo16   ma_p    inp     ta      gnd  npn13G2  Nx=1
-xqo17   ma_n    inn     ta      gnd  npn13G2  Nx=1 ; 125 uA quiescent, pair A minus
-xqo18   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo19   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo20   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo21   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo22   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo23   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo24   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo25   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo26   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo27   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo28   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo29   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo30   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo31   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo32   ma_n    inn     ta      gnd  npn13G2  Nx=1
-xqo33   mb_p    inp     tb      gnd  npn13G2  Nx=1 ; 125 uA quiescent, pair B plus
-xqo34   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo35   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo36   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo37   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo38   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo39   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo40   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo41   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo42   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo43   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo44   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo45   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo46   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo47   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo48   mb_p    inp     tb      gnd  npn13G2  Nx=1
-xqo49   mb_n    inn     tb      gnd  npn13G2  Nx=1 ; 125 uA quiescent, pair B minus
-xqo50   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo51   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo52   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo53   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo54   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo55   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo56   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo57   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo58   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo59   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo60   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo61   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo62   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo63   mb_n    inn     tb      gnd  npn13G2  Nx=1
-xqo64   mb_n    inn     tb      gnd  npn13G2  Nx=1
+* ---- output pairs ----
+* Each Nx=2 cascode sits on its own four Nx=1 units, so every cascode emitter
+* node stays local. The units run at 125 uA, where fT is still climbing, so
+* the phase moves less with the class-AB current than with larger units.
+xqc1    oap     vcas    ma_p1   gnd  npn13G2  Nx=2 ; 2 mA quiescent, about 20 mA peak a side
+xqo1    ma_p1   inp     ta      gnd  npn13G2  Nx=1 ; 125 uA quiescent
+xqo2    ma_p1   inp     ta      gnd  npn13G2  Nx=1
+xqo3    ma_p1   inp     ta      gnd  npn13G2  Nx=1
+xqo4    ma_p1   inp     ta      gnd  npn13G2  Nx=1
+xqc2    oap     vcas    ma_p2   gnd  npn13G2  Nx=2
+xqo5    ma_p2   inp     ta      gnd  npn13G2  Nx=1
+xqo6    ma_p2   inp     ta      gnd  npn13G2  Nx=1
+xqo7    ma_p2   inp     ta      gnd  npn13G2  Nx=1
+xqo8    ma_p2   inp     ta      gnd  npn13G2  Nx=1
+xqc3    oap     vcas    ma_p3   gnd  npn13G2  Nx=2
+xqo9    ma_p3   inp     ta      gnd  npn13G2  Nx=1
+xqo10   ma_p3   inp     ta      gnd  npn13G2  Nx=1
+xqo11   ma_p3   inp     ta      gnd  npn13G2  Nx=1
+xqo12   ma_p3   inp     ta      gnd  npn13G2  Nx=1
+xqc4    oap     vcas    ma_p4   gnd  npn13G2  Nx=2
+xqo13   ma_p4   inp     ta      gnd  npn13G2  Nx=1
+xqo14   ma_p4   inp     ta      gnd  npn13G2  Nx=1
+xqo15   ma_p4   inp     ta      gnd  npn13G2  Nx=1
+xqo16   ma_p4   inp     ta      gnd  npn13G2  Nx=1
+xqc5    oan     vcas    ma_n1   gnd  npn13G2  Nx=2
+xqo17   ma_n1   inn     ta      gnd  npn13G2  Nx=1
+xqo18   ma_n1   inn     ta      gnd  npn13G2  Nx=1
+xqo19   ma_n1   inn     ta      gnd  npn13G2  Nx=1
+xqo20   ma_n1   inn     ta      gnd  npn13G2  Nx=1
+xqc6    oan     vcas    ma_n2   gnd  npn13G2  Nx=2
+xqo21   ma_n2   inn     ta      gnd  npn13G2  Nx=1
+xqo22   ma_n2   inn     ta      gnd  npn13G2  Nx=1
+xqo23   ma_n2   inn     ta      gnd  npn13G2  Nx=1
+xqo24   ma_n2   inn     ta      gnd  npn13G2  Nx=1
+xqc7    oan     vcas    ma_n3   gnd  npn13G2  Nx=2
+xqo25   ma_n3   inn     ta      gnd  npn13G2  Nx=1
+xqo26   ma_n3   inn     ta      gnd  npn13G2  Nx=1
+xqo27   ma_n3   inn     ta      gnd  npn13G2  Nx=1
+xqo28   ma_n3   inn     ta      gnd  npn13G2  Nx=1
+xqc8    oan     vcas    ma_n4   gnd  npn13G2  Nx=2
+xqo29   ma_n4   inn     ta      gnd  npn13G2  Nx=1
+xqo30   ma_n4   inn     ta      gnd  npn13G2  Nx=1
+xqo31   ma_n4   inn     ta      gnd  npn13G2  Nx=1
+xqo32   ma_n4   inn     ta      gnd  npn13G2  Nx=1
+xqc9    obp     vcas    mb_p1   gnd  npn13G2  Nx=2
+xqo33   mb_p1   inp     tb      gnd  npn13G2  Nx=1
+xqo34   mb_p1   inp     tb      gnd  npn13G2  Nx=1
+xqo35   mb_p1   inp     tb      gnd  npn13G2  Nx=1
+xqo36   mb_p1   inp     tb      gnd  npn13G2  Nx=1
+xqc10   obp     vcas    mb_p2   gnd  npn13G2  Nx=2
+xqo37   mb_p2   inp     tb      gnd  npn13G2  Nx=1
+xqo38   mb_p2   inp     tb      gnd  npn13G2  Nx=1
+xqo39   mb_p2   inp     tb      gnd  npn13G2  Nx=1
+xqo40   mb_p2   inp     tb      gnd  npn13G2  Nx=1
+xqc11   obp     vcas    mb_p3   gnd  npn13G2  Nx=2
+xqo41   mb_p3   inp     tb      gnd  npn13G2  Nx=1
+xqo42   mb_p3   inp     tb      gnd  npn13G2  Nx=1
+xqo43   mb_p3   inp     tb      gnd  npn13G2  Nx=1
+xqo44   mb_p3   inp     tb      gnd  npn13G2  Nx=1
+xqc12   obp     vcas    mb_p4   gnd  npn13G2  Nx=2
+xqo45   mb_p4   inp     tb      gnd  npn13G2  Nx=1
+xqo46   mb_p4   inp     tb      gnd  npn13G2  Nx=1
+xqo47   mb_p4   inp     tb      gnd  npn13G2  Nx=1
+xqo48   mb_p4   inp     tb      gnd  npn13G2  Nx=1
+xqc13   obn     vcas    mb_n1   gnd  npn13G2  Nx=2
+xqo49   mb_n1   inn     tb      gnd  npn13G2  Nx=1
+xqo50   mb_n1   inn     tb      gnd  npn13G2  Nx=1
+xqo51   mb_n1   inn     tb      gnd  npn13G2  Nx=1
+xqo52   mb_n1   inn     tb      gnd  npn13G2  Nx=1
+xqc14   obn     vcas    mb_n2   gnd  npn13G2  Nx=2
+xqo53   mb_n2   inn     tb      gnd  npn13G2  Nx=1
+xqo54   mb_n2   inn     tb      gnd  npn13G2  Nx=1
+xqo55   mb_n2   inn     tb      gnd  npn13G2  Nx=1
+xqo56   mb_n2   inn     tb      gnd  npn13G2  Nx=1
+xqc15   obn     vcas    mb_n3   gnd  npn13G2  Nx=2
+xqo57   mb_n3   inn     tb      gnd  npn13G2  Nx=1
+xqo58   mb_n3   inn     tb      gnd  npn13G2  Nx=1
+xqo59   mb_n3   inn     tb      gnd  npn13G2  Nx=1
+xqo60   mb_n3   inn     tb      gnd  npn13G2  Nx=1
+xqc16   obn     vcas    mb_n4   gnd  npn13G2  Nx=2
+xqo61   mb_n4   inn     tb      gnd  npn13G2  Nx=1
+xqo62   mb_n4   inn     tb      gnd  npn13G2  Nx=1
+xqo63   mb_n4   inn     tb      gnd  npn13G2  Nx=1
+xqo64   mb_n4   inn     tb      gnd  npn13G2  Nx=1
 
-* ---- output pairs, cascode devices ----
-xqc1    oap     vcas    ma_p    gnd  npn13G2  Nx=2 ; 8 Nx a side, 2 mA quiescent, 20 mA peak
-xqc2    oap     vcas    ma_p    gnd  npn13G2  Nx=2
-xqc3    oap     vcas    ma_p    gnd  npn13G2  Nx=2
-xqc4    oap     vcas    ma_p    gnd  npn13G2  Nx=2
-xqc5    oan     vcas    ma_n    gnd  npn13G2  Nx=2
-xqc6    oan     vcas    ma_n    gnd  npn13G2  Nx=2
-xqc7    oan     vcas    ma_n    gnd  npn13G2  Nx=2
-xqc8    oan     vcas    ma_n    gnd  npn13G2  Nx=2
-xqc9    obp     vcas    mb_p    gnd  npn13G2  Nx=2
-xqc10   obp     vcas    mb_p    gnd  npn13G2  Nx=2
-xqc11   obp     vcas    mb_p    gnd  npn13G2  Nx=2
-xqc12   obp     vcas    mb_p    gnd  npn13G2  Nx=2
-xqc13   obn     vcas    mb_n    gnd  npn13G2  Nx=2
-xqc14   obn     vcas    mb_n    gnd  npn13G2  Nx=2
-xqc15   obn     vcas    mb_n    gnd  npn13G2  Nx=2
-xqc16   obn     vcas    mb_n    gnd  npn13G2  Nx=2
+* ---- neutralization, base to opposite cascode emitter ----
+xcnap1  inp     ma_n1  cap_cmim  w=cn_w  l=cn_w   ; 4 fF, about Cbc of four units
+xcnan1  inn     ma_p1  cap_cmim  w=cn_w  l=cn_w
+xcnap2  inp     ma_n2  cap_cmim  w=cn_w  l=cn_w
+xcnan2  inn     ma_p2  cap_cmim  w=cn_w  l=cn_w
+xcnap3  inp     ma_n3  cap_cmim  w=cn_w  l=cn_w
+xcnan3  inn     ma_p3  cap_cmim  w=cn_w  l=cn_w
+xcnap4  inp     ma_n4  cap_cmim  w=cn_w  l=cn_w
+xcnan4  inn     ma_p4  cap_cmim  w=cn_w  l=cn_w
+xcnbp1  inp     mb_n1  cap_cmim  w=cn_w  l=cn_w
+xcnbn1  inn     mb_p1  cap_cmim  w=cn_w  l=cn_w
+xcnbp2  inp     mb_n2  cap_cmim  w=cn_w  l=cn_w
+xcnbn2  inn     mb_p2  cap_cmim  w=cn_w  l=cn_w
+xcnbp3  inp     mb_n3  cap_cmim  w=cn_w  l=cn_w
+xcnbn3  inn     mb_p3  cap_cmim  w=cn_w  l=cn_w
+xcnbp4  inp     mb_n4  cap_cmim  w=cn_w  l=cn_w
+xcnbn4  inn     mb_p4  cap_cmim  w=cn_w  l=cn_w
 
-* ---- neutralization, base to opposite collector ----
-xcna1   inp     ma_n    cap_cmim  w=cn_w  l=cn_w
-xcna2   inn     ma_p    cap_cmim  w=cn_w  l=cn_w
-xcnb1   inp     mb_n    cap_cmim  w=cn_w  l=cn_w
-xcnb2   inn     mb_p    cap_cmim  w=cn_w  l=cn_w
-
-* ---- tails, equal rppd units ----
-xrta1    ta      gnd     gnd  rppd  w=4u  l=2.13u ; 16 x 156 ohm, 1.5 Vt at 4 mA
-xrta2    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta3    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta4    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta5    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta6    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta7    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta8    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta9    ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta10   ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta11   ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta12   ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta13   ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta14   ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta15   ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrta16   ta      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb1    tb      gnd     gnd  rppd  w=4u  l=2.13u ; 16 x 156 ohm, 1.5 Vt at 4 mA
-xrtb2    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb3    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb4    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb5    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb6    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb7    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb8    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb9    tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb10   tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb11   tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb12   tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb13   tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb14   tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb15   tb      gnd     gnd  rppd  w=4u  l=2.13u
-xrtb16   tb      gnd     gnd  rppd  w=4u  l=2.13u
+* ---- tails, equal rsil units ----
+* Silicided poly rises about as fast as Vt, so the tails' drop stays near
+* 1.5 Vt from cold to hot and the class-AB dip changes little with temperature.
+xrta1    ta      gnd     gnd  rsil  w=1u  l=21.4u ; 16 x 156 ohm, 1.5 Vt at 4 mA
+xrta2    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta3    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta4    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta5    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta6    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta7    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta8    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta9    ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta10   ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta11   ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta12   ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta13   ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta14   ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta15   ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrta16   ta      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb1    tb      gnd     gnd  rsil  w=1u  l=21.4u ; 16 x 156 ohm, 1.5 Vt at 4 mA
+xrtb2    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb3    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb4    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb5    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb6    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb7    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb8    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb9    tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb10   tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb11   tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb12   tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb13   tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb14   tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb15   tb      gnd     gnd  rsil  w=1u  l=21.4u
+xrtb16   tb      gnd     gnd  rsil  w=1u  l=21.4u
 xcta    ta      gnd     cap_cmim  w=30u  l=30u     ; 1.35 pF, 2.2 ohm at 53 GHz
 xctb    tb      gnd     cap_cmim  w=30u  l=30u
 
@@ -164,43 +177,43 @@ xqr21   repc    rb      tr      gnd  npn13G2  Nx=1
 xqr22   repc    rb      tr      gnd  npn13G2  Nx=1
 xqr23   repc    rb      tr      gnd  npn13G2  Nx=1
 xqr24   repc    rb      tr      gnd  npn13G2  Nx=1
-xrtr1   tr      gnd     gnd  rppd  w=4u  l=2.13u ; 12 x 156 ohm, 1.5 Vt at 3 mA
-xrtr2   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr3   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr4   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr5   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr6   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr7   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr8   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr9   tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr10  tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr11  tr      gnd     gnd  rppd  w=4u  l=2.13u
-xrtr12  tr      gnd     gnd  rppd  w=4u  l=2.13u
+xrtr1   tr      gnd     gnd  rsil  w=1u  l=21.4u ; 12 x 156 ohm, 1.5 Vt at 3 mA
+xrtr2   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr3   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr4   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr5   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr6   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr7   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr8   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr9   tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr10  tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr11  tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr12  tr      gnd     gnd  rsil  w=1u  l=21.4u
 xctr    tr      gnd     cap_cmim  w=25u  l=25u
-xrrb1   vbf     rb1     gnd  rppd  w=4u  l=0.5u   ; 8 x 50 ohm
-xrrb2   rb1     rb2     gnd  rppd  w=4u  l=0.5u
-xrrb3   rb2     rb3     gnd  rppd  w=4u  l=0.5u
-xrrb4   rb3     rb4     gnd  rppd  w=4u  l=0.5u
-xrrb5   rb4     rb5     gnd  rppd  w=4u  l=0.5u
-xrrb6   rb5     rb6     gnd  rppd  w=4u  l=0.5u
-xrrb7   rb6     rb7     gnd  rppd  w=4u  l=0.5u
-xrrb8   rb7     rb      gnd  rppd  w=4u  l=0.5u
+xrrb1   vbf     rb1     gnd  rsil  w=1u  l=6u     ; 8 x 50 ohm
+xrrb2   rb1     rb2     gnd  rsil  w=1u  l=6u
+xrrb3   rb2     rb3     gnd  rsil  w=1u  l=6u
+xrrb4   rb3     rb4     gnd  rsil  w=1u  l=6u
+xrrb5   rb4     rb5     gnd  rsil  w=1u  l=6u
+xrrb6   rb5     rb6     gnd  rsil  w=1u  l=6u
+xrrb7   rb6     rb7     gnd  rsil  w=1u  l=6u
+xrrb8   rb7     rb      gnd  rsil  w=1u  l=6u
 xcrb    rb      gnd     cap_cmim  w=35u  l=35u     ; 1.8 pF, filter corner near 220 MHz
 
 * ---- bias follower and isolation ----
-xqf      vcc     vbref   vbf     gnd  npn13G2  Nx=4   ; about 1.3 mA, low source impedance for vbo
+xqf      vcc     vbref   vbf     gnd  npn13G2  Nx=6   ; about 1.3 mA, low source impedance for vbo
 xrpd    vbf     gnd     gnd  rppd  w=1u  l=3.6u    ; 1 kohm, above the detector cap
-xri1    vbf     ri1     gnd  rppd  w=4u  l=0.5u   ; R_iso, 3 x 50 ohm
-xri2    ri1     ri2     gnd  rppd  w=4u  l=0.5u
-xri3    ri2     vbo     gnd  rppd  w=4u  l=0.5u
+xri1    vbf     ri1     gnd  rsil  w=1u  l=6u     ; R_iso, 3 x 50 ohm, tracks the tails
+xri2    ri1     ri2     gnd  rsil  w=1u  l=6u
+xri3    ri2     vbo     gnd  rsil  w=1u  l=6u
 xcbf    vbf     gnd     cap_cmim  w=20u  l=20u
 xcbo    vbo     gnd     cap_cmim  w=20u  l=20u     ; 0.6 pF, holds vbo against the 53 GHz detector current
 
 * ---- detector current sink ----
 * The sink takes from vbf what the detector returns through R_iso, so the
 * follower's current, and with it vbf and vbref, stays put under a held tone.
-xqt      vbf     vbo     tt      gnd  npn13G2  Nx=4   ; about 0.4 mA
-xrt     tt      gnd     gnd  rppd  w=2u  l=0.4u    ; 87 ohm, with re about R_iso
+xqt      vbf     vbo     tt      gnd  npn13G2  Nx=3   ; about 0.4 mA
+xrt     tt      gnd     gnd  rsil  w=1u  l=11.3u   ; 87 ohm, with re about R_iso
 
 * ---- envelope detector ----
 * The detector takes the pair bases, so it rectifies the same swing as the
@@ -252,30 +265,43 @@ xqdr8   vcc     idd     rb3     gnd  npn13G2  Nx=1
 xcca    vcas    gnd     cap_cmim  w=30u  l=30u
 
 * ---- wire loads ----
-xw_inp    inp     gnd     cparasitic c=25f
-xw_inn    inn     gnd     cparasitic c=25f
-xw_ma_p   ma_p    gnd     cparasitic c=8f
-xw_ma_n   ma_n    gnd     cparasitic c=8f
-xw_mb_p   mb_p    gnd     cparasitic c=8f
-xw_mb_n   mb_n    gnd     cparasitic c=8f
-xw_oap    oap     gnd     cparasitic c=10f
-xw_oan    oan     gnd     cparasitic c=10f
-xw_obp    obp     gnd     cparasitic c=10f
-xw_obn    obn     gnd     cparasitic c=10f
-xw_ta     ta      gnd     cparasitic c=10f
-xw_tb     tb      gnd     cparasitic c=10f
-xw_repc   repc    gnd     cparasitic c=10f
-xw_rb     rb      gnd     cparasitic c=5f
-xw_rb3    rb3     gnd     cparasitic c=3f
-xw_tr     tr      gnd     cparasitic c=5f
-xw_vbf    vbf     gnd     cparasitic c=10f
-xw_tt     tt      gnd     cparasitic c=3f
-xw_vbo    vbo     gnd     cparasitic c=15f
-xw_vbref  vbref   gnd     cparasitic c=5f
-xw_dtp    dtp     gnd     cparasitic c=3f
-xw_dtn    dtn     gnd     cparasitic c=3f
-xw_icap   icap    gnd     cparasitic c=5f
-xw_idd    idd     gnd     cparasitic c=5f
-xw_vcas   vcas    gnd     cparasitic c=15f
+* Estimates from the extraction of the drawn row; extraction replaces them.
+xw_inp     inp     gnd     cparasitic c=65f
+xw_inn     inn     gnd     cparasitic c=65f
+xw_ma_p1   ma_p1   gnd     cparasitic c=10f
+xw_ma_p2   ma_p2   gnd     cparasitic c=10f
+xw_ma_p3   ma_p3   gnd     cparasitic c=10f
+xw_ma_p4   ma_p4   gnd     cparasitic c=10f
+xw_ma_n1   ma_n1   gnd     cparasitic c=10f
+xw_ma_n2   ma_n2   gnd     cparasitic c=10f
+xw_ma_n3   ma_n3   gnd     cparasitic c=10f
+xw_ma_n4   ma_n4   gnd     cparasitic c=10f
+xw_mb_p1   mb_p1   gnd     cparasitic c=10f
+xw_mb_p2   mb_p2   gnd     cparasitic c=10f
+xw_mb_p3   mb_p3   gnd     cparasitic c=10f
+xw_mb_p4   mb_p4   gnd     cparasitic c=10f
+xw_mb_n1   mb_n1   gnd     cparasitic c=10f
+xw_mb_n2   mb_n2   gnd     cparasitic c=10f
+xw_mb_n3   mb_n3   gnd     cparasitic c=10f
+xw_mb_n4   mb_n4   gnd     cparasitic c=10f
+xw_oap     oap     gnd     cparasitic c=27f
+xw_oan     oan     gnd     cparasitic c=27f
+xw_obp     obp     gnd     cparasitic c=27f
+xw_obn     obn     gnd     cparasitic c=27f
+xw_ta      ta      gnd     cparasitic c=100f
+xw_tb      tb      gnd     cparasitic c=100f
+xw_tr      tr      gnd     cparasitic c=100f
+xw_repc    repc    gnd     cparasitic c=60f
+xw_rb      rb      gnd     cparasitic c=110f
+xw_rb3     rb3     gnd     cparasitic c=10f
+xw_vbf     vbf     gnd     cparasitic c=58f
+xw_tt      tt      gnd     cparasitic c=5f
+xw_vbo     vbo     gnd     cparasitic c=34f
+xw_vbref   vbref   gnd     cparasitic c=4f
+xw_dtp     dtp     gnd     cparasitic c=5f
+xw_dtn     dtn     gnd     cparasitic c=5f
+xw_icap    icap    gnd     cparasitic c=25f
+xw_idd     idd     gnd     cparasitic c=60f
+xw_vcas    vcas    gnd     cparasitic c=65f
 
 .ends core
