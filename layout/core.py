@@ -20,98 +20,113 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 # Unit tables
 # ==============================================================================
 
-# ---- output row: one cascode over each slot, pair B mirrors pair A ----
-CE_NX       = 4
-CASCODE_NX  = 8
-REPLICA_NX  = 1
-SLOT        = ["ce", "replica", "ce"]
-PAIR_A      = "p n n p p n n p"
-PAIR_GAP    = 4.0      # at each pair's centre line, for the neutralization caps
-CENTRE_GAP  = 4.0      # between the pairs
+# ---- output row: groups of four units under one cascode ----
+UNIT_NX     = 1
+CASCODE_NX  = 2
+PITCH       = 6.3
+GROUP       = ["ce", "ce", "replica", "ce", "ce"]
+PAIR_A      = "p n n p n p p n"   # equal first and second moments of p and n
+EXTRA_AT    = (1, 3, 5, 7)   # a replica unit before these groups
+CENTRE_GAP  = 2.0
 
-# ---- tails: net, units, w, l, bypass cap ----
-TAILS = [
-    ("ta", 8, "4u", "2.13u", "30u"),
-    ("tr", 2, "4u", "2.13u", "15u"),
-    ("tb", 8, "4u", "2.13u", "30u"),
-]
+# ---- tail resistors under each half's units: count, w, l ----
+TAIL_UNITS = {"t": (16, "4u", "2.13u"), "tr": (6, "4u", "2.13u")}
 
-# ---- neutralization: base to opposite collector ----
-NEUTRAL_W = "4.6u"
+# ---- bias row: r dummy, d diode, p and n detector; the right half mirrors ----
+DETECTOR_HALF = "r d p r d n n d r p d r"
+DETECTOR_NETS = {"p": ("icap", "dtp", "vbo"), "n": ("icap", "dtn", "vbo"),
+                 "d": ("idd", "idd", "vbf"), "r": ("vcc", "idd", "rb3")}
 
-# ---- detector row: p and n detector units, r dummy units ----
-DETECTOR    = "r p r n r n r p p r n r n r p r"
-DETECTOR_NX = 1
-
-# ---- bias row, left and right of the detector ----
-# npn: Nx, (collector, base, emitter); rppd: (w, l), (first, second), rotated
+# npn: Nx, (collector, base, emitter); rppd: (w, l), (first, second), turned
 BIAS_LEFT = [
-    ("npn",  "qf",   8,               ("vcc", "vbref", "vbf")),
-    ("rppd", "rpd",  ("2u", "2.04u"), ("vbf", "gnd"), False),
-    ("rppd", "riso", ("2u", "1.3u"),  ("vbf", "vbo"), False),
-    ("rppd", "rbd",  ("2u", "0.65u"), ("vbf", "vbd"), False),
-    ("npn",  "qt",   8,               ("vbf", "vbo", "tt")),
-    ("rppd", "rt",   ("2u", "1.1u"),  ("tt", "gnd"), False),
-    ("rppd", "rbp",  ("1u", "19u"),   ("dtp", "idet"), True),
+    ("npn",   "qf",   4,               ("vcc", "vbref", "vbf")),
+    ("rppd",  "rpd",  ("1u", "3.6u"),  ("vbf", "gnd"), False),
+    ("rppd",  "rt",   ("2.3u", "0.5u"), ("tt", "gnd"), False),
+    ("npn",   "qt",   4,               ("vbf", "vbo", "tt")),
+    ("chain", "riso", ("4u", "0.5u"),  ["vbf", "ri1", "ri2", "vbo"]),
+    ("rppd",  "rbp",  ("1u", "19u"),   ("dtp", "idd"), True),
 ]
 BIAS_RIGHT = [
-    ("rppd", "rbn",  ("1u", "19u"),   ("dtn", "idet"), True),
-    ("rppd", "rdc",  ("2u", "6u"),    ("dc", "vcc"), False),
-    ("rppd", "rxd",  ("1u", "18u"),   ("xd", "vcc"), True),
-    ("rppd", "roff", ("1u", "0.5u"),  ("idet", "xd"), True),
-    ("npn",  "qdd",  4,               ("xd", "xd", "vbf")),
+    ("rppd",  "rbn",  ("1u", "19u"),   ("dtn", "idd"), True),
+    ("chain", "rbase", ("4u", "0.5u"), ["vbf", "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb"]),
 ]
-BASE_CHAIN = ("2u", "1.3u", ["vbf", "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb"])
+CHAIN_TAPS = {"rb3"}
 
 # ---- capacitors: w, top plate, its channel, bottom plate, its channel ----
-CAP_TOP = [("cca", "30u", "vcas", "strap", "gnd", "top_gnd")]
+NEUTRAL_W = "3.25u"
+CAP_TAIL = {                 # centre as a fraction of the half row, from the middle
+    "cta":  (-0.5,  "30u", "ta",   "base",  "gnd", "upper"),
+    "ctb":  (0.5,   "30u", "tb",   "base",  "gnd", "upper"),
+    "cca":  (-0.22, "30u", "vcas", "strap", "gnd", "upper"),
+    "ccol": (0.22,  "35u", "icap", "upper", "gnd", "upper"),
+    "ctr":  (0.0,   "25u", "tr",   "base",  "gnd", "upper"),
+}
+CAP_COUPLING = ("ccp", "8u", "inp", "base", "dtp", "bias")
+COUPLING_TWIN = ("ccn", "inn", "dtn")
+CAP_DIVIDER = ("cdp", "5u", "dtp", "bias", "gnd", "bottom_gnd")
+DIVIDER_TWIN = ("cdn", "dtn", "gnd")
 CAP_BIAS_LEFT = [
-    ("cbd", "35u", "vbd", "bias", "gnd", "bottom_gnd"),
+    ("cbo", "20u", "vbo", "bias", "gnd", "bottom_gnd"),
     ("cbf", "20u", "vbf", "bias", "gnd", "bottom_gnd"),
-    ("cnd", "20u", "idet", "bias", "gnd", "bottom_gnd"),
 ]
-CAP_DETECTOR = [        # left of the centre line, mirrored to the right
-    ("cdp1", "12u", "dp", None, "dtp", "bias"),
-    ("cdp2", "3u", "dtp", "bias", "gnd", "bottom_gnd"),
-]
-CAP_MIRRORED = {"cdp1": ("cdn1", "dn", "dtn"), "cdp2": ("cdn2", "dtn", "gnd")}
 CAP_BIAS_RIGHT = [
-    ("cdc", "35u", "dc", "bias", "gnd", "bottom_gnd"),
-    ("crb", "35u", "rb", "bias", "gnd", "bottom_gnd"),
+    ("cxd", "20u", "idd", "bias", "gnd", "bottom_gnd"),
+    ("crb", "35u", "rb",  "bias", "gnd", "bottom_gnd"),
 ]
 
-# ---- channels, tracks from top to bottom; nets on one line share it ----
+# ---- channels, tracks from top to bottom with the gap below each ----
+# Nets on one line share the level on either side of the centre line.
 CHANNELS = {
-    "top_gnd":    [["gnd"]],
-    "out":        [["oan", "obn"], ["oap", "obp"]],
-    "mid":        [["ma_n", "mb_n"], ["ma_p", "mb_p"], ["repc"]],
-    "base":       [["ta", "tb"], ["tr"], ["rb"], ["inp"], ["inn"]],
-    "ground":     [["gnd"]],
-    "bias":       [["vcc"], ["vbref", "xd"], ["vbf"], ["tt", "dc"], ["vbo"],
-                   ["dtp"], ["dtn"], ["idet"], ["rb1"], ["vbd", "rb"]],
-    "bottom_gnd": [["gnd"]],
+    "out":        [(["oan", "obn"], 1.0), (["oap", "obp"], 0)],
+    "mid":        [(["repc"], 2.0), (["ma_p", "mb_p"], 1.2), (["ma_n", "mb_n"], 0)],
+    "base":       [(["inp"], 1.8), (["inn"], 1.8), (["tr"], 1.5), (["ta", "tb"], 1.5), (["rb"], 0)],
+    "tail_gnd":   [(["gnd"], 0)],
+    "upper":      [(["gnd"], 1.0), (["vcc"], 1.0), (["icap"], 0)],
+    "bias":       [(["vbo"], 2.0), (["dtp"], 0.8), (["dtn"], 0.8), (["idd"], 0.8), (["rb3"], 0.8),
+                   (["vbf"], 0.8), (["tt"], 0.8), (["vbref"], 0.8), (["rb"], 0)],
+    "bottom_gnd": [(["gnd"], 0)],
 }
-TRACK_WIDTH = {"oap": 3.0, "oan": 3.0, "obp": 3.0, "obn": 3.0, "gnd": 3.0,
-               "ma_p": 1.5, "ma_n": 1.5, "mb_p": 1.5, "mb_n": 1.5,
-               "inp": 1.2, "inn": 1.2, "ta": 3.0, "tb": 3.0, "tr": 1.5, "vbo": 1.5,
-               "vbf": 1.2, "vcc": 1.2}
-TRACK_GAP     = {"base": 2.0, "mid": 2.0, "out": 1.5}   # elsewhere 0.6
-CHANNEL_EDGE  = 1.0
+TRACK_WIDTH = {"oap": 2.0, "oan": 2.0, "obp": 2.0, "obn": 2.0, "gnd": 2.0,
+               "ta": 1.0, "tb": 1.0, "tr": 0.6, "vbf": 0.8, "vcc": 1.0, "icap": 0.6}
+NARROW = 0.32
+
+# ---- track layers, Metal3 elsewhere ----
+# Neighbouring tracks alternate between Metal3 and Metal4 wherever only
+# Metal2 stubs cross them, since tracks on different layers hardly couple.
+TRACK_LAYER = {"oap": "M4", "obp": "M4", "repc": "M4", "ma_n": "M4", "mb_n": "M4",
+               "inn": "M4", "tr": "M5", "ta": "M4", "tb": "M4"}
+
+# ---- tracks drawn to the same length, so both sides load alike ----
+BALANCED = [("base", "inp", "inn")]
+
+# ---- channel edges above and below, from the next band ----
+# Negative edges put the tracks over the free lower and upper ends of the
+# units, where no kit metal lies, so the stubs to them are short.
+CHANNEL_EDGE = {"out": (1.0, -2.78), "mid": (-1.0, -2.78), "base": (-2.33, 1.0)}
 
 # ---- bands from top to bottom ----
-BANDS = ["top_gnd", "cap_top", "out", "cascode", "mid", "ce", "base", "tail",
-         "ground", "bias_row", "bias", "cap_bias", "bottom_gnd"]
+BANDS = ["out", "cascode", "mid", "ce", "base", "tail", "tail_gnd", "tail_cap",
+         "upper", "bias_row", "bias", "cap_bias", "bottom_gnd"]
+ROW_CHANNELS = {"cascode": ("out", "mid"), "ce": ("mid", "base"),
+                "tail": ("base", "tail_gnd"), "bias_row": ("upper", "bias")}
 
-# ---- cascode bases on a Metal5 strap over their row, local y span ----
-# The strap keeps vcas out of the channel, where its crossings with the
-# cascode emitters added about 60 fF to each ma_ and mb_ net.
-STRAPS = {"vcas": ("cascode", -2.4, -0.9)}
+# ---- straps over a row: row, local y span, layer ----
+# The vcas strap keeps vcas out of the channel, where its crossings with the
+# cascode emitters added about 60 fF to each ma_ and mb_ net. The tails run
+# over their own units, so no emitter stub runs beside a base stub.
+STRAPS = {"vcas": ("cascode", -2.4, -0.9, "M5"),
+          "ta":   ("ce", -0.275, 0.275, "M5"),
+          "tb":   ("ce", -0.275, 0.275, "M5")}
+
+# ---- strap to track links, at the outer edge of every other group ----
+LINKED = {"ta": "base", "tb": "base"}
+LINK_EVERY = 2
 
 # ---- nets joined at the sides ----
 RISERS = {"gnd": ("left", "right"), "rb": ("right",)}
 
-PORTS = ["inp", "inn", "dp", "dn", "oap", "oan", "obp", "obn", "vbo", "vbd",
-         "vbref", "vcas", "idet", "repc", "vcc", "gnd"]
+PORTS = ["inp", "inn", "oap", "oan", "obp", "obn", "vbo", "vbref", "vcas", "repc",
+         "idd", "icap", "vcc", "gnd"]
 
 # ==============================================================================
 # Layers and rules
@@ -132,6 +147,7 @@ TM1_WIDTH  = 1.64
 STUB_WIDTH = 0.36
 FINGER     = 1.85
 GRID       = 0.005
+MIN_AREA   = 0.145
 
 # ==============================================================================
 # Drawing helpers
@@ -228,8 +244,9 @@ def shapes_of(cell, layer):
 # ==============================================================================
 
 class Terminal:
-    def __init__(self, net, layer, pads, strip=None):
+    def __init__(self, net, layer, pads, strip=None, over_emitter=False):
         self.net, self.layer, self.pads, self.strip = net, layer, pads, strip
+        self.over_emitter = over_emitter
 
 
 def orientation(rotation, mirror, x=0.0, y=0.0):
@@ -259,7 +276,7 @@ class Part:
         self.trans = orientation(self.rotation, self.mirror, x, y)
         top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
         self.terminals = [Terminal(t.net, t.layer, [p.transformed(self.trans) for p in t.pads],
-                                   t.strip.transformed(self.trans))
+                                   t.strip.transformed(self.trans), t.over_emitter)
                           for t in self.local_terminals]
         return self
 
@@ -273,13 +290,13 @@ def npn(nx, nets):
     half = STUB_WIDTH / 2
     collector = [box(x - half, collector_strip.bottom + 0.03, x + half, collector_strip.bottom + 0.58)
                  for x in fingers]
-    # Base and emitter stubs take alternate fingers, 1.5 um apart, since at the
-    # minimum spacing their coupling put about 40 fF from inp to the tail.
+    # Base and emitter stubs sit 1.2 um apart or more, since at the minimum
+    # spacing their coupling put about 40 fF from inp to the tail.
     base = [box(x + 0.6 - half, base_strip.bottom - 0.49, x + 0.6 + half, base_strip.top - 0.06)
             for x in fingers[::2]]
     emitter_x = [x + 0.6 for x in fingers[1::2]] if nx > 1 else [-0.6]
     emitter = [box(x - half, -0.55, x + half, 0.55) for x in emitter_x]
-    terminals = [Terminal(nets[0], "M1", collector, collector_strip),
+    terminals = [Terminal(nets[0], "M1", collector, collector_strip, True),
                  Terminal(nets[1], "M1", base, base_strip),
                  Terminal(nets[2], "M2", emitter, emitter_strip)]
     extent = db.DBox()
@@ -343,116 +360,134 @@ class Cap:
 # Placement of the rows
 # ==============================================================================
 
-def unit_width(nx):
-    return (nx - 1) * FINGER + 6.6
-
-
 slots = PAIR_A.split()
-slot_width = sum(unit_width(CE_NX if kind == "ce" else REPLICA_NX) for kind in SLOT)
-pair_width = len(slots) * slot_width + PAIR_GAP
+group_width = len(GROUP) * PITCH
+pair_width = len(slots) * group_width + len(EXTRA_AT) * PITCH
 middle = pair_width + CENTRE_GAP / 2
-pair_centre = {"a": pair_width / 2, "b": 2 * middle - pair_width / 2}
 rows = {"cascode": [], "ce": [], "tail": [], "bias_row": []}
-
-
-def slot_left(index):
-    return index * slot_width + (PAIR_GAP if index >= len(slots) // 2 else 0)
-
-
-def output_nets(pair, side):
-    collector = {"a": "oa", "b": "ob"}[pair] + side
-    middle_net = {"a": "ma_", "b": "mb_"}[pair] + side
-    tail = {"a": "ta", "b": "tb"}[pair]
-    base = "in" + side
-    return collector, middle_net, tail, base
 
 
 def add(row, part, x, mirror=False):
     rows[row].append((part.orient(0, mirror), 2 * middle - x if mirror else x))
 
 
-# ---- output units, replica units and cascodes ----
+def output_nets(pair, side):
+    collector = {"a": "oa", "b": "ob"}[pair] + side
+    middle_net = {"a": "ma_", "b": "mb_"}[pair] + side
+    tail = {"a": "ta", "b": "tb"}[pair]
+    return collector, middle_net, tail, "in" + side
+
+
+# ---- unit centres of pair A, left to right ----
+units = []
+groups = []
+x = PITCH / 2
+for index, side in enumerate(slots):
+    if index in EXTRA_AT:
+        units.append((x, "replica", side))
+        x += PITCH
+    groups.append((x + (len(GROUP) - 1) * PITCH / 2, side))
+    for kind in GROUP:
+        units.append((x, kind, side))
+        x += PITCH
+pair_centre = {"a": pair_width / 2, "b": 2 * middle - pair_width / 2}
+
+# ---- output units, replica units and cascodes, pair B mirrored ----
 for pair in ("a", "b"):
-    for index, side in enumerate(slots):
+    for x, kind, side in units:
         collector, middle_net, tail, base = output_nets(pair, side)
-        left = slot_left(index)
-        for kind in SLOT:
-            nx = CE_NX if kind == "ce" else REPLICA_NX
-            nets = (middle_net, base, tail) if kind == "ce" else ("repc", "rb", "tr")
-            add("ce", npn(nx, nets), left + 3.3, pair == "b")
-            left += unit_width(nx)
-        centre = slot_left(index) + slot_width / 2
+        nets = (middle_net, base, tail) if kind == "ce" else ("repc", "rb", "tr")
+        add("ce", npn(UNIT_NX, nets), x, pair == "b")
+    for centre, side in groups:
+        collector, middle_net, tail, base = output_nets(pair, side)
         cascode = npn(CASCODE_NX, (collector, "vcas", middle_net))
         add("cascode", cascode, centre - (CASCODE_NX - 1) * FINGER / 2, pair == "b")
 
-# ---- tail units either side of their bypass cap ----
-tail_centre = {"ta": pair_centre["a"], "tr": middle, "tb": pair_centre["b"]}
-tail_caps = []
-for net, units, w, l, cap_w in TAILS:
-    pitch = um(w) + 1.0
-    cap = Cap("c" + net, cap_w, net, "base", "gnd", "ground")
-    cap_span = cap.width + 3.2
-    left = tail_centre[net] - cap_span / 2 - (units // 2) * pitch
-    for k in range(units):
-        x = left + k * pitch + (cap_span if k >= units // 2 else 0) + 0.5
-        rows["tail"].append((rppd(w, l, ("gnd", net)), x))
-    tail_caps.append((cap, tail_centre[net] - cap.width / 2))
+# ---- tail resistors under the output units, spread evenly ----
+# Each sits under a unit with its stubs between that unit's base stub and the
+# next unit, so it meets no replica emitter stub on Metal2.
+ce_x = [x for x, kind, side in units if kind == "ce"]
+count = sum(number for number, w, l in TAIL_UNITS.values())
+replica_share = TAIL_UNITS["tr"][0]
+chosen, tail_kind = [], []
+for k in range(count // 2):
+    chosen.append(int((k + 0.5) * len(ce_x) / count))
+    step = (k + 1) * replica_share // count > k * replica_share // count
+    tail_kind.append("tr" if step else "t")
+chosen += [len(ce_x) - 1 - index for index in reversed(chosen)]
+tail_kind += list(reversed(tail_kind))
+for pair in ("a", "b"):
+    for index, kind in zip(chosen, tail_kind):
+        net = output_nets(pair, "p")[2] if kind == "t" else "tr"
+        number, w, l = TAIL_UNITS[kind]
+        add("tail", rppd(w, l, ("gnd", net)), ce_x[index] - 0.97, pair == "b")
 
 
-# ---- bias row, detector on the centre line ----
+# ---- bias row, detector block on the centre line ----
 def bias_part(item, rotation):
     kind, name, size, nets = item[:4]
     if kind == "npn":
-        return npn(size, nets)
+        return [npn(size, nets)]
+    if kind == "chain":
+        parts = []
+        for k in range(len(nets) - 1):
+            ends = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
+            parts.append(rppd(size[0], size[1], ends))
+        return parts
     if item[4]:
-        return rppd_rotated(size[0], size[1], nets).orient(rotation)
-    return rppd(size[0], size[1], nets)
+        return [rppd_rotated(size[0], size[1], nets).orient(rotation)]
+    return [rppd(size[0], size[1], nets)]
 
 
-units = DETECTOR.split()
-detector_nets = {"p": ("dc", "dtp", "vbo"), "n": ("dc", "dtn", "vbo"), "r": ("dc", "idet", "rb1")}
-pitch = unit_width(DETECTOR_NX)
-start = middle - len(units) * pitch / 2
-for k, kind in enumerate(units):
-    mirror = k >= len(units) / 2
-    x = start + (len(units) - 1 - k if mirror else k) * pitch + 3.3
-    add("bias_row", npn(DETECTOR_NX, detector_nets[kind]), x, mirror)
+detector = DETECTOR_HALF.split()
+detector += list(reversed(detector))
+pitch = PITCH
+start = middle - len(detector) * pitch / 2
+for k, kind in enumerate(detector):
+    mirror = k >= len(detector) / 2
+    x = start + (len(detector) - 1 - k if mirror else k) * pitch + pitch / 2
+    add("bias_row", npn(UNIT_NX, DETECTOR_NETS[kind]), x, mirror)
 
 BIAS_GAP = 1.5
-right = start + len(units) * pitch + BIAS_GAP
+CHAIN_GAP = 0.6
+chain_nets = set()
+right = start + len(detector) * pitch + BIAS_GAP
 for item in BIAS_RIGHT:
-    part = bias_part(item, 3)
-    span = part.span()
-    rows["bias_row"].append((part, right - span.left))
-    right += span.width() + BIAS_GAP
-chain_w, chain_l, chain = BASE_CHAIN
-for k in range(len(chain) - 1):
-    nets = (chain[k], chain[k + 1]) if k % 2 == 0 else (chain[k + 1], chain[k])
-    part = rppd(chain_w, chain_l, nets)
-    rows["bias_row"].append((part, right - part.span().left))
-    right += part.span().width() + 0.6
+    parts = bias_part(item, 3)
+    for part in parts:
+        span = part.span()
+        rows["bias_row"].append((part, right - span.left))
+        right += span.width() + (CHAIN_GAP if item[0] == "chain" else BIAS_GAP)
+    if item[0] == "chain":
+        chain_nets |= set(item[3][1:-1]) - CHAIN_TAPS
+        right += BIAS_GAP - CHAIN_GAP
 
 left = start - BIAS_GAP
 for item in reversed(BIAS_LEFT):
-    part = bias_part(item, 1)
-    span = part.span()
-    rows["bias_row"].append((part, left - span.right))
-    left -= span.width() + BIAS_GAP
+    parts = bias_part(item, 1)
+    for part in reversed(parts):
+        span = part.span()
+        rows["bias_row"].append((part, left - span.right))
+        left -= span.width() + (CHAIN_GAP if item[0] == "chain" else BIAS_GAP)
+    if item[0] == "chain":
+        chain_nets |= set(item[3][1:-1]) - CHAIN_TAPS
+        left -= BIAS_GAP - CHAIN_GAP
 
 # ==============================================================================
 # Vertical stack of bands
 # ==============================================================================
 
-top_caps = [Cap(*entry) for entry in CAP_TOP]
+tail_caps = {name: Cap(name, *entry[1:]) for name, entry in CAP_TAIL.items()}
+coupling = Cap(*CAP_COUPLING)
+coupling_twin = Cap(COUPLING_TWIN[0], CAP_COUPLING[1], COUPLING_TWIN[1], CAP_COUPLING[3],
+                    COUPLING_TWIN[2], CAP_COUPLING[5])
+divider = Cap(*CAP_DIVIDER)
+divider_twin = Cap(DIVIDER_TWIN[0], CAP_DIVIDER[1], DIVIDER_TWIN[1], CAP_DIVIDER[3],
+                   DIVIDER_TWIN[2], CAP_DIVIDER[5])
 bias_caps_left = [Cap(*entry) for entry in CAP_BIAS_LEFT]
 bias_caps_right = [Cap(*entry) for entry in CAP_BIAS_RIGHT]
-detector_caps = [Cap(*entry) for entry in CAP_DETECTOR]
-mirror_caps = []
-for name, w, top_net, top_channel, bottom_net, bottom_channel in CAP_DETECTOR:
-    twin, twin_top, twin_bottom = CAP_MIRRORED[name]
-    mirror_caps.append(Cap(twin, w, twin_top, top_channel, twin_bottom, bottom_channel))
-cap_rows = {"cap_top": top_caps, "tail": [cap for cap, x in tail_caps],
-            "cap_bias": bias_caps_left + bias_caps_right + detector_caps}
+cap_rows = {"tail_cap": list(tail_caps.values()) + [coupling, coupling_twin],
+            "cap_bias": bias_caps_left + bias_caps_right + [divider, divider_twin]}
 
 track_y = {}
 band_top = {}
@@ -461,13 +496,14 @@ y = 0.0
 for band in BANDS:
     band_top[band] = y
     if band in CHANNELS:
-        y -= CHANNEL_EDGE
-        for level in CHANNELS[band]:
-            width = max(TRACK_WIDTH.get(net, 0.8) for net in level)
-            for net in level:
+        edge_top, edge_bottom = CHANNEL_EDGE.get(band, (1.0, 1.0))
+        y -= edge_top
+        for nets, gap in CHANNELS[band]:
+            width = max(TRACK_WIDTH.get(net, NARROW) for net in nets)
+            for net in nets:
                 track_y[(band, net)] = (y - width, y)
-            y -= width + TRACK_GAP.get(band, 0.6)
-        y += TRACK_GAP.get(band, 0.6) - CHANNEL_EDGE
+            y -= width + gap
+        y -= edge_bottom
     elif band in cap_rows:
         height = max(cap.width for cap in cap_rows[band]) + 1.2
         row_origin[band] = y - 1.0 - height / 2
@@ -483,12 +519,11 @@ for band in ("cascode", "ce", "bias_row"):
     rows[band] = [part.place(x, row_origin[band]) for part, x in rows[band]]
 tail_top = band_top["tail"] - 1.0
 rows["tail"] = [part.place(x, tail_top - part.span().top) for part, x in rows["tail"]]
+
 # ==============================================================================
 # Wiring: pins to tracks
 # ==============================================================================
 
-ROW_CHANNELS = {"cascode": ("out", "mid"), "ce": ("mid", "base"),
-                "tail": ("base", "ground"), "bias_row": ("ground", "bias")}
 track_x = {}
 
 
@@ -506,25 +541,42 @@ def channel_of(row, net):
     raise RuntimeError(f"net {net} of row {row} has no track next to it")
 
 
+def layer_of(net):
+    return TRACK_LAYER.get(net, "M3")
+
+
+def join(lower, upper, area, net):
+    low, high = sorted((lower, upper), key=METALS.index)
+    if area.width() * area.height() < MIN_AREA:
+        grow = (MIN_AREA / area.width() - area.height()) / 2 + GRID
+        area = box(area.left, area.bottom - grow, area.right, area.top + grow)
+    if low != high:
+        stack(low, high, area, net)
+
+
 def connect(row, terminal):
     channel, direction = channel_of(row, terminal.net)
     low, high = track_y[(channel, terminal.net)]
     for pad in terminal.pads:
-        if direction == "up":
+        if terminal.layer == "M1" and direction == "down" and terminal.over_emitter:
+            stack("M1", "M4", pad, terminal.net)
+            layer = "M4"
+        else:
+            # Every other stub runs on Metal2, which crosses tracks on Metal3
+            # and Metal4 alike and never runs beside a Metal4 base stub.
             if terminal.layer == "M1":
                 via("M1", pad, terminal.net)
-            stub = rect("M2", box(pad.left, pad.bottom, pad.right, high), terminal.net)
-            cuts("V2", box(pad.left, low, pad.right, high), VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+            layer = "M2"
+        if direction == "up":
+            stub = rect(layer, box(pad.left, pad.bottom, pad.right, high), terminal.net)
         else:
-            stack(terminal.layer, "M4", pad, terminal.net)
-            stub = rect("M4", box(pad.left, low, pad.right, pad.top), terminal.net)
-            cuts("V3", box(pad.left, low, pad.right, high), VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+            stub = rect(layer, box(pad.left, low, pad.right, pad.top), terminal.net)
+        join(layer, layer_of(terminal.net), box(pad.left, low, pad.right, high), terminal.net)
         reach(channel, terminal.net, stub.left)
         reach(channel, terminal.net, stub.right)
 
 
-# The inner nodes of the replica's base resistor are joined pin to pin on Metal1.
-chain_nets = set(chain[2:-1])
+# The inner nodes of each resistor chain are joined pin to pin on Metal1.
 for net in chain_nets:
     ends = sorted((terminal for part in rows["bias_row"] for terminal in part.terminals
                    if terminal.net == net), key=lambda terminal: terminal.strip.left)
@@ -537,28 +589,49 @@ for row in ROW_CHANNELS:
         for terminal in part.terminals:
             if STRAPS.get(terminal.net, ("",))[0] == row:
                 for pad in terminal.pads:
-                    stack(terminal.layer, "M5", pad, terminal.net)
+                    join(terminal.layer, STRAPS[terminal.net][3], pad, terminal.net)
                     strap_x.setdefault(terminal.net, []).extend([pad.left, pad.right])
             elif terminal.net not in chain_nets:
                 connect(row, terminal)
 
-for net, (row, low, high) in STRAPS.items():
+for net, (row, low, high, layer) in STRAPS.items():
     track_y[("strap", net)] = (row_origin[row] + low, row_origin[row] + high)
-    rect("M5", box(min(strap_x[net]) - 0.5, row_origin[row] + low,
-                   max(strap_x[net]) + 0.5, row_origin[row] + high), net)
+    rect(layer, box(min(strap_x[net]) - 0.5, row_origin[row] + low,
+                    max(strap_x[net]) + 0.5, row_origin[row] + high), net)
+
+# ---- tail straps down to their tracks, at the left edge of each group ----
+for net, channel in LINKED.items():
+    row, strap_low, strap_high, strap_layer = STRAPS[net]
+    low, high = track_y[(channel, net)]
+    pair = "a" if net == "ta" else "b"
+    half = STUB_WIDTH / 2
+    for centre, side in groups[::LINK_EVERY]:
+        x = centre - len(GROUP) * PITCH / 2
+        x = 2 * middle - x if pair == "b" else x
+        top_y = row_origin[row] + strap_high
+        rect("M2", box(x - half, low, x + half, top_y), net)
+        join("M2", strap_layer, box(x - half, row_origin[row] + strap_low, x + half, top_y), net)
+        join("M2", layer_of(net), box(x - half, low, x + half, high), net)
+        reach(channel, net, x - half)
+        reach(channel, net, x + half)
 
 # ==============================================================================
 # Capacitor landings
 # ==============================================================================
 
 
+def strap_landing(cap, low, high, x):
+    return box(x - TM1_WIDTH / 2, min(low - 0.45, cap.top_plate.bottom),
+               x + TM1_WIDTH / 2, max(high + 0.45, cap.top_plate.top))
+
+
 def landing_fits(cap, plate_net, channel, x):
     low, high = track_y[(channel, plate_net)]
     if channel == "strap":
-        return clear("TM1", box(x - TM1_WIDTH / 2, low - 0.45, x + TM1_WIDTH / 2, cap.top_plate.top), plate_net)
+        return clear("TM1", strap_landing(cap, low, high, x), plate_net)
     island = box(x - 0.5, (low + high) / 2 - 0.5, x + 0.5, (low + high) / 2 + 0.5)
     pad = box(x - 0.5, min(low, island.bottom), x + 0.5, max(high, island.top))
-    if not clear("M4", pad, plate_net):
+    if layer_of(plate_net) != "M5" and not clear("M4", pad, plate_net):
         return False
     if plate_net == cap.top_net:
         strap = box(x - TM1_WIDTH / 2, min(island.bottom - 0.25, cap.top_plate.bottom),
@@ -592,22 +665,26 @@ def draw_landing(cap, plate_net, channel, x):
     low, high = track_y[(channel, plate_net)]
     middle_y = (low + high) / 2
     if channel == "strap":
-        rect("TM1", box(x - TM1_WIDTH / 2, low - 0.45, x + TM1_WIDTH / 2, cap.top_plate.top), plate_net)
+        rect("TM1", strap_landing(cap, low, high, x), plate_net)
         cuts("TV1", box(x - 0.5, low, x + 0.5, high), TOPVIA_SIZE, TOPVIA_SPACE, 0.1)
         return
+    on_metal5 = layer_of(plate_net) == "M5"
     if plate_net == cap.top_net:
         island = box(x - 0.5, middle_y - 0.5, x + 0.5, middle_y + 0.5)
         rect("M5", island, plate_net)
-        rect("M4", box(x - 0.5, min(low, island.bottom), x + 0.5, max(high, island.top)), plate_net)
-        cuts("V4", island, VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+        if not on_metal5:
+            rect("M4", box(x - 0.5, min(low, island.bottom), x + 0.5, max(high, island.top)), plate_net)
+            cuts("V4", island, VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
         cuts("TV1", island, TOPVIA_SIZE, TOPVIA_SPACE, 0.1)
         rect("TM1", box(x - TM1_WIDTH / 2, min(island.bottom - 0.25, cap.top_plate.bottom),
                         x + TM1_WIDTH / 2, max(island.top + 0.25, cap.top_plate.top)), plate_net)
     else:
         rect("M5", box(x - 0.5, min(low, cap.plate.bottom), x + 0.5, max(high, cap.plate.top)), plate_net)
-        rect("M4", box(x - 0.5, low, x + 0.5, high), plate_net)
-        cuts("V4", box(x - 0.5, low, x + 0.5, high), VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
-    cuts("V3", box(x - 0.5, low, x + 0.5, high), VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+        if not on_metal5:
+            rect("M4", box(x - 0.5, low, x + 0.5, high), plate_net)
+            cuts("V4", box(x - 0.5, low, x + 0.5, high), VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+    if layer_of(plate_net) == "M3":
+        cuts("V3", box(x - 0.5, low, x + 0.5, high), VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
     reach(channel, plate_net, x - 0.5)
     reach(channel, plate_net, x + 0.5)
 
@@ -630,8 +707,6 @@ def try_cap(cap, x, y, preferred):
 def finish_cap(cap, found):
     for net, channel, x in found:
         draw_landing(cap, net, channel, x)
-    if cap.top_channel is None:
-        label("TM1", cap.top_net, cap.top_plate.center().x, cap.top_plate.center().y)
 
 
 def place_cap(cap, x, y, preferred, direction=1):
@@ -662,16 +737,10 @@ def place_twins(cap, twin, x, y):
     raise RuntimeError(f"no landing for {cap.name}")
 
 
-# ---- tail bypass caps, landing off the pair's centre line ----
-for cap, x in tail_caps:
-    offset = slot_width / 2 - 3.3
-    centre = x + cap.width / 2
-    place_cap(cap, x, row_origin["tail"] - cap.width / 2, centre - offset if centre > middle else centre + offset)
-
-# ---- neutralization over the output row, mirrored about each pair's centre ----
+# ---- neutralization over the middle tracks, mirrored about each pair's centre ----
 NEUTRAL_NETS = {"a": (("inp", "ma_n"), ("inn", "ma_p")), "b": (("inn", "mb_p"), ("inp", "mb_n"))}
 neutral_w = um(NEUTRAL_W)
-neutral_y = row_origin["ce"] + 0.225 - neutral_w / 2
+neutral_y = (track_y[("strap", "ta")][1] + track_y[("strap", "vcas")][0]) / 2 - neutral_w / 2
 for pair, (left_nets, right_nets) in NEUTRAL_NETS.items():
     centre = pair_centre[pair]
     for nets, x in ((left_nets, centre - 1.2 - neutral_w), (right_nets, centre + 1.2)):
@@ -681,20 +750,26 @@ for pair, (left_nets, right_nets) in NEUTRAL_NETS.items():
             raise RuntimeError(f"no landing for the neutralization cap at {x:.2f}")
         finish_cap(cap, found)
 
-# ---- cascode base decoupling on the centre line ----
-for cap in top_caps:
-    place_cap(cap, middle - cap.width / 2, row_origin["cap_top"] - cap.width / 2, middle)
+# ---- detector coupling on the centre line, then the tail band ----
+cap_y = row_origin["tail_cap"]
+ctr = tail_caps.pop("ctr")
+place_cap(ctr, middle - ctr.width / 2, cap_y - ctr.width / 2, middle)
+place_twins(coupling, coupling_twin, ctr.plate.left - 2.0 - coupling.width - 0.6, cap_y - coupling.width / 2)
+for name, (where, *rest) in CAP_TAIL.items():
+    if name not in tail_caps:
+        continue
+    cap = tail_caps[name]
+    centre = middle + where * pair_width
+    place_cap(cap, centre - cap.width / 2, cap_y - cap.width / 2, centre)
 
 # ---- detector dividers mirrored about the centre line, then the other bias caps ----
 cap_y = row_origin["cap_bias"]
-edge = middle - 1.5
-for cap, twin in zip(detector_caps, mirror_caps):
-    plate = place_twins(cap, twin, edge - 0.6 - cap.width, cap_y - cap.width / 2)
-    edge = plate.left - 2.0
+plate = place_twins(divider, divider_twin, middle - 1.5 - 0.6 - divider.width, cap_y - divider.width / 2)
+edge = plate.left - 2.0
 for cap in bias_caps_left:
     plate = place_cap(cap, edge - 0.6 - cap.width, cap_y - cap.width / 2, edge - cap.width / 2, -1)
     edge = plate.left - 2.0
-edge = max(twin.plate.right for twin in mirror_caps) + 2.0
+edge = divider_twin.plate.right + 2.0
 for cap in bias_caps_right:
     plate = place_cap(cap, edge + 0.6, cap_y - cap.width / 2, edge + cap.width / 2)
     edge = plate.right + 2.0
@@ -724,13 +799,19 @@ for net in ("rb", "gnd"):
             reach(channel, net, x - half)
             reach(channel, net, x + half)
 
+for channel, first, second in BALANCED:
+    spans = track_x[(channel, first)], track_x[(channel, second)]
+    left, right = min(span[0] for span in spans), max(span[1] for span in spans)
+    for span in spans:
+        span[0], span[1] = left, right
+
 for (channel, net), (left, right) in track_x.items():
     low, high = track_y[(channel, net)]
-    rect("M3", box(left - 0.3, low, right + 0.3, high), net)
+    rect(layer_of(net), box(left - 0.3, low, right + 0.3, high), net)
 
 for channel, levels in CHANNELS.items():
-    for level in levels:
-        spans = sorted((track_x[(channel, net)], net) for net in level if (channel, net) in track_x)
+    for nets, gap in levels:
+        spans = sorted((track_x[(channel, net)], net) for net in nets if (channel, net) in track_x)
         for (first, name), (second, other) in zip(spans, spans[1:]):
             if first[1] + 0.6 + 0.21 > second[0]:
                 raise RuntimeError(f"tracks {name} and {other} overlap in {channel}")
@@ -753,12 +834,31 @@ for net in PORTS:
     spans = [(channel, span) for (channel, name), span in track_x.items() if name == net]
     if net in STRAPS:
         low, high = track_y[("strap", net)]
-        label("M5", net, (min(strap_x[net]) + max(strap_x[net])) / 2, (low + high) / 2)
-    if not spans:
+        label(STRAPS[net][3], net, (min(strap_x[net]) + max(strap_x[net])) / 2, (low + high) / 2)
         continue
+    if not spans:
+        raise RuntimeError(f"port {net} has no track")
     channel, (left, right) = spans[0]
     low, high = track_y[(channel, net)]
-    label("M3", net, (left + right) / 2, (low + high) / 2)
+    label(layer_of(net), net, (left + right) / 2, (low + high) / 2)
+
+# ==============================================================================
+# Shorts between drawn nets
+# ==============================================================================
+
+for name, shapes in drawn.items():
+    if name not in METALS + ["TM1"]:
+        continue
+    by_net = {}
+    for area, net in shapes:
+        if net is not None:
+            by_net.setdefault(net, db.Region()).insert(area.to_itype(layout.dbu))
+    nets = sorted(by_net)
+    for k, net in enumerate(nets):
+        for other in nets[k + 1:]:
+            touching = by_net[net].interacting(by_net[other])
+            if not touching.is_empty():
+                raise RuntimeError(f"{net} touches {other} on {name} at {touching.bbox().to_dtype(layout.dbu)}")
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
