@@ -6,7 +6,9 @@ core_ratio: collector current of the output pairs against the replica at the tri
 .include ../rf/core.sp
 .include ../rf/casc_bias.sp
 
-.param i_replica = 1m       ; replica share of the 8.0 mA target
+.param i_replica = 3m       ; replica share of the 8.0 mA target
+.param i_det     = 100u     ; detector bias diode, mirror output at the target
+.param i_cap     = 400u     ; detector collectors, mirror output at the target
 
 * ---- supplies ----
 vvcc    vcc     0       {vdd}
@@ -23,11 +25,14 @@ xcasc   vcas vref en vcc 0                                          casc_bias
 erepc   repc_s  0       vref    0       1
 vrepc   repc_s  repc    0
 bota    vbref   0       v = 1.8 + 0.6 * tanh(1e5 * ({i_replica} - i(vrepc)) / 0.6)
-iidet   idet    0       20u
+iidd    vcc     idd     {i_det}
 
-* ---- DC paths of the transformers: driver collectors, bases, outputs ----
-vdp     vcc     dp      0
-vdn     vcc     dn      0
+* The detector collectors draw less than the mirror's 400 uA at rest, so the
+* mirror output leaves saturation. The source fades out within 0.2 V of vcc
+* as the PMOS does, since a stiff source would push icap far above vcc.
+bicap   vcc     icap    i = {i_cap} * tanh(max(v(vcc) - v(icap), 0) / 0.2)
+
+* ---- DC paths of the transformers: bases from vbo, outputs from vcc ----
 vinp    vbo     inp     0
 vinn    vbo     inn     0
 voap    vcc     oap     0
@@ -35,12 +40,12 @@ voan    vcc     oan     0
 vobp    vcc     obp     0
 vobn    vcc     obn     0
 
-xdut    inp inn dp dn oap oan obp obn vbo vbd vbref vcas idet repc vcc 0  core
+xdut    inp inn oap oan obp obn vbo vbref vcas repc idd icap vcc 0  core
 
 
 .control
-* 32 output units of Nx=4 over 16 replica units of Nx=1
-let ratio_design  = 8
+* 64 output units of Nx=1 over 24 replica units of Nx=1
+let ratio_design  = 64 / 24
 
 op
 let i_pairs       = i(voap) + i(voan) + i(vobp) + i(vobn)
@@ -49,7 +54,8 @@ let ratio         = i_pairs / i_rep
 let ratio_err_pct = 100 * (ratio / ratio_design - 1)
 let iq_pairs_ma   = 1000 * i_pairs
 let irep_ma       = 1000 * i_rep
-print ratio_err_pct ratio iq_pairs_ma irep_ma
+let vicap         = v(icap)
+print ratio_err_pct ratio iq_pairs_ma irep_ma vicap
 quit
 .endc
 
