@@ -251,31 +251,4 @@ xqdr8   vcc     idd     rb3     gnd  npn13G2  Nx=1
 * ---- cascode base decoupling ----
 xcca    vcas    gnd     cap_cmim  w=30u  l=30u
 
-* ---- wire loads ----
-xw_inp    inp     gnd     cparasitic c=25f
-xw_inn    inn     gnd     cparasitic c=25f
-xw_ma_p   ma_p    gnd     cparasitic c=8f
-xw_ma_n   ma_n    gnd     cparasitic c=8f
-xw_mb_p   mb_p    gnd     cparasitic c=8f
-xw_mb_n   mb_n    gnd     cparasitic c=8f
-xw_oap    oap     gnd     cparasitic c=10f
-xw_oan    oan     gnd     cparasitic c=10f
-xw_obp    obp     gnd     cparasitic c=10f
-xw_obn    obn     gnd     cparasitic c=10f
-xw_ta     ta      gnd     cparasitic c=10f
-xw_tb     tb      gnd     cparasitic c=10f
-xw_repc   repc    gnd     cparasitic c=10f
-xw_rb     rb      gnd     cparasitic c=5f
-xw_rb3    rb3     gnd     cparasitic c=3f
-xw_tr     tr      gnd     cparasitic c=5f
-xw_vbf    vbf     gnd     cparasitic c=10f
-xw_tt     tt      gnd     cparasitic c=3f
-xw_vbo    vbo     gnd     cparasitic c=15f
-xw_vbref  vbref   gnd     cparasitic c=5f
-xw_dtp    dtp     gnd     cparasitic c=3f
-xw_dtn    dtn     gnd     cparasitic c=3f
-xw_icap   icap    gnd     cparasitic c=5f
-xw_idd    idd     gnd     cparasitic c=5f
-xw_vcas   vcas    gnd     cparasitic c=15f
-
 .ends core
