@@ -38,6 +38,8 @@ DETECTOR_NETS = {"p": ("icap", "dtp", "vbo"), "n": ("icap", "dtn", "vbo"),
                  "d": ("idd", "idd", "vbf"), "r": ("vcc", "idd", "rb3")}
 
 # npn: Nx, (collector, base, emitter); rppd: (w, l), (first, second), turned
+# The kit's rppd is at least 0.5 um long, so rt is drawn 2.3u by 0.5u, which
+# gives the 86.7 ohm of a 2u by 0.4u unit at typical.
 BIAS_LEFT = [
     ("npn",   "qf",   4,               ("vcc", "vbref", "vbf")),
     ("rppd",  "rpd",  ("1u", "3.6u"),  ("vbf", "gnd"), False),
@@ -118,7 +120,7 @@ STRAPS = {"vcas": ("cascode", -2.4, -0.9, "M5"),
           "ta":   ("ce", -0.275, 0.275, "M5"),
           "tb":   ("ce", -0.275, 0.275, "M5")}
 
-# ---- strap to track links, at the outer edge of every other group ----
+# ---- strap to track links, at the edge of every other group ----
 LINKED = {"ta": "base", "tb": "base"}
 LINK_EVERY = 2
 
