@@ -146,6 +146,16 @@ Figures name the bench and corner that produced them.
    trickle, and startup took 2.1 us. A shorter device at equal W/L and a 3 uA
    trickle bring it to 1.6 us.
 
+2.9 Ratio spread under mismatch
+   The core's ratio row holds at every corner (0.09 to 0.74 %, extracted),
+   but ten fixed-seed mismatch samples at typical spread from -3.22 to
+   +1.17 % on the schematic (sigma 1.36 %) and from -2.49 to +1.22 % on the
+   extracted core (sigma 1.33 %), against +/-2 %. Tails that drop 1.5 Vt
+   divide the units' area mismatch by about 2.5, not by the 4 of 3 Vt tails,
+   and 64 and 24 units leave 1.25 % and 2.0 % of area spread before that.
+   Not fixed yet. The sampled ratio is printed as a stretch row of the
+   core's configuration.
+
 3. Failures in the benches and the search
 -----------------------------------------
 
@@ -237,3 +247,47 @@ Figures name the bench and corner that produced them.
    DRC gave M4.b and M4.e errors at both tails. The script's clearance test
    had let shapes of one net come as close as they liked. Such shapes must
    now either join or keep the full spacing.
+
+4.8 Tail emitter stubs beside the base stubs
+   Redrawn for the 64 Nx=1 output units, the core first ran every emitter
+   down to a tail track beside its base stub, as the first drawing did, and
+   the extraction gave 85 fF on inp, 15 fF of it to each tail. The tails now
+   run on a Metal5 strap over the emitters of their own units and reach
+   their tracks through a link at every other group, so no emitter stub is
+   left beside a base stub.
+
+4.9 Row longer than the old one
+   The 88 Nx=1 units of the new core take 6.3 um each, so the row is 554 um
+   long against 516 um for the 48 units of the first core. A track in this
+   stack costs 60 to 70 aF/um whatever its neighbours, because the fringe
+   that a neighbour takes from ground comes back as coupling, and by the
+   extraction coefficients the inp track alone is about 36 fF. The groups follow the order p n n p n p p n,
+   which gives both sides of a pair equal first and second moments and the
+   same six-group span. The base, collector and output tracks run over the
+   free upper and lower ends of the units, alternate between Metal3 and
+   Metal4, and are 0.32 um wide. The extraction (signoff extract, typ) gives
+   67 fF on inp, 65 fF on inn, 37 fF on ma_p and 33 fF on ma_n, against the
+   aims of 60 and 25 fF. Each ma_ and mb_ net still joins four groups across
+   about 200 um, because the schematic puts all four cascodes of a side on one
+   node.
+
+4.10 Metal3 area at narrow via stacks
+   The first DRC of the redrawn core gave 96 M3.d errors. Metal2 stubs that
+   land on 0.32 um Metal4 tracks left a Metal3 pad of 0.12 um2 against
+   0.144 um2. Every via stack now grows to at least 0.145 um2.
+
+4.11 Resistor below the kit's minimum length
+   The schematic's rt is 2u by 0.4u, and the kit's rppd PCell draws no unit
+   shorter than 0.5 um, so LVS refused the drawn 2u by 0.5u unit. A 2.3u by
+   0.5u unit has the same 86.7 ohm at typical (ngspice, typ) and is drawn in
+   its place, so LVS matches only once the schematic takes that size.
+
+4.12 Detector units written as one device
+   The first drawing's detector and dummy units came out of the extraction
+   as one device each. The sign-off extraction pools the emitters of one set
+   of nets and writes a single device when their count equals an Nx that the
+   schematic uses. The dummy's eight units now stay separate, but each side
+   of the detector has four units and qf and qt are Nx=4, so the extracted
+   netlist still holds one Nx=4 detector device a side (200 devices against
+   the schematic's 206). The drawing has all eight units apart, and LVS sees
+   them as eight.

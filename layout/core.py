@@ -30,7 +30,7 @@ EXTRA_AT    = (1, 3, 5, 7)   # a replica unit before these groups
 CENTRE_GAP  = 2.0
 
 # ---- tail resistors under each half's units: count, w, l ----
-TAIL_UNITS = {"t": (16, "4u", "2.13u"), "tr": (6, "4u", "2.13u")}
+TAIL_UNITS = {"pair": (16, "4u", "2.13u"), "tr": (6, "4u", "2.13u")}
 
 # ---- bias row: r dummy, d diode, p and n detector; the right half mirrors ----
 DETECTOR_HALF = "r d p r d n n d r p d r"
@@ -415,12 +415,12 @@ chosen, tail_kind = [], []
 for k in range(count // 2):
     chosen.append(int((k + 0.5) * len(ce_x) / count))
     step = (k + 1) * replica_share // count > k * replica_share // count
-    tail_kind.append("tr" if step else "t")
+    tail_kind.append("tr" if step else "pair")
 chosen += [len(ce_x) - 1 - index for index in reversed(chosen)]
 tail_kind += list(reversed(tail_kind))
 for pair in ("a", "b"):
     for index, kind in zip(chosen, tail_kind):
-        net = output_nets(pair, "p")[2] if kind == "t" else "tr"
+        net = output_nets(pair, "p")[2] if kind == "pair" else "tr"
         number, w, l = TAIL_UNITS[kind]
         add("tail", rppd(w, l, ("gnd", net)), ce_x[index] - 0.97, pair == "b")
 
@@ -443,17 +443,16 @@ def bias_part(item, rotation):
 
 detector = DETECTOR_HALF.split()
 detector += list(reversed(detector))
-pitch = PITCH
-start = middle - len(detector) * pitch / 2
+start = middle - len(detector) * PITCH / 2
 for k, kind in enumerate(detector):
     mirror = k >= len(detector) / 2
-    x = start + (len(detector) - 1 - k if mirror else k) * pitch + pitch / 2
+    x = start + (len(detector) - 1 - k if mirror else k) * PITCH + PITCH / 2
     add("bias_row", npn(UNIT_NX, DETECTOR_NETS[kind]), x, mirror)
 
 BIAS_GAP = 1.5
 CHAIN_GAP = 0.6
 chain_nets = set()
-right = start + len(detector) * pitch + BIAS_GAP
+right = start + len(detector) * PITCH + BIAS_GAP
 for item in BIAS_RIGHT:
     parts = bias_part(item, 3)
     for part in parts:
