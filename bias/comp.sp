@@ -7,11 +7,11 @@
 * ---- copy input ----
 * Each input diode sits under a diode-connected cascode, and the copies take their
 * cascode gates from the pins, so every copy sees the drain voltage of its diode.
-xmi1c   iin   iin   ib1   gnd   sg13_lv_nmos w=4u    l=1u    ng=1  ; stacked cascode diode
-xmi1    ib1   ib1   gnd   gnd   sg13_lv_nmos w=4.5u  l=14u   ng=1  ; 10 uA diode, small enough for a 6 MHz pole
-xmi2    ci2   ib1   gnd   gnd   sg13_lv_nmos w=4.5u  l=14u   ng=1  ; copy against the threshold
+xmi1c   iin   iin   ib1   gnd   sg13_lv_nmos w=16u   l=1u    ng=4  ; stacked cascode diode
+xmi1    ib1   ib1   gnd   gnd   sg13_lv_nmos w=18u   l=14u   ng=4  ; 40 uA diode, four copy widths, 6 MHz pole
+xmi2    ci2   ib1   gnd   gnd   sg13_lv_nmos w=4.5u  l=14u   ng=1  ; a quarter of iin against iref
 xmi2c   ycmp  iin   ci2   gnd   sg13_lv_nmos w=4u    l=1u    ng=1  ; keeps the decision node small
-xmi3    ci3   ib1   gnd   gnd   sg13_lv_nmos w=1.1u  l=14u   ng=1  ; quarter copy for the ready flag
+xmi3    ci3   ib1   gnd   gnd   sg13_lv_nmos w=1.1u  l=14u   ng=1  ; a sixteenth for the ready flag
 xmi3c   yrdy  iin   ci3   gnd   sg13_lv_nmos w=1u    l=1u    ng=1
 
 * ---- reference ----

@@ -6,26 +6,26 @@
 
 * ---- input, low-voltage cascode ----
 * The DAC current through the resistor sets the cascode gate 0.45 V below the mirror gate.
-xmin    sin   gate  vcc   vcc   sg13_hv_pmos w=960u  l=4.8u  ng=80  ; 200 uA at code 16, 2.5 uA a finger
-xcin    gate  in    sin   vcc   sg13_hv_pmos w=320u  l=1u    ng=80  ; input cascode
+xmin    sin   gate  vcc   vcc   sg13_hv_pmos w=480u  l=2.4u  ng=40  ; 200 uA at code 16, 5 uA a finger
+xcin    gate  in    sin   vcc   sg13_hv_pmos w=160u  l=1u    ng=40  ; input cascode
 xrcas   gate  in    gnd         rppd  w=2u   l=17u                  ; 2.25 k, 0.45 V at 200 uA
 
 * ---- replica and bias outputs ----
 * The big outputs hang off the mirror gate through a resistor. They carry no DC
-* gate current, but they keep about 350 pF of gate off the node that the
+* gate current, but they keep about 50 pF of gate off the node that the
 * comparator copy follows during the search.
-xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm
-xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=14400u l=4.8u ng=1200 ; 3 mA replica current, k = 15
-xcrep   rep   in    srep  vcc   sg13_hv_pmos w=4800u l=1u    ng=1200 ; keeps repc off the ratio
+xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm, 40 ns with the gate
+xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=7200u l=2.4u  ng=600 ; 3 mA replica current, k = 15
+xcrep   rep   in    srep  vcc   sg13_hv_pmos w=2400u l=1u    ng=600 ; keeps repc off the ratio
 xcrp    rep   gnd               cap_cmim w=115u l=115u              ; 20 pF, slows the replica node for the loop
-xmdet   det   grep  vcc   vcc   sg13_hv_pmos w=480u  l=4.8u  ng=40  ; 100 uA, detector bias diode
-xmcap   cap   grep  vcc   vcc   sg13_hv_pmos w=1920u l=4.8u  ng=160 ; 400 uA, detector collectors, sets the boost cap
-xmdrv   sdrv  grep  vcc   vcc   sg13_hv_pmos w=2400u l=4.8u  ng=200 ; 500 uA, driver replica
-xcdrv   drv   in    sdrv  vcc   sg13_hv_pmos w=800u  l=1u    ng=200
+xmdet   det   grep  vcc   vcc   sg13_hv_pmos w=120u  l=2.4u  ng=10  ; 50 uA, detector bias diode
+xmcap   cap   grep  vcc   vcc   sg13_hv_pmos w=960u  l=2.4u  ng=80  ; 400 uA, detector collectors, sets the boost cap
+xmdrv   sdrv  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100 ; 500 uA, driver replica
+xcdrv   drv   in    sdrv  vcc   sg13_hv_pmos w=400u  l=1u    ng=100
 
 * ---- comparator output ----
-xmcmp   scmp  gate  vcc   vcc   sg13_hv_pmos w=48u   l=4.8u  ng=4   ; 230 um2 copy, 10 uA at target
-xccmp   dcmp  in    scmp  vcc   sg13_hv_pmos w=16u   l=1u    ng=4   ; comparator cascode
+xmcmp   scmp  gate  vcc   vcc   sg13_hv_pmos w=96u   l=2.4u  ng=8   ; 230 um2 copy, 40 uA at target
+xccmp   dcmp  in    scmp  vcc   sg13_hv_pmos w=32u   l=1u    ng=8   ; comparator cascode
 xmpass  cmp   hokb  dcmp  vcc   sg13_hv_pmos w=4u    l=0.5u  ng=1   ; passes the copy only with headroom
 
 * ---- headroom sense ----
@@ -59,7 +59,7 @@ xmpgp   hokb  hok   vcc   vcc   sg13_hv_pmos w=1u    l=0.5u  ng=1   ; PMOS pass 
 xmpgn   hokb  hok   gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 
 * ---- wire loads ----
-xcw1    gate  gnd   cparasitic c=40f                             ; gate line across 84 fingers
+xcw1    gate  gnd   cparasitic c=30f                             ; gate line across 48 fingers
 xcw2    in    gnd   cparasitic c=100f                            ; cascode gates and DAC route
 xcw3    rep   gnd   cparasitic c=80f                             ; route to the replica
 xcw4    cmp   gnd   cparasitic c=40f                             ; route to the comparator
@@ -69,7 +69,7 @@ xcw7    scmp  gnd   cparasitic c=3f                              ; short local n
 xcw8    dcmp  gnd   cparasitic c=3f                              ; short local net
 xcw9    hraw  gnd   cparasitic c=3f                              ; short local net
 xcw10   hok   gnd   cparasitic c=3f                              ; short local net
-xcw11   grep  gnd   cparasitic c=300f                            ; gate line across 1600 fingers
+xcw11   grep  gnd   cparasitic c=200f                            ; gate line across 790 fingers
 xcw12   hb    gnd   cparasitic c=2f                              ; short local net
 xcw13   k1    gnd   cparasitic c=3f                              ; short local net
 xcw14   k2    gnd   cparasitic c=3f                              ; short local net

@@ -218,8 +218,8 @@ xrt     tt      gnd     gnd  rsil  w=1u  l=11.3u   ; 87 ohm, with re about R_iso
 * ---- envelope detector ----
 * The detector takes the pair bases, so it rectifies the same swing as the
 * units and its current rises with theirs. Its quiescent lift at vbo is
-* about 10 mV.
-xqdp1   icap    dtp     vbo     gnd  npn13G2  Nx=1 ; four units a side, 15 uA each
+* about 6 mV.
+xqdp1   icap    dtp     vbo     gnd  npn13G2  Nx=1 ; four units a side, 5 uA each
 xqdp2   icap    dtp     vbo     gnd  npn13G2  Nx=1
 xqdp3   icap    dtp     vbo     gnd  npn13G2  Nx=1
 xqdp4   icap    dtp     vbo     gnd  npn13G2  Nx=1
