@@ -92,27 +92,13 @@ else
   alterparam b0=0
 end
 
-* ---- S-parameters at the final code, 0.5 GHz grid ----
+* ---- S-parameters at the final code, 0.25 GHz grid ----
+* The grid holds 26.5 GHz and both band edges.
 reset
-sp lin 159 1e9 80e9
-
-let gain = db(s_2_1)
-let refl = db(s_1_1)
-let gain_db = gain[51]
-let s11_db = refl[51]
-
-* ---- Edwards-Sinsky mu ----
-let s11r = real(s_1_1)
-let s11i = imag(s_1_1)
-let s22r = real(s_2_2)
-let s22i = imag(s_2_2)
-let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
-let br = real(delta) * s11r + imag(delta) * s11i
-let bi = imag(delta) * s11r - real(delta) * s11i
-let mu = (1 - mag(s_1_1)^2) / (sqrt((s22r - br)^2 + (s22i - bi)^2) + mag(s_1_2 * s_2_1))
-let mu_min = vecmin(mu)
-
-print gain_db mu_min s11_db code
+sp lin 317 1e9 80e9
+print code
 .endc
+
+.include twoport.inc
 
 .end
