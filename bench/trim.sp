@@ -1,23 +1,30 @@
-trim: quiescent current after the search, vcc ramped last
+trim: quiescent current after the search, vcc ramped last, then an enable toggle
 * ==============================================================================
-* trim.sp  quiescent-current search with vcc ramped last
+* trim.sp  quiescent-current search, vcc last, start-up from enable
 * ==============================================================================
 
 .include ../rf/pa26.sp
 
 * ---- power-up sequence ----
-* vddl and en come first. vcc rises last, so the search must wait for the
-* bias to settle before it trusts the comparator.
-.param t_vddl  = 0.1u
-.param t_por   = 0.8u
-.param t_en    = 1.0u
-.param t_vcc   = 1.5u
-.param t_rise  = 1u
-.param t_stop  = {t_vcc+t_rise+7u}
+* vddl and en come first and vcc rises last, so the first search must wait
+* for the bias to settle before it trusts the comparator. Once it has held its
+* code, en is toggled with vcc in range: the start-up and the untrimmed current
+* are read at the reset code while the second search waits for its ready flag.
+.param t_vddl   = 0.1u
+.param t_por    = 0.8u
+.param t_en     = 1.0u
+.param t_vcc    = 1.5u
+.param t_rise   = 1u
+.param t_search = 6.5u
+.param t_off    = {t_vcc+t_rise+t_search}
+.param t_low    = 1u
+.param t_on     = {t_off+t_low}
+.param t_stop   = {t_on+4.5u}
 
 vvcc    vcc    0     pwl(0 0 {t_vcc} 0 {t_vcc+t_rise} {vdd})
 vvddl   vddl   0     pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} {vddl})
-ven     en_s   0     pwl(0 0 {t_en} 0 {t_en+10n} {vddl})
+ven     en_s   0     pwl(0 0 {t_en} 0 {t_en+10n} {vddl} {t_off} {vddl} {t_off+10n} 0
++                        {t_on} 0 {t_on+10n} {vddl})
 ren     en_s   en    1k
 iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 
@@ -25,9 +32,14 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 
 * ---- run length ----
 * The analysis is started once, by run in the control section, because the
-* co-simulation can start only once per process.
-.tran 2n {t_stop}
-.csparam t_end  = {t_stop-1u}
+* co-simulation can start only once per process. The 10 ns print step is the
+* step limit while nothing moves.
+.tran 10n {t_stop}
+.csparam hold_end   = {t_off}
+.csparam hold_len   = 0.5u
+.csparam ready_half = {vddl/2}
+.csparam en_on      = {t_on+5n}
+.csparam iq_target  = 8m
 
 * ---- device, no RF ----
 rsrc    rf_in  0     50
@@ -69,40 +81,19 @@ let irep = irep + @q.xdut.xcore.xqr13.qnpn13g2[ic] + @q.xdut.xcore.xqr14.qnpn13g
 let ivcc  = -i(vvcc)
 let ivddl = -i(vvddl)
 
-* ---- events ----
-* Times come from vector masks, since a failed measure would void the run.
-let vdd_set   = vecmax(v(vcc))
-let vddl_set  = vecmax(v(vddl))
-let in_range  = v(vcc) ge 0.95*vdd_set
-let t_vcc_ok  = vecmin(in_range*time + (1-in_range)*1)
-let moved     = (abs(v(trim_code)-16) gt 0.5)*(time gt t_vcc_ok)
-let t_move    = vecmin(moved*time + (1-moved)*1)
-let done      = v(ready) gt vddl_set/2
-let t_ready   = vecmin(done*time + (1-done)*1)
-let t_ready_us = t_ready*1e6
+.endc
 
-* ---- after the search ----
-let w_end     = time ge $&t_end
-let iq_end    = mean(iq*w_end)/mean(w_end)
-let iq_err_pct = 100*(iq_end/8m - 1)
-let pq_mw     = 1e3*mean((v(vcc)*ivcc + v(vddl)*ivddl)*w_end)/mean(w_end)
-let code      = floor(mean(v(trim_code)*w_end)/mean(w_end) + 0.5)
+.include search.inc
 
-print iq_err_pct pq_mw code t_ready_us
-
-* ---- untrimmed and start-up, reset code 16 ----
-* With a slow vcc the search is over before vcc is in range, and the reset
-* code is never held at full supply, so neither figure exists then.
-if t_move lt t_end
-  let w_unt     = (time ge t_move-100n)*(time le t_move-20n)
-  let iq_unt    = mean(iq*w_unt)/mean(w_unt)
-  let irep_set  = mean(irep*w_unt)/mean(w_unt)
-  let iq_err_untrimmed_pct = 100*(iq_unt/8m - 1)
-  let off_band  = (abs(irep/irep_set - 1) gt 0.01)*(time lt t_move-100n)*(time ge t_vcc_ok)
-  let t_settle  = vecmax(off_band*time)
-  let startup_ns = (t_settle gt t_vcc_ok)*(t_settle - t_vcc_ok)*1e9
-  print iq_err_untrimmed_pct startup_ns
+.control
+* ---- after the first search ----
+if search_ok eq 1
+  let iq_err_pct = 100*(mean(iq*w_hold)/mean(w_hold)/$&iq_target - 1)
+  let pq_mw      = 1e3*mean((v(vcc)*ivcc + v(vddl)*ivddl)*w_hold)/mean(w_hold)
+  print iq_err_pct pq_mw
 end
 .endc
+
+.include startup.inc
 
 .end
