@@ -33,7 +33,8 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 * ---- run length ----
 * The analysis is started once, by run in the control section, because the
 * co-simulation can start only once per process. The 10 ns print step is the
-* step limit while nothing moves.
+* step limit while nothing moves. A 20 ns limit through a slow vcc ramp made
+* the analog side step back past the logic's time ("time reversal").
 .tran 10n {t_stop}
 .csparam hold_end   = {t_off}
 .csparam hold_len   = 0.5u
