@@ -15,14 +15,14 @@
 * ---- voltage injection ----
 alter @vloop_inj[acmag] = 1
 alter @iloop_inj[acmag] = 0
-ac dec 100 1k 10g
+ac dec 50 1k 1g
 let loop_tv = -v(loop_x)/v(loop_y)
 set loop_vplot = $curplot
 
 * ---- current injection ----
 alter @vloop_inj[acmag] = 0
 alter @iloop_inj[acmag] = 1
-ac dec 100 1k 10g
+ac dec 50 1k 1g
 let loop_ti = i(vloop_inj)/i(vloop_load)
 alter @iloop_inj[acmag] = 0
 
