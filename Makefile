@@ -9,7 +9,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all logic chain test check clean
+.PHONY: all logic chain chain-halfstep test check clean
 
 all: logic
 
@@ -29,6 +29,13 @@ $(BUILD)/logic/trim_sar.vvp: $(SAR_SRC)
 
 chain: logic
 	$(SIGNOFF) sim signoff/pa26.toml chain --corner typ
+
+# The chain at its time step bound and at half of it, at every corner or at
+# those named in CORNERS. Outside CI: each corner takes 20 to 30 minutes.
+CORNERS ?= typ slow_cold slow_hot fast_cold fast_hot
+
+chain-halfstep: logic
+	$(PYTHON) bench/post/halfstep.py --corners $(CORNERS)
 
 test:
 	$(PYTHON) -m pytest -q tests

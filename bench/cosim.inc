@@ -9,7 +9,9 @@
 * ---- clock and power-on reset ----
 * The 10 MHz clock is an event-driven oscillator. It reaches only the logic,
 * and as an analog pulse its edges would be breakpoints that cut the time
-* step 400 times in each 10 us of power-up.
+* step 400 times in each 10 us of power-up. Without those breakpoints the
+* including deck must limit the step to 10 ns, or a rejected analog step can
+* go back past the logic's time ("time reversal" in the Icarus shim).
 vsar_fc     sar_fc  0  1
 asar_clk    sar_fc  sar_clk  sar_osc
 .model sar_osc d_osc cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5

@@ -17,8 +17,29 @@ OVERDRIVE_DB = 6.0
 OVERDRIVE_TOLERANCE_DB = 0.5
 DATA_FILE = "chain.dat"
 
+# Staircase rule: steps at most DENSE_DB apart in output power from
+# WINDOW_BELOW_DB under OP1dB to WINDOW_ABOVE_DB past it, and at most
+# SPARSE_DB apart below that.
+DENSE_DB = 1.0
+SPARSE_DB = 3.0
+WINDOW_BELOW_DB = 12.0
+WINDOW_ABOVE_DB = 1.0
+SPACING_TOLERANCE_DB = 0.05
+
+# A step is settled when the two halves of its window agree this closely and
+# its output holds no tone but the harmonics of the drive above SPUR_DBC.
+SETTLED_GAIN_DB = 0.02
+SETTLED_PHASE_DEG = 0.2
+SPUR_DBC = -40.0
+HARMONICS = 7
+
 COLUMNS = ("time", "env", "vin", "iin", "vout", "iout", "vcc", "ivcc",
-           "vddl", "ivddl", "vbo", "vtail", "vbf", "vdp", "vdn", "ready")
+           "vddl", "ivddl", "vbo", "vtail", "vbf", "vdp", "vdn", "ipairs",
+           "idrv", "vce_ap", "vce_an", "vce_bp", "vce_bn",
+           "vcb_ap", "vcb_an", "vcb_bp", "vcb_bn")
+
+VCE = ("vce_ap", "vce_an", "vce_bp", "vce_bn")
+VCB = ("vcb_ap", "vcb_an", "vcb_bp", "vcb_bn")
 
 
 class StaircaseError(Exception):
@@ -123,6 +144,25 @@ def mean(time, signal, start, end, frequency=FREQUENCY_HZ):
     return np.mean(resample(time, signal, start, end, frequency)[1])
 
 
+def extremes(time, signal, start, end, frequency=FREQUENCY_HZ):
+    values = resample(time, signal, start, end, frequency)[1]
+    return np.min(values), np.max(values)
+
+
+def spur_dbc(time, signal, start, end, frequency=FREQUENCY_HZ):
+    """Power left after removing DC and HARMONICS harmonics, against the fundamental."""
+    grid, x = resample(time, signal, start, end, frequency)
+    residual = x - np.mean(x)
+    for order in range(1, HARMONICS + 1):
+        carrier = np.exp(-2j * np.pi * order * frequency * grid)
+        amplitude = 2 * np.mean(x * carrier)
+        residual = residual - np.real(amplitude * np.conj(carrier))
+    fundamental = abs(2 * np.mean(x * np.exp(-2j * np.pi * frequency * grid)))
+    if fundamental <= 0:
+        raise StaircaseError(f"no tone between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return 10 * np.log10(max(np.mean(residual ** 2), 1e-30) / (0.5 * fundamental ** 2))
+
+
 def settled_window(start, end, frequency=FREQUENCY_HZ):
     cycles = int(np.floor(0.5 * (end - start) * frequency))
     if cycles < MIN_CYCLES:
@@ -132,6 +172,18 @@ def settled_window(start, end, frequency=FREQUENCY_HZ):
 
 
 # ---- per-step figures ----
+
+def port_figures(data, a, b):
+    time = data["time"]
+    vin = phasor(time, data["vin"], a, b)
+    iin = phasor(time, data["iin"], a, b)
+    vout = phasor(time, data["vout"], a, b)
+    iout = phasor(time, data["iout"], a, b)
+    # Input power is what rf_in absorbs, not the source's available power.
+    pin = 0.5 * np.real(vin * np.conj(iin))
+    pout = 0.5 * np.real(vout * np.conj(iout))
+    return vin, vout, pin, pout
+
 
 def measure_steps(data):
     time = data["time"]
@@ -149,43 +201,52 @@ def measure_steps(data):
 
     quiet_end = before[-1][1]
     quiet_start = max(before[-1][0], quiet_end - QUIESCENT_NS * 1e-9)
-
-    measured = (time >= quiet_start) & (time <= tones[-1][1])
-    if np.any(data["ready"][measured] < 0.5 * data["vddl"][measured]):
-        raise StaircaseError("the search was not ready through the quiescent window and the tone")
     quiescent = {name: mean(time, data[name], quiet_start, quiet_end)
-                 for name in ("vbo", "vtail", "vbf", "ivcc", "ivddl")}
+                 for name in ("vbo", "vtail", "vbf", "ivcc", "ivddl", "ipairs", "idrv")}
 
     rows = []
     for start, end, _ in tones:
         a, b = settled_window(start, end)
-        vin = phasor(time, data["vin"], a, b)
-        iin = phasor(time, data["iin"], a, b)
-        vout = phasor(time, data["vout"], a, b)
-        iout = phasor(time, data["iout"], a, b)
-        vdrv = phasor(time, data["vdp"] - data["vdn"], a, b)
-        # Input power is what rf_in absorbs, not the source's available power.
-        pin = 0.5 * np.real(vin * np.conj(iin))
-        pout = 0.5 * np.real(vout * np.conj(iout))
-        pdc = (mean(time, data["vcc"] * data["ivcc"], a, b)
-               + mean(time, data["vddl"] * data["ivddl"], a, b))
+        vin, vout, pin, pout = port_figures(data, a, b)
         if pin <= 0 or pout <= 0:
             raise StaircaseError(
                 f"step at {start * 1e9:.3f} ns has input {pin:.3e} W and output {pout:.3e} W, "
                 "check the current signs")
+        pdc = (mean(time, data["vcc"] * data["ivcc"], a, b)
+               + mean(time, data["vddl"] * data["ivddl"], a, b))
         if pdc <= 0:
             raise StaircaseError(f"step at {start * 1e9:.3f} ns draws no DC power, check the rail currents")
+
+        # Halves of whole cycles, for the settling check.
+        middle = a + (int(round((b - a) * FREQUENCY_HZ)) // 2) / FREQUENCY_HZ
+        vin_1, vout_1, pin_1, pout_1 = port_figures(data, a, middle)
+        vin_2, vout_2, pin_2, pout_2 = port_figures(data, middle, b)
+        halves_db = 10 * np.log10((pout_2 / pin_2) / (pout_1 / pin_1))
+        halves_deg = np.degrees(np.angle((vout_2 / vin_2) / (vout_1 / vin_1)))
+
+        vdrv = phasor(time, data["vdp"] - data["vdn"], a, b)
+        vce = [extremes(time, data[name], a, b) for name in VCE]
+        vcb = [extremes(time, data[name], a, b) for name in VCB]
         rows.append({
-            "pin_dbm":   10 * np.log10(pin / 1e-3),
-            "pout_dbm":  10 * np.log10(pout / 1e-3),
-            "phase_deg": np.degrees(np.angle(vout / vin)),
-            "drv_db":    20 * np.log10(abs(vdrv) / abs(vin)),
-            "pae_pct":   100 * (pout - pin) / pdc,
-            "vbo":       mean(time, data["vbo"], a, b),
-            "vtail":     mean(time, data["vtail"], a, b),
-            "vbf":       mean(time, data["vbf"], a, b),
-            "ivcc":      mean(time, data["ivcc"], a, b),
-            "ivddl":     mean(time, data["ivddl"], a, b),
+            "pin_dbm":     10 * np.log10(pin / 1e-3),
+            "pout_dbm":    10 * np.log10(pout / 1e-3),
+            "phase_deg":   np.degrees(np.angle(vout / vin)),
+            "drv_db":      20 * np.log10(abs(vdrv) / abs(vin)),
+            "pae_pct":     100 * (pout - pin) / pdc,
+            "vbo":         mean(time, data["vbo"], a, b),
+            "vtail":       mean(time, data["vtail"], a, b),
+            "vbf":         mean(time, data["vbf"], a, b),
+            "ivcc":        mean(time, data["ivcc"], a, b),
+            "ivddl":       mean(time, data["ivddl"], a, b),
+            "ipairs":      mean(time, data["ipairs"], a, b),
+            "idrv":        mean(time, data["idrv"], a, b),
+            "vce_min":     min(low for low, _ in vce),
+            "vce_max":     max(high for _, high in vce),
+            "vcb_max":     max(high for _, high in vcb),
+            "halves_db":   halves_db,
+            "halves_deg":  halves_deg,
+            "spur_dbc":    spur_dbc(time, data["vout"], a, b),
+            "start_ns":    start * 1e9,
         })
 
     steps = {name: np.array([row[name] for row in rows]) for name in rows[0]}
@@ -210,6 +271,44 @@ def compression_point(gain_db):
 
 def at_point(values, k, fraction):
     return values[k - 1] + fraction * (values[k] - values[k - 1])
+
+
+def check_spacing(pout_dbm, op1db_dbm):
+    """Refuse a staircase whose simulated steps break the spacing rule around op1db."""
+    low = op1db_dbm - WINDOW_BELOW_DB
+    high = op1db_dbm + WINDOW_ABOVE_DB
+    if pout_dbm[0] > low + SPACING_TOLERANCE_DB:
+        raise StaircaseError(
+            f"the lowest step ({pout_dbm[0]:.2f} dBm) is above OP1dB - {WINDOW_BELOW_DB:g} dB "
+            f"({low:.2f} dBm)")
+    if np.max(pout_dbm) < high - SPACING_TOLERANCE_DB:
+        raise StaircaseError(
+            f"no step reaches OP1dB + {WINDOW_ABOVE_DB:g} dB ({high:.2f} dBm) in output power")
+    for index in range(1, len(pout_dbm)):
+        below, above = sorted((pout_dbm[index - 1], pout_dbm[index]))
+        if below >= high:
+            continue
+        inside = min(above, high) - max(below, low)
+        if inside > DENSE_DB + SPACING_TOLERANCE_DB or above - below > SPARSE_DB + SPACING_TOLERANCE_DB:
+            raise StaircaseError(
+                f"steps {index} and {index + 1} lie {above - below:.2f} dB apart in output power "
+                f"({below:.2f} to {above:.2f} dBm), with OP1dB at {op1db_dbm:.2f} dBm "
+                f"the rule is {DENSE_DB:g} dB from {low:.2f} to {high:.2f} dBm and "
+                f"{SPARSE_DB:g} dB below")
+
+
+def check_settled(steps, last):
+    """Refuse figures that rest on a step that is still moving or not periodic."""
+    for index in range(last + 1):
+        where = f"step {index + 1} ({steps['pin_dbm'][index]:.2f} dBm in)"
+        if steps["spur_dbc"][index] > SPUR_DBC:
+            raise StaircaseError(
+                f"{where} is not periodic at the drive frequency: its output holds "
+                f"{steps['spur_dbc'][index]:.1f} dBc outside the harmonics")
+        if abs(steps["halves_db"][index]) > SETTLED_GAIN_DB or abs(steps["halves_deg"][index]) > SETTLED_PHASE_DEG:
+            raise StaircaseError(
+                f"{where} has not settled: its gain moves {steps['halves_db'][index]:+.3f} dB and its "
+                f"phase {steps['halves_deg'][index]:+.2f} deg between the halves of its window")
 
 
 def ampm(pout_dbm, phase_deg, op1db_dbm, span_db=10.0):
@@ -240,15 +339,57 @@ def ampm(pout_dbm, phase_deg, op1db_dbm, span_db=10.0):
     return max(phases) - min(phases)
 
 
+# ---- start of the staircase from the probe ----
+
+def plan(probe, onset_db=0.5, below_db=WINDOW_BELOW_DB + 0.5):
+    """Available input level (dBm) where the staircase's 1 dB steps begin.
+
+    probe holds rows (available dBm, absorbed W, delivered W): a small-signal
+    step first, then rising steps up to the first one compressed onset_db or
+    more. The steps begin below_db of output under the point where the gain
+    has fallen onset_db, which lies below OP1dB.
+    """
+    probe = np.asarray(probe, dtype=float)
+    if probe.ndim != 2 or probe.shape[1] != 3 or len(probe) < 2:
+        raise StaircaseError("the probe gave fewer than two steps")
+    if np.any(probe[:, 1:] <= 0):
+        raise StaircaseError("the probe holds a step with no input or output power")
+    level = probe[:, 0]
+    if np.any(np.diff(level) <= 0):
+        raise StaircaseError("the probe steps do not rise in level")
+    pout = 10 * np.log10(probe[:, 2] / 1e-3)
+    gain = 10 * np.log10(probe[:, 2] / probe[:, 1])
+    compression = gain[0] - gain
+    beyond = np.nonzero(compression >= onset_db)[0]
+    if beyond.size == 0:
+        raise StaircaseError(
+            f"the probe never reached {onset_db:g} dB of compression (at most {compression.max():.2f} dB)")
+    k = beyond[0]
+    fraction = (onset_db - compression[k - 1]) / (compression[k] - compression[k - 1])
+    onset = pout[k - 1] + fraction * (pout[k] - pout[k - 1])
+    target = onset - below_db
+    if target <= pout[0]:
+        start = level[0] + (target - pout[0])
+    else:
+        start = float(np.interp(target, pout[:k + 1], level[:k + 1]))
+    return start, {"probe_onset_dbm": onset}
+
+
 # ---- figures ----
+
+def worst_pair(values, k, pick):
+    """The worse of the two steps that bracket the compression point."""
+    return pick(values[k - 1], values[k])
+
 
 def analyse(data):
     steps, quiescent = measure_steps(data)
     k, fraction = compression_point(steps["gain_db"])
     point = {name: at_point(values, k, fraction) for name, values in steps.items()}
-
     op1db = point["pout_dbm"]
     pin_1db = point["pin_dbm"]
+    check_spacing(steps["pout_dbm"], op1db)
+    check_settled(steps, k)
 
     figures = {
         "op1db_dbm":        op1db,
@@ -257,16 +398,17 @@ def analyse(data):
         "pae_pct":          point["pae_pct"],
         "boost_mv":         1e3 * (point["vbo"] - quiescent["vbo"]),
         "tail_rise_mv":     1e3 * (point["vtail"] - quiescent["vtail"]),
+        "pairs_ma":         1e3 * point["ipairs"],
+        "pairs_quiescent_ma": 1e3 * quiescent["ipairs"],
+        "driver_ma":        1e3 * point["idrv"],
+        "driver_quiescent_ma": 1e3 * quiescent["idrv"],
         "driver_comp_db":   steps["drv_db"][0] - point["drv_db"],
+        "vce_peak_op1db_v": worst_pair(steps["vce_max"], k, max),
+        "vcb_peak_op1db_v": worst_pair(steps["vcb_max"], k, max),
+        "vce_least_op1db_v": worst_pair(steps["vce_min"], k, min),
         "steps":            len(steps["pin_dbm"]),
     }
-
-    # Where the first step already lies inside the AM-PM range the figure is
-    # left out, so that a row that needs it fails as not measured.
-    try:
-        figures["ampm_deg"] = ampm(steps["pout_dbm"][:k + 1], steps["phase_deg"][:k + 1], op1db)
-    except StaircaseError as reason:
-        print(f"staircase: note: ampm_deg not measured, {reason}", file=sys.stderr)
+    figures["ampm_deg"] = ampm(steps["pout_dbm"][:k + 1], steps["phase_deg"][:k + 1], op1db)
 
     # The overdrive step is judged on input power, since the output has
     # stopped rising there.
@@ -282,7 +424,25 @@ def analyse(data):
     figures["icc_overdrive_ma"] = 1e3 * steps["ivcc"][j]
     figures["icc_quiescent_ma"] = 1e3 * quiescent["ivcc"]
     figures["iddl_overdrive_ma"] = 1e3 * steps["ivddl"][j]
-    return figures
+    figures["vce_peak_overdrive_v"] = steps["vce_max"][j]
+    figures["vcb_peak_overdrive_v"] = steps["vcb_max"][j]
+    figures["vce_least_overdrive_v"] = steps["vce_min"][j]
+    figures["vcb_peak_v"] = max(figures["vcb_peak_op1db_v"], figures["vcb_peak_overdrive_v"])
+
+    worst = int(np.argmax(steps["spur_dbc"]))
+    figures["spur_dbc"] = steps["spur_dbc"][worst]
+    figures["spur_pin_dbm"] = steps["pin_dbm"][worst]
+    for index in range(len(steps["pin_dbm"])):
+        figures[f"step{index + 1:02d}_pout_dbm"] = steps["pout_dbm"][index]
+        figures[f"step{index + 1:02d}_gain_db"] = steps["gain_db"][index]
+    return figures, quiescent
+
+
+def report(figures):
+    lines = []
+    for name, value in figures.items():
+        lines.append(f"{name} = {value}" if name == "steps" else f"{name} = {value:.4g}")
+    return "\n".join(lines)
 
 
 def main(argv):
@@ -296,13 +456,12 @@ def main(argv):
         path = os.path.join(folder, DATA_FILE)
 
     try:
-        figures = analyse(load(path))
+        figures, _ = analyse(load(path))
     except StaircaseError as error:
         print(f"staircase: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if name != "steps" else f"{name} = {value}")
+    print(report(figures))
     return 0
 
 

@@ -1,0 +1,157 @@
+* ==============================================================================
+* chain_stair.inc  staircase run, waveforms for the staircase script
+* ==============================================================================
+
+* The including deck sets p_start, the available input power (dBm) where the
+* 1 dB steps begin, 12.5 dB of output below the probe's first sign of
+* compression. The staircase takes one small-signal step 3 dB below p_start,
+* then steps of about 0.9 dB of output, each sized from the slope of the last
+* two, until the gain has fallen 1 dB and the output has risen 1.3 dB past
+* that point, then one step 6.3 dB past the input 1 dB point. The staircase
+* script rereads every step from the waveforms and refuses a staircase that
+* breaks the spacing rule.
+
+.save v(env) v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(vcc) i(vvcc) v(vddl) i(vvddl)
+.save v(xdut.vbo) v(xdut.xcore.ta) v(xdut.xcore.tb) v(xdut.xcore.vbf) v(xdut.dp) v(xdut.dn)
+.save v(xdut.oap) v(xdut.oan) v(xdut.obp) v(xdut.obn) v(xdut.vcas)
+.save v(xdut.xcore.ma_p) v(xdut.xcore.ma_n) v(xdut.xcore.mb_p) v(xdut.xcore.mb_n)
+.save @q.xdut.xcore.xqc1.qnpn13g2[ic] @q.xdut.xcore.xqc2.qnpn13g2[ic] @q.xdut.xcore.xqc3.qnpn13g2[ic] @q.xdut.xcore.xqc4.qnpn13g2[ic]
+.save @q.xdut.xcore.xqc5.qnpn13g2[ic] @q.xdut.xcore.xqc6.qnpn13g2[ic] @q.xdut.xcore.xqc7.qnpn13g2[ic] @q.xdut.xcore.xqc8.qnpn13g2[ic]
+.save @q.xdut.xcore.xqc9.qnpn13g2[ic] @q.xdut.xcore.xqc10.qnpn13g2[ic] @q.xdut.xcore.xqc11.qnpn13g2[ic] @q.xdut.xcore.xqc12.qnpn13g2[ic]
+.save @q.xdut.xcore.xqc13.qnpn13g2[ic] @q.xdut.xcore.xqc14.qnpn13g2[ic] @q.xdut.xcore.xqc15.qnpn13g2[ic] @q.xdut.xcore.xqc16.qnpn13g2[ic]
+.save @q.xdut.xdrv.xq7.qnpn13g2[ic] @q.xdut.xdrv.xq8.qnpn13g2[ic] @q.xdut.xdrv.xq9.qnpn13g2[ic] @q.xdut.xdrv.xq10.qnpn13g2[ic]
+
+* Trapezoidal integration, with the truncation error control relaxed so that
+* the bound sets every step. Gear damps the Q = 12 networks: at a 2 ps step
+* it lost 1.6 dB of small-signal gain, and at its own steps (0.6 ps on
+* average, varying with level) it read AM-PM 2 degrees low. A uniform step
+* keeps the remaining phase error nearly the same at every level.
+.option method=trap trtol=100
+.tran 50n 200n 0 {t_bound}
+.csparam p_first = {p_start - 3}
+.csparam p_dense = {p_start}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+let f0     = 26.5e9
+let t_ramp = 4/f0
+let t_hold = 0.8n
+let t_meas = 10/f0
+let p_db   = $&p_first
+let a_prev = 0
+let g_ss   = 0
+let k      = 0
+let found  = 0
+let top    = 1e3
+let p_1db  = 0
+let c_last = 0
+let o_last = 0
+let p_last = 0
+
+stop when time = 0.3n
+run
+
+* ---- steps up to 1.3 dB of output past the 1 dB point ----
+dowhile k lt 40
+  let n_now  = length(time)
+  let t_now  = time[n_now-1]
+  let a_next = sqrt(0.4*10^(p_db/10))
+  alter vstep_lo dc = $&a_prev
+  alter vstep_hi dc = $&a_next
+  alter vstep_t0 dc = $&t_now
+  let t_next = t_now + t_ramp + t_hold
+  delete all
+  stop when time = $&t_next
+  resume
+
+  let n_now  = length(time)
+  let t_end  = time[n_now-1]
+  let t_beg  = t_end - t_meas
+  let p_out  = v(rf_out)*i(vout_i)
+  let p_in   = v(rf_in)*i(vin_i)
+  meas tran stair_po avg p_out from=$&t_beg to=$&t_end
+  meas tran stair_pi avg p_in from=$&t_beg to=$&t_end
+  let o_now  = 10*log10(stair_po/1m)
+  let c_now  = g_ss - 10*log10(stair_po/stair_pi)
+  echo "stair_step $&k $&p_db $&stair_pi $&stair_po"
+  let a_prev = a_next
+
+  if k eq 0
+    let g_ss   = 10*log10(stair_po/stair_pi)
+    let c_now  = 0
+    let p_next = $&p_dense
+  else
+    if (found eq 0) & (c_now ge 1)
+      let found = 1
+      let frac  = (1 - c_last)/(c_now - c_last)
+      let p_1db = p_last + frac*(p_db - p_last)
+      let top   = o_last + frac*(o_now - o_last) + 1.3
+    end
+    if (found eq 1) & (o_now ge top)
+      break
+    end
+    let slope  = (o_now - o_last)/(p_db - p_last)
+    let slope  = (slope gt 0.3)*slope + (slope le 0.3)*0.3
+    let slope  = (slope lt 1.5)*slope + (slope ge 1.5)*1.5
+    let p_next = p_db + 0.9/slope
+  end
+  let c_last = c_now
+  let o_last = o_now
+  let p_last = p_db
+  let p_db   = p_next
+  let k      = k + 1
+end
+
+* ---- overdrive step, 6.3 dB past the input 1 dB point ----
+if found eq 1
+  let n_now  = length(time)
+  let t_now  = time[n_now-1]
+  let p_db   = p_1db + 6.3
+  let a_next = sqrt(0.4*10^(p_db/10))
+  alter vstep_lo dc = $&a_prev
+  alter vstep_hi dc = $&a_next
+  alter vstep_t0 dc = $&t_now
+  let t_next = t_now + t_ramp + t_hold
+  delete all
+  stop when time = $&t_next
+  resume
+  echo "stair_step overdrive $&p_db"
+end
+
+* ---- ports and rails ----
+let vin   = v(rf_in)
+let iin   = i(vin_i)
+let vout  = v(rf_out)
+let iout  = i(vout_i)
+let ivcc  = -i(vvcc)
+let ivddl = -i(vvddl)
+
+* ---- bias nodes ----
+let vbo   = v(xdut.vbo)
+let vtail = 0.5*(v(xdut.xcore.ta) + v(xdut.xcore.tb))
+let vbf   = v(xdut.xcore.vbf)
+let vdp   = v(xdut.dp)
+let vdn   = v(xdut.dn)
+
+* ---- supply currents of the pairs (cascode collectors) and of the driver ----
+let ipairs = @q.xdut.xcore.xqc1.qnpn13g2[ic] + @q.xdut.xcore.xqc2.qnpn13g2[ic] + @q.xdut.xcore.xqc3.qnpn13g2[ic] + @q.xdut.xcore.xqc4.qnpn13g2[ic]
+let ipairs = ipairs + @q.xdut.xcore.xqc5.qnpn13g2[ic] + @q.xdut.xcore.xqc6.qnpn13g2[ic] + @q.xdut.xcore.xqc7.qnpn13g2[ic] + @q.xdut.xcore.xqc8.qnpn13g2[ic]
+let ipairs = ipairs + @q.xdut.xcore.xqc9.qnpn13g2[ic] + @q.xdut.xcore.xqc10.qnpn13g2[ic] + @q.xdut.xcore.xqc11.qnpn13g2[ic] + @q.xdut.xcore.xqc12.qnpn13g2[ic]
+let ipairs = ipairs + @q.xdut.xcore.xqc13.qnpn13g2[ic] + @q.xdut.xcore.xqc14.qnpn13g2[ic] + @q.xdut.xcore.xqc15.qnpn13g2[ic] + @q.xdut.xcore.xqc16.qnpn13g2[ic]
+let idrv  = @q.xdut.xdrv.xq7.qnpn13g2[ic] + @q.xdut.xdrv.xq8.qnpn13g2[ic] + @q.xdut.xdrv.xq9.qnpn13g2[ic] + @q.xdut.xdrv.xq10.qnpn13g2[ic]
+
+* ---- output cascodes, collector to emitter and to base ----
+let vce_ap = v(xdut.oap) - v(xdut.xcore.ma_p)
+let vce_an = v(xdut.oan) - v(xdut.xcore.ma_n)
+let vce_bp = v(xdut.obp) - v(xdut.xcore.mb_p)
+let vce_bn = v(xdut.obn) - v(xdut.xcore.mb_n)
+let vcb_ap = v(xdut.oap) - v(xdut.vcas)
+let vcb_an = v(xdut.oan) - v(xdut.vcas)
+let vcb_bp = v(xdut.obp) - v(xdut.vcas)
+let vcb_bn = v(xdut.obn) - v(xdut.vcas)
+
+wrdata chain.dat env vin iin vout iout vcc ivcc vddl ivddl vbo vtail vbf vdp vdn ipairs idrv vce_ap vce_an vce_bp vce_bn vcb_ap vcb_an vcb_bp vcb_bn
+quit
+.endc

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# chain.py  chain bench: search, compression probe, staircase
+# ==============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import staircase  # noqa: E402
+
+# Time step bound through the staircase. The half-bound comparison runs the
+# same bench with SIGNOFF_T_BOUND set to half of it. The probe only places
+# the staircase and runs at a coarser bound.
+T_BOUND = 0.6e-12
+T_PROBE = 2e-12
+
+# The tone runs start from an operating point, which must be the state that
+# the powered-up chain settled in.
+QUIESCENT_ICC_PCT = 1.0
+QUIESCENT_MV = 3.0
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---- decks ----
+
+def resolve(root, path, text):
+    """Deck text with its includes of the project's files made absolute."""
+    folder = os.path.dirname(path)
+
+    def include(match):
+        target = os.path.normpath(os.path.join(folder, match.group(1)))
+        if os.path.relpath(target, root) == os.path.join("rf", "pa26.sp"):
+            return f".include {target}"
+        with open(target) as handle:
+            return resolve(root, target, handle.read())
+
+    text = re.sub(r"^\.include\s+(\S+)\s*$", include, text, flags=re.MULTILINE)
+    return text.replace("$ROOT", root)
+
+
+def deck(root, title, parts, before="", after=""):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = [title, f".include {header}", f".include {netlist}", before]
+    for path in parts:
+        full = os.path.join(root, path)
+        with open(full) as handle:
+            text = handle.read()
+        if path.endswith(".sp"):
+            text = text.split("\n", 1)[1].replace("\n.end\n", "\n")
+        lines.append(resolve(root, full, text))
+    lines.append(after)
+    lines.append(".end\n")
+    return "\n".join(lines)
+
+
+def simulate(name, text, folder):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, name + ".log")) as log:
+        output = log.read()
+    errors = [line for line in output.splitlines()
+              if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or errors:
+        reason = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise BenchError(f"{name} run failed: {reason} (see {name}.log)")
+    return output
+
+
+def printed(output, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", output, flags=re.MULTILINE)
+        if found:
+            values[name] = float(found[-1])
+    return values
+
+
+# ---- steps of the bench ----
+
+def search(root, folder):
+    output = simulate("search", deck(root, "chain search", ["bench/chain.sp"]), folder)
+    names = ("code", "t_ready_us", "ready_rises", "q_icc_ma", "q_iddl_ma", "q_vbo", "q_vbf", "q_vtail")
+    values = printed(output, names)
+    if "code" not in values:
+        raise BenchError("the search did not finish and hold its code (see search.log)")
+    return values
+
+
+def tone_params(code, bound):
+    bits = [(int(code) >> bit) & 1 for bit in range(5)]
+    return ".param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits)) + f" t_bound={bound:.3e}"
+
+
+def probe(root, folder, code, bound):
+    text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
+                before=tone_params(code, bound))
+    output = simulate("probe", text, folder)
+    rows = [tuple(float(value) for value in line.split()[2:5])
+            for line in output.splitlines() if line.startswith("probe_step ")]
+    if not rows:
+        raise BenchError("the probe printed no steps (see probe.log)")
+    return rows
+
+
+def stair(root, folder, code, start, bound):
+    text = deck(root, "chain staircase", ["bench/chain_tone.inc", "bench/chain_stair.inc"],
+                before=tone_params(code, bound) + f" p_start={start:.4f}")
+    simulate("stair", text, folder)
+    return os.path.join(folder, staircase.DATA_FILE)
+
+
+def check_quiescent(searched, quiescent):
+    icc = 1e3 * quiescent["ivcc"]
+    if abs(icc / searched["q_icc_ma"] - 1) * 100 > QUIESCENT_ICC_PCT:
+        raise BenchError(
+            f"the tone run starts at {icc:.3f} mA on vcc, the powered-up chain sat at "
+            f"{searched['q_icc_ma']:.3f} mA")
+    for node in ("vbo", "vbf", "vtail"):
+        moved = 1e3 * abs(quiescent[node] - searched["q_" + node])
+        if moved > QUIESCENT_MV:
+            raise BenchError(
+                f"the tone run starts with {node} {moved:.1f} mV away from the powered-up chain")
+
+
+def run(root, folder, bound):
+    searched = search(root, folder)
+    code = searched["code"]
+    rows = probe(root, folder, code, T_PROBE)
+    start, estimate = staircase.plan(rows)
+    path = stair(root, folder, code, start, bound)
+    figures, quiescent = staircase.analyse(staircase.load(path))
+    check_quiescent(searched, quiescent)
+
+    result = {"code": code, "t_ready_us": searched["t_ready_us"]}
+    result.update(estimate)
+    result["t_bound_ps"] = bound * 1e12
+    result.update(figures)
+    return result
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
+        print("chain: error: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST",
+              file=sys.stderr)
+        return 2
+    bound = float(os.environ.get("SIGNOFF_T_BOUND") or T_BOUND)
+
+    try:
+        figures = run(root, folder, bound)
+    except (BenchError, staircase.StaircaseError) as error:
+        print(f"chain: error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"chain: ngspice used {used.ru_utime + used.ru_stime:.1f} s of CPU", file=sys.stderr)
+
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(staircase.report(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
