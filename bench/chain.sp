@@ -30,9 +30,8 @@ rload   rf_out 0     50
 
 * ---- run ----
 * The analysis is started once, by run in the control section, because the
-* co-simulation can start only once per process. A step limit above 10 ns
-* lets a rejected analog step go back past the logic's time.
-.tran 10n {t_stop}
+* co-simulation can start only once per process.
+.tran 50n {t_stop}
 .csparam hold_end   = {t_stop}
 .csparam hold_len   = 0.5u
 .csparam ready_half = {vddl/2}

@@ -7,19 +7,11 @@
 * d0 to d4 through the output resistance of a logic cell.
 
 * ---- clock and power-on reset ----
-* The 10 MHz clock is an event-driven oscillator. It reaches only the logic,
-* and as an analog pulse its edges would be breakpoints that cut the time
-* step 400 times in each 10 us of power-up. Without those breakpoints the
-* including deck must limit the step to 10 ns, or a rejected analog step can
-* go back past the logic's time ("time reversal" in the Icarus shim).
-vsar_fc     sar_fc  0  1
-asar_clk    sar_fc  sar_clk  sar_osc
-.model sar_osc d_osc cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5
-+                    init_phase=90 rise_delay=1n fall_delay=1n
+vsar_clk    clk    0  pulse(0 {vddl} 25n 1n 1n 49n 100n)
 vsar_rst    rst_n  0  pwl(0 0 {t_por} 0 {t_por+1n} {vddl})
 
 * ---- analog to logic ----
-asar_in  [cmp rdy en rst_n]  [sar_cmp sar_rdy sar_en sar_rst_n]  sar_adc
+asar_in  [cmp rdy en rst_n clk]  [sar_cmp sar_rdy sar_en sar_rst_n sar_clk]  sar_adc
 .model sar_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
 
 * ---- search ----

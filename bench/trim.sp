@@ -1,30 +1,29 @@
-trim: quiescent current after the search, vcc ramped last, then an enable toggle
+trim: quiescent current after the search, start-up from enable
 * ==============================================================================
-* trim.sp  quiescent-current search, vcc last, start-up from enable
+* trim.sp  quiescent-current search, start-up, optional slow vcc
 * ==============================================================================
 
 .include ../rf/pa26.sp
 
 * ---- power-up sequence ----
-* vddl and en come first and vcc rises last, so the first search must wait
-* for the bias to settle before it trusts the comparator. Once it has held its
-* code, en is toggled with vcc in range: the start-up and the untrimmed current
-* are read at the reset code while the second search waits for its ready flag.
-.param t_vddl   = 0.1u
-.param t_por    = 0.8u
-.param t_en     = 1.0u
-.param t_vcc    = 1.5u
+* By default vcc rises first, then vddl and en, so start-up is timed from en
+* with vcc in range and the untrimmed current is read at the reset code
+* before the search first moves it. With vcc_last = 1, vddl and en come
+* first and vcc rises last over t_rise, so the search must wait for the bias
+* to settle before it trusts the comparator; start-up is not timed then.
+* A toggle of en with vcc up stopped the simulator with "timestep too small"
+* at fast_hot, so the two cases are separate runs.
+.param vcc_last = 0
 .param t_rise   = 1u
-.param t_search = 6.5u
-.param t_off    = {t_vcc+t_rise+t_search}
-.param t_low    = 1u
-.param t_on     = {t_off+t_low}
-.param t_stop   = {t_on+4.5u}
+.param t_vcc    = {vcc_last ? 1.5u : 0.1u}
+.param t_vddl   = {vcc_last ? 0.1u : 1.5u}
+.param t_en     = {vcc_last ? 1.0u : 2.5u}
+.param t_por    = {t_vddl+0.7u}
+.param t_stop   = {vcc_last ? t_vcc+t_rise+7u : 10u}
 
 vvcc    vcc    0     pwl(0 0 {t_vcc} 0 {t_vcc+t_rise} {vdd})
 vvddl   vddl   0     pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} {vddl})
-ven     en_s   0     pwl(0 0 {t_en} 0 {t_en+10n} {vddl} {t_off} {vddl} {t_off+10n} 0
-+                        {t_on} 0 {t_on+10n} {vddl})
+ven     en_s   0     pwl(0 0 {t_en} 0 {t_en+10n} {vddl})
 ren     en_s   en    1k
 iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 
@@ -36,10 +35,10 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 * step limit while nothing moves. A 20 ns limit through a slow vcc ramp made
 * the analog side step back past the logic's time ("time reversal").
 .tran 10n {t_stop}
-.csparam hold_end   = {t_off}
+.csparam hold_end   = {t_stop}
 .csparam hold_len   = 0.5u
 .csparam ready_half = {vddl/2}
-.csparam en_on      = {t_on+5n}
+.csparam en_on      = {t_en+5n}
 .csparam iq_target  = 8m
 
 * ---- device, no RF ----

@@ -129,3 +129,91 @@ cut, and each is kept as a row of the project's own configuration.
        the OTA output stay put. The gain now moves 0.014 dB over 236 ns.
      - own row ``boost_kept`` (loop bench, settled loop against vbref held);
        one recorded held-tone run
+
+3. Review of the first cut
+--------------------------
+
+The benches of the first cut were read against the rule that a figure exists
+only once its event happened. Each fault below came with a failing case, and
+each fix is covered by a short test on a known answer or by the bench itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - trim printed ``iq_err_pct`` whether or not the search finished. At
+       typical the final code is the reset code 16, so a search that never
+       started, or kept restarting, passed ``iq_trim``.
+     - Blocking
+     - The trimmed figures exist only if ready rose, then stayed high with the
+       code unchanged (from one clock after ready) to the end of the hold
+       window, with vcc in range over the window. trim and chain print the
+       ready time, the code, the supply at ready and the number of restarts.
+     - search figure tests (never starts, restarts, late code change, vcc out
+       of range); trim and chain at every corner
+   * - 14
+     - ``startup_ns`` was timed from vcc at 95 %. With the 50 us ramp at
+       fast_hot the search ended first, so the untrimmed window fell at the
+       final code and start-up read 0.
+     - Blocking
+     - vcc rises first and en last, so start-up is timed from the en edge
+       with vcc in range, and counts only if the replica was off at the edge;
+       the untrimmed current is read at the reset code in the last 80 ns
+       before the search first moves the code. The own row ``slow_vcc`` runs
+       the same bench with vcc rising last over 50 us, where no start-up is
+       timed. An en toggle after the search, which would have covered both in
+       one run, stopped the simulator at fast_hot.
+     - start-up tests (known exponential, vcc not in range, bias not off,
+       code never moving); trim rows ``startup``, ``iq_untrimmed`` and
+       ``slow_vcc``
+   * - 15
+     - The chain staircase left a 14 dB gap after its first step and 6 to
+       7 dB gaps near OP1dB at the slow and fast corners; the default time
+       step read AM-PM about 2 degrees low.
+     - Blocking
+     - A coarse probe places the staircase at each corner. Steps lie at most
+       1 dB apart in output power from OP1dB - 12 dB to OP1dB + 1 dB and 3 dB
+       below, and the staircase script refuses the figures when the simulated
+       steps break that rule, or when a step up to OP1dB has not settled or is
+       not periodic. The staircase runs from the operating point at the
+       searched code with a bounded, uniform trapezoidal step, so the power-up
+       and the search keep their long steps.
+     - spacing and settling tests; chain at every corner; the half-bound
+       comparison of the chain
+   * - 16
+     - The PAE test passed with the vddl power or the input power left out.
+     - Degrades the test
+     - A low-gain synthetic amplifier with a 10 mA vddl load, read to 0.3 %,
+       where each omission moves PAE by more than 3 %.
+     - PAE test
+   * - 17
+     - ``pm_deg`` was 180 degrees less the magnitude of a wrapped phase, so
+       -190 degrees read as 10 degrees of margin; mu and the phase margin had
+       no known-answer test.
+     - Blocking
+     - The phase is continuous from the lowest frequency and the margin is
+       taken at every falling 0 dB crossing. The mu and margin arithmetic is
+       in include files that the benches and the test decks share.
+     - margin tests (two- and three-pole loops, negative margin, positive
+       feedback, no crossing); mu and band gain tests on an active two-port
+   * - 18
+     - The loop bench drove the follower's base from the side of the break
+       held by 1 F, and injected 1.05 mA of detector current at every corner.
+     - Blocking for ``loop_pm`` and ``boost_kept``
+     - Double injection (Middlebrook) at the OTA output, so both sides keep
+       their loads; the detector's full-scale current is taken at each
+       corner from an operating point with its bases pulled up.
+     - loop at every corner; margin tests with unequal source and load; the
+       loop wiring test against the top netlist
+   * - 19
+     - The chain drove en with no source resistance.
+     - Minor
+     - en comes through 1 k with a 10 ns edge in the search run and through
+       1 k in the tone runs.
+     - chain

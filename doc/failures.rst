@@ -97,6 +97,19 @@ Figures name the bench and corner that produced them.
    came within 0.5 degrees of the 0.5 ps run, but stopped with "timestep too
    small" during start-up, so gear stays.
 
+1.12 Oscillation near and past compression
+   A staircase held 3 ns a step at a 0.5 ps step (typical, schematic, code
+   16 held, scratch run) shows a tone of 8.2 to 8.6 GHz at vbo, 2 dB below
+   its 53 GHz ripple, and mixing products at 17.9 and 70.9 GHz in the output
+   (23 dB below the carrier) at -10 dBm in. The gain wanders by 0.3 dB and
+   the phase by 2 degrees from one 10-cycle window to the next. The first
+   cut's own chain run at typical shows it too (7.7 GHz at -10.5 dBm in,
+   10.3 GHz at -4.5 dBm in). The tone sums with its image to the drive, so
+   the bias network and the pairs' input form a parametric oscillator that
+   the carrier pumps. The staircase script now refuses OP1dB, PAE and AM-PM
+   when a step up to OP1dB is not periodic, and prints the worst spur of the
+   staircase (``spur_dbc``). The circuit is not changed yet.
+
 2. Failures in the bias and trim blocks
 ---------------------------------------
 
@@ -179,3 +192,67 @@ Figures name the bench and corner that produced them.
    the transient as ``tran 2n $&t_stop``, with the same number of time points
    as a literal stop time. Both decks now give the stop time on a ``.tran``
    line and start it once with ``run``.
+
+3.7 Trim figures without a finished search
+   The first trim bench printed the trimmed error at the end of the run
+   whether or not ready had risen. At typical the reset code 16 is also the
+   final code, so a search that never started passed. The trimmed figures
+   now need ready risen and held with the code to the end of the hold
+   window. The last bit reaches the pins through 2 kohm after the clock
+   edge that raises ready, so the code is checked from one clock later; read
+   from the edge itself, every run failed.
+
+3.8 Start-up read 0 with a slow supply
+   Start-up was timed from vcc at 95 %. With a 50 us vcc ramp the search
+   ended before that point, the reset-code window fell at the final code,
+   and start-up read 0 ns. A first fix toggled en after the search with vcc
+   up, which covered vcc last and start-up in one run, but at fast_hot the
+   turn-on after the toggle stopped the simulator with "timestep too small"
+   in the driver's npn13G2 150 ns after en rose. trim now raises vcc first
+   and en last by default, and the own row slow_vcc sets vcc_last = 1 for a
+   separate run with vcc rising last.
+
+3.9 Event clock for the search
+   An event-driven 10 MHz clock, whose edges are no analog breakpoints, cut
+   the 50 us slow-vcc trim from about 200 s to 100 s of CPU (typical,
+   schematic). Without the breakpoints, though, a rejected analog step could
+   go back past the logic's time: the Icarus shim stopped with "time
+   reversal" at a 20 ns step limit, and at fast_hot even at 10 ns, so the
+   clock is the analog pulse again.
+
+3.10 Time step of the chain's tone
+   With no limit, the gear steps average 0.6 ps through the tone and change
+   with level, and the chain read AM-PM 2 degrees low. A uniform 2 ps gear
+   step lost 1.6 dB of small-signal gain to the method's damping in the
+   Q = 12 networks, and third-order gear at 1 ps was further off still.
+   Trapezoidal integration at a uniform step has no damping: at 1 ps and
+   0.5 ps the small-signal gain agrees within 0.04 dB, and the phase change
+   from -30 to -11 dBm in differs by 0.85 degrees, falling as the square of
+   the step. The staircase therefore runs trapezoidal at a 0.6 ps bound, with
+   the truncation error control relaxed so that the bound sets every step.
+   Such a bound cannot be set for part of one transient in ngspice 45 (its
+   maximum step is read when the analysis starts, and breakpoints cost about
+   five steps each), so the staircase runs from the operating point at the
+   searched code, after a separate power-up run. A relaxed reltol saved 4 %
+   and moved the phase by 0.2 degrees, so it is not used.
+
+3.11 Small-signal sign of the HBT self-heating
+   ngspice 45 linearizes the npn13G2 self-heating with the wrong sign below
+   the thermal corner (about 30 MHz): one Nx=1 device at 58 uA has an output
+   conductance of +1.68 uS from a DC sweep and -1.10 uS in an AC analysis at
+   1 Hz, and the two agree (+0.24 uS) with self-heating off. In the loop
+   bench this made the replica collector a negative resistance, the loop
+   gain started near +173 degrees and the first cut's 80 degrees of margin
+   came from a wrapped phase. The loop is now linearized with selft=0; at
+   typical it reads 78.1 degrees at 2.5 MHz. The AC runs at 1 to 80 GHz are
+   far above the thermal corner and agree with the isothermal device.
+
+3.12 Detector pulled up in the loop bench
+   Pulling the detector's bases up, to drive it to its limit, also pushed
+   about 0.3 mA back into idet, which lifted the dummy detector and the
+   replica's base, and the loop then kept only 89.7 % of the boost
+   (typical). The bench now takes the detector's full-scale current from
+   that operating point (0.754 mA at typical, against the 1.05 mA the first
+   bench injected at every corner) and injects it into vbo, which keeps
+   97.5 %.
+

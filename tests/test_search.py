@@ -93,7 +93,13 @@ def test_startup_from_a_bias_that_was_not_off_is_refused(tmp_path):
     figures, output = run_case("startup_case.sp", tmp_path, {"i_start": "0.3m"})
     assert "startup_ns" not in figures
     assert figures["irep_off_pct"] == pytest.approx(30.0, abs=0.1)
-    assert "was not off" in output
+    assert "replica not off" in output
+
+
+def test_startup_with_vcc_still_rising_at_en_is_refused(tmp_path):
+    figures, output = run_case("startup_case.sp", tmp_path, {"t_vup": "10.5u"})
+    assert "startup_ns" not in figures
+    assert "vcc was not in range" in output
 
 
 def test_search_that_never_moves_the_code_gives_no_startup(tmp_path):

@@ -6,14 +6,14 @@ startup_case: replica current settling after en at the reset code
 * en rises at en_on. The replica current starts from i_start and settles
 * exponentially to 1 mA with time constant tau, so it enters the 1 % band
 * tau ln(100 (1 - i_start/1m)) after en. The output current is err_iq above
-* its 8 mA target, and the code leaves 16 at t_move.
+* its 8 mA target, the code leaves 16 at t_move, and vcc is up at t_vup.
 
-.param t_on = 10u  tau = 200n  i_start = 0  err_iq = 0.05  t_move = 13u  t_end = 14u
+.param t_on = 10u  tau = 200n  i_start = 0  err_iq = 0.05  t_move = 13u  t_end = 14u  t_vup = 1u
 
 birep   irep_n     0  v = {i_start} + (1m - {i_start})*(1 - exp(-max(time - {t_on}, 0)/{tau}))
 biq     iq_n       0  v = 8m*(1 + {err_iq})*v(irep_n)/1m
 vcode   trim_code  0  pwl(0 16 {t_move} 16 {t_move+1n} 24)
-vvcc    vcc        0  2.4
+vvcc    vcc        0  pwl(0 0 {t_vup} 2.4)
 
 .tran 1n {t_end}
 .csparam en_on     = {t_on}
