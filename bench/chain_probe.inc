@@ -8,7 +8,7 @@
 * where to begin its 1 dB steps; the figures of the chain come from the
 * staircase run.
 
-.save v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(env)
+.save v(pin_w) v(pout_w) v(env)
 .option method=trap trtol=100
 .tran 50n 60n 0 {t_bound}
 
@@ -41,10 +41,8 @@ dowhile k lt 14
   let n_now  = length(time)
   let t_end  = time[n_now-1]
   let t_beg  = t_end - t_meas
-  let p_out  = v(rf_out)*i(vout_i)
-  let p_in   = v(rf_in)*i(vin_i)
-  meas tran probe_po avg p_out from=$&t_beg to=$&t_end
-  meas tran probe_pi avg p_in from=$&t_beg to=$&t_end
+  meas tran probe_po avg v(pout_w) from=$&t_beg to=$&t_end
+  meas tran probe_pi avg v(pin_w) from=$&t_beg to=$&t_end
   echo "probe_step $&k $&p_db $&probe_pi $&probe_po"
 
   * ---- next level ----

@@ -7,11 +7,12 @@
 * compression. The staircase takes one small-signal step 3 dB below p_start,
 * then steps of about 0.9 dB of output, each sized from the slope of the last
 * two, until the gain has fallen 1 dB and the output has risen 1.3 dB past
-* that point, then one step 6.3 dB past the input 1 dB point. The staircase
+* that point, or the input 6 dB past it where the output saturates first,
+* then one step 6.3 dB past the input 1 dB point. The staircase
 * script rereads every step from the waveforms and refuses a staircase that
 * breaks the spacing rule.
 
-.save v(env) v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(vcc) i(vvcc) v(vddl) i(vvddl)
+.save v(env) v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(vcc) i(vvcc) v(vddl) i(vvddl) v(pin_w) v(pout_w)
 .save v(xdut.vbo) v(xdut.xcore.ta) v(xdut.xcore.tb) v(xdut.xcore.vbf) v(xdut.dp) v(xdut.dn)
 .save v(xdut.oap) v(xdut.oan) v(xdut.obp) v(xdut.obn) v(xdut.vcas)
 .save v(xdut.xcore.ma_p) v(xdut.xcore.ma_n) v(xdut.xcore.mb_p) v(xdut.xcore.mb_n)
@@ -69,10 +70,8 @@ dowhile k lt 40
   let n_now  = length(time)
   let t_end  = time[n_now-1]
   let t_beg  = t_end - t_meas
-  let p_out  = v(rf_out)*i(vout_i)
-  let p_in   = v(rf_in)*i(vin_i)
-  meas tran stair_po avg p_out from=$&t_beg to=$&t_end
-  meas tran stair_pi avg p_in from=$&t_beg to=$&t_end
+  meas tran stair_po avg v(pout_w) from=$&t_beg to=$&t_end
+  meas tran stair_pi avg v(pin_w) from=$&t_beg to=$&t_end
   let o_now  = 10*log10(stair_po/1m)
   let c_now  = g_ss - 10*log10(stair_po/stair_pi)
   echo "stair_step $&k $&p_db $&stair_pi $&stair_po"
@@ -89,7 +88,7 @@ dowhile k lt 40
       let p_1db = p_last + frac*(p_db - p_last)
       let top   = o_last + frac*(o_now - o_last) + 1.3
     end
-    if (found eq 1) & (o_now ge top)
+    if (found eq 1) & ((o_now ge top) | (p_db ge p_1db + 6))
       break
     end
     let slope  = (o_now - o_last)/(p_db - p_last)

@@ -42,6 +42,10 @@ btone   src     0       v = v(env)*sin(2*pi*f_tone*time)
 rsrc    src     src_r   50
 vin_i   src_r   rf_in   0
 
+* ---- power into rf_in and into the load, for the steps' readings ----
+bpin    pin_w   0       v = v(rf_in)*i(vin_i)
+bpout   pout_w  0       v = v(rf_out)*i(vout_i)
+
 * ---- device and load ----
 xdut    rf_in rf_out vcc vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
 

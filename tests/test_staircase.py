@@ -290,6 +290,11 @@ def test_spacing_rule_holds_for_a_dense_window():
     staircase.check_spacing(pout, 0.0)
 
 
+def test_spacing_rule_ends_where_the_output_saturates():
+    pout = np.array([-16.0, -13.0] + dense(-12.2, 0.2) + [0.45, 0.6, 0.65])
+    staircase.check_spacing(pout, 0.0)
+
+
 def test_spacing_rule_leaves_steps_past_the_window_free():
     pout = np.array([-16.0, -13.0] + dense(-12.2, 1.3) + [7.0])
     staircase.check_spacing(pout, 0.0)
@@ -299,7 +304,7 @@ def test_spacing_rule_leaves_steps_past_the_window_free():
     ([-19.0, -16.0, -13.0] + dense(-12.2, -6.0) + [0.0] + dense(0.5, 1.5), "apart in output power"),
     ([-25.0, -13.0] + dense(-12.2, 1.3), "apart in output power"),
     (dense(-11.5, 1.3), "lowest step"),
-    ([-19.0, -16.0, -13.0] + dense(-12.2, 0.6), "reaches OP1dB"),
+    ([-19.0, -16.0, -13.0] + dense(-12.2, -3.0) + [-1.0, 0.4], "apart in output power"),
 ])
 def test_spacing_rule_refuses_a_gap(pout, message):
     with pytest.raises(staircase.StaircaseError, match=message):

@@ -66,9 +66,16 @@ def simulate(name, text, folder):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    # ngspice 45 has died once on a corrupted heap after several paused and
+    # resumed steps, so a run that ends on a signal is made once more.
+    for attempt in range(2):
+        with open(os.path.join(folder, name + ".log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode >= 0:
+            break
+        print(f"chain: {name} run ended on signal {-result.returncode}, attempt {attempt + 1}",
+              file=sys.stderr)
     with open(os.path.join(folder, name + ".log")) as log:
         output = log.read()
     errors = [line for line in output.splitlines()

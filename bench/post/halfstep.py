@@ -27,7 +27,9 @@ def figures_of(output, corner):
 
 
 def run(config, corner, bound):
-    command = ["signoff", "sim", config, "chain", "--corner", corner]
+    # Each run has its own folder, so that several corners can run at once.
+    out = f"build/signoff/halfstep.{corner}.{'half' if bound else 'bench'}"
+    command = ["signoff", "sim", config, "chain", "--corner", corner, "--out", out]
     if bound:
         command += ["--at", f"t_bound={bound}"]
     result = subprocess.run(command, capture_output=True, text=True)

@@ -274,16 +274,17 @@ def at_point(values, k, fraction):
 
 
 def check_spacing(pout_dbm, op1db_dbm):
-    """Refuse a staircase whose simulated steps break the spacing rule around op1db."""
+    """Refuse a staircase whose simulated steps break the spacing rule around op1db.
+
+    Where the output saturates below op1db + WINDOW_ABOVE_DB, the rule ends at
+    the highest output reached; the overdrive step is checked on its own.
+    """
     low = op1db_dbm - WINDOW_BELOW_DB
-    high = op1db_dbm + WINDOW_ABOVE_DB
+    high = min(op1db_dbm + WINDOW_ABOVE_DB, np.max(pout_dbm))
     if pout_dbm[0] > low + SPACING_TOLERANCE_DB:
         raise StaircaseError(
             f"the lowest step ({pout_dbm[0]:.2f} dBm) is above OP1dB - {WINDOW_BELOW_DB:g} dB "
             f"({low:.2f} dBm)")
-    if np.max(pout_dbm) < high - SPACING_TOLERANCE_DB:
-        raise StaircaseError(
-            f"no step reaches OP1dB + {WINDOW_ABOVE_DB:g} dB ({high:.2f} dBm) in output power")
     for index in range(1, len(pout_dbm)):
         below, above = sorted((pout_dbm[index - 1], pout_dbm[index]))
         if below >= high:
