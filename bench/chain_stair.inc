@@ -5,8 +5,8 @@
 * The including deck sets p_start, the available input power (dBm) where the
 * 1 dB steps begin, 12.5 dB of output below the probe's first sign of
 * compression. The staircase takes one small-signal step 3 dB below p_start,
-* then steps of about 0.9 dB of output, each sized from the slope of the last
-* two, until the gain has fallen 1 dB and the output has risen 1.3 dB past
+* then steps of about 0.85 dB of output, each sized from the slope of the
+* last two, until the gain has fallen 1 dB and the output has risen 1.3 dB past
 * that point, or the input 6 dB past it where the output saturates first,
 * then one step 6.3 dB past the input 1 dB point. The staircase
 * script rereads every step from the waveforms and refuses a staircase that
@@ -50,6 +50,7 @@ let p_1db  = 0
 let c_last = 0
 let o_last = 0
 let p_last = 0
+let s_last = 1
 
 stop when time = 0.3n
 run
@@ -91,10 +92,15 @@ dowhile k lt 40
     if (found eq 1) & ((o_now ge top) | (p_db ge p_1db + 6))
       break
     end
+    * The slope is carried forward by its last change where it rises, which
+    * keeps the steps short through gain expansion.
     let slope  = (o_now - o_last)/(p_db - p_last)
-    let slope  = (slope gt 0.3)*slope + (slope le 0.3)*0.3
-    let slope  = (slope lt 1.5)*slope + (slope ge 1.5)*1.5
-    let p_next = p_db + 0.9/slope
+    let rising = (slope gt s_last)*(k gt 1)
+    let ahead  = slope + rising*(slope - s_last)
+    let s_last = slope
+    let ahead  = (ahead gt 0.3)*ahead + (ahead le 0.3)*0.3
+    let ahead  = (ahead lt 3)*ahead + (ahead ge 3)*3
+    let p_next = p_db + 0.85/ahead
   end
   let c_last = c_now
   let o_last = o_now
@@ -104,7 +110,8 @@ dowhile k lt 40
 end
 
 * ---- overdrive step, 6.3 dB past the input 1 dB point ----
-if found eq 1
+* Where the output saturated, the last step is already past it.
+if (found eq 1) & (p_db lt p_1db + 6)
   let n_now  = length(time)
   let t_now  = time[n_now-1]
   let p_db   = p_1db + 6.3

@@ -110,6 +110,17 @@ Figures name the bench and corner that produced them.
    when a step up to OP1dB is not periodic, and prints the worst spur of the
    staircase (``spur_dbc``). The circuit is not changed yet.
 
+1.13 OP1dB on the edge of the gain dip at typical
+   The staircase at a 0.6 ps step (typical, schematic, chain bench) shows the
+   gain falling from 26.40 dB to 25.39 dB near 3.8 dBm out, then recovering
+   to 26.2 dB at 10.5 dBm as the boost lifts the pairs. The dip is 1.01 dB,
+   so OP1dB by its definition is 3.42 dBm, against 12.56 dBm in the first
+   cut's report, whose 14 dB gap after its first step never sampled the dip.
+   An earlier staircase with other step levels saw at most 0.99 dB, and the
+   2 ps probe 1.21 dB, so OP1dB at typical moves by 9 dB with a hundredth of
+   a dB of the dip. This is the tail rise of 1.1 and 1.6 seen from the
+   staircase; the circuit is not changed yet.
+
 2. Failures in the bias and trim blocks
 ---------------------------------------
 
@@ -231,8 +242,8 @@ Figures name the bench and corner that produced them.
    the step. The staircase therefore runs trapezoidal at a 0.6 ps bound, with
    the truncation error control relaxed so that the bound sets every step.
    Such a bound cannot be set for part of one transient in ngspice 45 (its
-   maximum step is read when the analysis starts, and breakpoints cost about
-   five steps each), so the staircase runs from the operating point at the
+   maximum step is read when the analysis starts, and a breakpoint every
+   1 ps gave four steps a picosecond on a test resonator), so the staircase runs from the operating point at the
    searched code, after a separate power-up run. A relaxed reltol saved 4 %
    and moved the phase by 0.2 degrees, so it is not used.
 
@@ -255,4 +266,19 @@ Figures name the bench and corner that produced them.
    that operating point (0.754 mA at typical, against the 1.05 mA the first
    bench injected at every corner) and injects it into vbo, which keeps
    97.5 %.
+
+3.13 A crash after paused steps
+   The staircase and the probe step the tone by pausing the transient,
+   moving the envelope's sources and resuming. At fast_hot one probe run
+   died after seven pauses on a corrupted heap ("malloc(): unaligned fastbin
+   chunk detected"); the same deck had run at typical. The steps are now read
+   with meas from two power nodes of the deck instead of new vectors made at
+   every pause, and the chain script makes a run that ends on a signal once
+   more.
+
+3.14 A staircase that never ended
+   At fast_hot the gain first expands by 3.4 dB and then compresses hard, and
+   the output never rose 1.3 dB past OP1dB, so the staircase stepped on to
+   its limit of 40 steps. It now also ends once the input is 6 dB past the
+   1 dB point, and the spacing rule ends at the highest output reached.
 
