@@ -93,11 +93,13 @@ dowhile k lt 40
       break
     end
     * The slope is carried forward by its last change where it rises, which
-    * keeps the steps short through gain expansion.
+    * keeps the steps short through gain expansion. Where the output fell,
+    * as it can right after an expansion, the next step assumes a slope of 1.
     let slope  = (o_now - o_last)/(p_db - p_last)
     let rising = (slope gt s_last)*(k gt 1)
     let ahead  = slope + rising*(slope - s_last)
     let s_last = slope
+    let ahead  = (slope gt 0)*ahead + (slope le 0)*1
     let ahead  = (ahead gt 0.3)*ahead + (ahead le 0.3)*0.3
     let ahead  = (ahead lt 3)*ahead + (ahead ge 3)*3
     let p_next = p_db + 0.85/ahead
