@@ -4,8 +4,8 @@
 
 * The including deck sets p_start, the available input power (dBm) where the
 * 1 dB steps begin, 12.5 dB of output below the probe's first sign of
-* compression. The staircase takes one small-signal step 3 dB below p_start,
-* then steps of about 0.85 dB of output, each sized from the slope of the
+* compression, and p_small, that of one small-signal step below it. The
+* staircase takes the small-signal step, then steps of about 0.85 dB of output, each sized from the slope of the
 * last two, until the gain has fallen 1 dB and the output has risen 1.3 dB past
 * that point, or the input 6 dB past it where the output saturates first,
 * then one step 6.3 dB past the input 1 dB point. The staircase
@@ -29,7 +29,7 @@
 * keeps the remaining phase error nearly the same at every level.
 .option method=trap trtol=100
 .tran 50n 200n 0 {t_bound}
-.csparam p_first = {p_start - 3}
+.csparam p_first = {p_small}
 .csparam p_dense = {p_start}
 
 .control

@@ -12,22 +12,20 @@ spec = importlib.util.spec_from_file_location("halfstep", ROOT / "bench" / "post
 halfstep = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(halfstep)
 
-OUTPUT = (
-    "chain fast_hot t_bound=3e-13: code=10, op1db_dbm=15.2, ampm_deg=5.5, cpu_s=610, t_bound_ps=0.3\n"
-    "chain typ: code=16, op1db_dbm=12.31, ampm_deg=4.02, cpu_s=301.5, t_bound_ps=0.6\n"
-    "row op1db_typ, met on the schematic: 12.31 dBm (at least 8) at typ\n"
+LOG = (
+    "code = 16\nop1db_dbm = 12.31\nampm_deg = 4.02\nstep01_gain_db = 26.4\n"
+    "t_bound_ps = 0.6\ncpu_s = 301.5\n"
 )
 
 
-def test_figures_of_the_named_corner_only():
-    figures = halfstep.figures_of(OUTPUT, "typ")
-    assert figures == {"op1db_dbm": 12.31, "ampm_deg": 4.02, "cpu_s": 301.5, "t_bound_ps": 0.6}
-    assert halfstep.figures_of(OUTPUT, "fast_hot")["t_bound_ps"] == 0.3
+def test_figures_of_a_chain_log():
+    assert halfstep.figures_of(LOG) == {"op1db_dbm": 12.31, "ampm_deg": 4.02, "cpu_s": 301.5,
+                                        "t_bound_ps": 0.6}
 
 
-def test_a_run_without_figures_reads_as_none():
-    assert halfstep.figures_of("chain typ: the command of bench chain exited with 1\n", "typ") is None
-    assert halfstep.figures_of(OUTPUT, "slow_cold") is None
+def test_a_log_without_figures_reads_as_none():
+    assert halfstep.figures_of("chain: error: the staircase never reaches 1 dB compression\n") is None
+    assert halfstep.figures_of(LOG.replace("ampm_deg", "ampm")) is None
 
 
 BENCH = {"op1db_dbm": 12.0, "ampm_deg": 4.0}

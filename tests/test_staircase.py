@@ -388,27 +388,28 @@ def onset_output_dbm(compression_db=0.5):
 
 
 def test_start_lies_below_the_window():
-    start, estimate = staircase.plan(probe_rows())
+    first, start, estimate = staircase.plan(probe_rows())
+    assert start - first == pytest.approx(2.5, abs=0.05)
     assert estimate["probe_onset_dbm"] == pytest.approx(onset_output_dbm(), abs=0.3)
     start_output = start + 20
     assert start_output <= OP1DB_DBM - 12
     assert start_output >= OP1DB_DBM - 15
 
 
-def staircase_from(start):
-    """Levels as the staircase run takes them: 3 dB below start, then 0.9 dB of output a step."""
-    levels = [start - 3, start]
+def staircase_from(first, start):
+    """Levels as the staircase run takes them: first, start, then 0.85 dB of output a step."""
+    levels = [first, start]
     output = lambda level: 10 * np.log10(rapp(np.sqrt(0.1 * 10 ** (level / 10))) ** 2 / 100 / 1e-3)
     while output(levels[-1]) < OP1DB_DBM + 1.3:
         slope = (output(levels[-1]) - output(levels[-2])) / (levels[-1] - levels[-2])
-        levels.append(levels[-1] + 0.9 / min(max(slope, 0.3), 1.5))
+        levels.append(levels[-1] + 0.85 / min(max(slope, 0.3), 3))
     levels.append(IP1DB_DBM + 6.3)
     return [level - IP1DB_DBM for level in levels]
 
 
 def test_staircase_from_the_planned_start_keeps_the_rule(tmp_path):
-    start, _ = staircase.plan(probe_rows())
-    data = synthetic(steps_db=staircase_from(start))
+    first, start, _ = staircase.plan(probe_rows())
+    data = synthetic(steps_db=staircase_from(first, start))
     figures, _ = staircase.analyse(staircase.load(write(tmp_path / "chain.dat", data)))
     assert figures["op1db_dbm"] == pytest.approx(OP1DB_DBM, abs=0.1)
     assert 5.5 <= figures["overdrive_db"] <= 6.5

@@ -122,9 +122,9 @@ def probe(root, folder, code, bound):
     return rows
 
 
-def stair(root, folder, code, start, bound):
+def stair(root, folder, code, first, start, bound):
     text = deck(root, "chain staircase", ["bench/chain_tone.inc", "bench/chain_stair.inc"],
-                before=tone_params(code, bound) + f" p_start={start:.4f}")
+                before=tone_params(code, bound) + f" p_small={first:.4f} p_start={start:.4f}")
     simulate("stair", text, folder)
     return os.path.join(folder, staircase.DATA_FILE)
 
@@ -146,8 +146,8 @@ def run(root, folder, bound):
     searched = search(root, folder)
     code = searched["code"]
     rows = probe(root, folder, code, T_PROBE)
-    start, estimate = staircase.plan(rows)
-    path = stair(root, folder, code, start, bound)
+    first, start, estimate = staircase.plan(rows)
+    path = stair(root, folder, code, first, start, bound)
     figures, quiescent = staircase.analyse(staircase.load(path))
     check_quiescent(searched, quiescent)
 

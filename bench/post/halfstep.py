@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import pathlib
 import re
 import subprocess
 import sys
@@ -14,12 +15,9 @@ OP1DB_AGREE_DB = 0.1
 AMPM_AGREE_DEG = 0.5
 
 
-def figures_of(output, corner):
-    """Figures of the one chain run that signoff sim printed for a corner."""
-    lines = [line for line in output.splitlines() if re.match(rf"chain {corner}( \S+)?: ", line)]
-    if len(lines) != 1:
-        return None
-    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", lines[0]))
+def figures_of(log):
+    """Figures that the chain printed, one "name = value" a line, or None."""
+    values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log, flags=re.MULTILINE))
     try:
         return {name: float(values[name]) for name in FIGURES}
     except KeyError:
@@ -32,8 +30,9 @@ def run(config, corner, bound):
     command = ["signoff", "sim", config, "chain", "--corner", corner, "--out", out]
     if bound:
         command += ["--at", f"t_bound={bound}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    return figures_of(result.stdout + result.stderr, corner)
+    subprocess.run(command, capture_output=True, text=True)
+    logs = sorted(pathlib.Path(out, "spec", "chain").glob(f"{corner}*/command.log"))
+    return figures_of(logs[0].read_text()) if len(logs) == 1 else None
 
 
 def compare(bench, half):

@@ -343,7 +343,7 @@ def ampm(pout_dbm, phase_deg, op1db_dbm, span_db=10.0):
 # ---- start of the staircase from the probe ----
 
 def plan(probe, onset_db=0.5, below_db=WINDOW_BELOW_DB + 0.5):
-    """Available input level (dBm) where the staircase's 1 dB steps begin.
+    """Available input levels (dBm) of the small-signal step and of the first 1 dB step.
 
     probe holds rows (available dBm, absorbed W, delivered W): a small-signal
     step first, then rising steps up to the first one compressed onset_db or
@@ -368,12 +368,17 @@ def plan(probe, onset_db=0.5, below_db=WINDOW_BELOW_DB + 0.5):
     k = beyond[0]
     fraction = (onset_db - compression[k - 1]) / (compression[k] - compression[k - 1])
     onset = pout[k - 1] + fraction * (pout[k] - pout[k - 1])
-    target = onset - below_db
-    if target <= pout[0]:
-        start = level[0] + (target - pout[0])
-    else:
-        start = float(np.interp(target, pout[:k + 1], level[:k + 1]))
-    return start, {"probe_onset_dbm": onset}
+
+    def level_for(output):
+        if output <= pout[0]:
+            return level[0] + (output - pout[0])
+        return float(np.interp(output, np.maximum.accumulate(pout[:k + 1]), level[:k + 1]))
+
+    # The small-signal step lies 2.5 dB of output below the start, which
+    # keeps it within the 3 dB rule where the gain is already expanding.
+    start = level_for(onset - below_db)
+    first = min(level_for(onset - below_db - 2.5), start - 2.5)
+    return first, start, {"probe_onset_dbm": onset}
 
 
 # ---- figures ----
