@@ -12,6 +12,11 @@
 * script rereads every step from the waveforms and refuses a staircase that
 * breaks the spacing rule.
 
+* ---- envelope, moved between steps ----
+vstep_lo  env_lo  0  0
+vstep_hi  env_hi  0  0
+vstep_t0  env_t0  0  1
+
 .save v(env) v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(vcc) i(vvcc) v(vddl) i(vvddl) v(pin_w) v(pout_w)
 .save v(xdut.vbo) v(xdut.xcore.ta) v(xdut.xcore.tb) v(xdut.xcore.vbf) v(xdut.dp) v(xdut.dn)
 .save v(xdut.oap) v(xdut.oan) v(xdut.obp) v(xdut.obn) v(xdut.vcas)

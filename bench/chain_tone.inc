@@ -2,8 +2,7 @@
 * chain_tone.inc  chain at the searched code, 26.5 GHz tone in
 * ==============================================================================
 
-* The including deck sets the code bits b4 to b0, and its control section
-* steps the tone by moving the three sources of the envelope.
+* The including deck sets the code bits b4 to b0 and steps the tone.
 
 .include ../rf/pa26.sp
 
@@ -32,11 +31,8 @@ rd0     d0_s    d0      2k
 * ---- tone ----
 * The tone is a bench instrument behind the 50 ohm source resistance. Its
 * open-circuit amplitude env ramps from env_lo to env_hi over four cycles
-* from env_t0.
+* from env_t0, three nodes that the including deck drives.
 .param f_tone = 26.5e9
-vstep_lo  env_lo  0  0
-vstep_hi  env_hi  0  0
-vstep_t0  env_t0  0  1
 benv    env     0       v = v(env_lo) + (v(env_hi) - v(env_lo))*min(max((time - v(env_t0))*f_tone/4, 0), 1)
 btone   src     0       v = v(env)*sin(2*pi*f_tone*time)
 rsrc    src     src_r   50

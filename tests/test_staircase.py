@@ -389,7 +389,7 @@ def onset_output_dbm(compression_db=0.5):
 
 def test_start_lies_below_the_window():
     first, start, estimate = staircase.plan(probe_rows())
-    assert start - first == pytest.approx(2.5, abs=0.05)
+    assert start - first == pytest.approx(2.2, abs=0.05)
     assert estimate["probe_onset_dbm"] == pytest.approx(onset_output_dbm(), abs=0.3)
     start_output = start + 20
     assert start_output <= OP1DB_DBM - 12

@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import staircase  # noqa: E402
@@ -18,6 +19,14 @@ import staircase  # noqa: E402
 # the staircase and runs at a coarser bound.
 T_BOUND = 0.6e-12
 T_PROBE = 2e-12
+
+# Probe steps: 3 dB apart from PROBE_DB0 dBm available, each ramped over
+# four cycles and held PROBE_HOLD, read over their last PROBE_CYCLES cycles.
+PROBE_DB0 = -40.0
+PROBE_STEPS = 14
+PROBE_HOLD = 0.45e-9
+PROBE_LEAD = 0.3e-9
+PROBE_CYCLES = 8
 
 # The tone runs start from an operating point, which must be the state that
 # the powered-up chain settled in.
@@ -62,28 +71,23 @@ def deck(root, title, parts, before="", after=""):
     return "\n".join(lines)
 
 
-def simulate(name, text, folder):
+def simulate(name, text, folder, attempts=1):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    # ngspice 45 has died once on a corrupted heap after several paused and
-    # resumed steps, so a run that ends on a signal is made once more.
-    for attempt in range(2):
+    for attempt in range(attempts):
         with open(os.path.join(folder, name + ".log"), "w") as log:
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT)
-        if result.returncode >= 0:
-            break
-        print(f"chain: {name} run ended on signal {-result.returncode}, attempt {attempt + 1}",
-              file=sys.stderr)
-    with open(os.path.join(folder, name + ".log")) as log:
-        output = log.read()
-    errors = [line for line in output.splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line]
-    if result.returncode != 0 or errors:
+        with open(os.path.join(folder, name + ".log")) as log:
+            output = log.read()
+        errors = [line for line in output.splitlines()
+                  if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line]
+        if result.returncode == 0 and not errors:
+            return output
         reason = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise BenchError(f"{name} run failed: {reason} (see {name}.log)")
-    return output
+        print(f"chain: {name} run failed, attempt {attempt + 1}: {reason}", file=sys.stderr)
+    raise BenchError(f"{name} run failed: {reason} (see {name}.log)")
 
 
 def printed(output, names):
@@ -111,21 +115,48 @@ def tone_params(code, bound):
     return ".param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits)) + f" t_bound={bound:.3e}"
 
 
-def probe(root, folder, code, bound):
-    text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
-                before=tone_params(code, bound))
-    output = simulate("probe", text, folder)
-    rows = [tuple(float(value) for value in line.split()[2:5])
-            for line in output.splitlines() if line.startswith("probe_step ")]
-    if not rows:
-        raise BenchError("the probe printed no steps (see probe.log)")
+def probe_step():
+    return 4 / staircase.FREQUENCY_HZ + PROBE_HOLD
+
+
+def probe_rows(data):
+    """(available dBm, absorbed W, delivered W) of each probe step."""
+    rows = []
+    step = probe_step()
+    for index in range(PROBE_STEPS):
+        end = PROBE_LEAD + (index + 1) * step
+        start = end - PROBE_CYCLES / staircase.FREQUENCY_HZ
+        rows.append((PROBE_DB0 + 3 * index,
+                     staircase.mean(data["time"], data["pin"], start, end),
+                     staircase.mean(data["time"], data["pout"], start, end)))
     return rows
+
+
+def probe(root, folder, code, bound):
+    params = (f" probe_t0={PROBE_LEAD:.3e} probe_step={probe_step():.6e}"
+              f" probe_db0={PROBE_DB0:g} probe_n={PROBE_STEPS}")
+    text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
+                before=tone_params(code, bound) + params)
+    simulate("probe", text, folder)
+    path = os.path.join(folder, "probe.dat")
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            table = np.loadtxt(handle, ndmin=2)
+        keep = np.append(np.diff(table[:, header.index("time")]) > 0, True)
+        data = {name: table[keep, header.index(name)] for name in ("time", "pin", "pout")}
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the probe wrote no readable {path} ({error})")
+    return probe_rows(data)
 
 
 def stair(root, folder, code, first, start, bound):
     text = deck(root, "chain staircase", ["bench/chain_tone.inc", "bench/chain_stair.inc"],
                 before=tone_params(code, bound) + f" p_small={first:.4f} p_start={start:.4f}")
-    simulate("stair", text, folder)
+    # The staircase pauses the transient at every step, and ngspice 45 has
+    # died on a corrupted heap after such pauses now and then, so a failed
+    # run is made once more.
+    simulate("stair", text, folder, attempts=2)
     return os.path.join(folder, staircase.DATA_FILE)
 
 

@@ -374,10 +374,11 @@ def plan(probe, onset_db=0.5, below_db=WINDOW_BELOW_DB + 0.5):
             return level[0] + (output - pout[0])
         return float(np.interp(output, np.maximum.accumulate(pout[:k + 1]), level[:k + 1]))
 
-    # The small-signal step lies 2.5 dB of output below the start, which
-    # keeps it within the 3 dB rule where the gain is already expanding.
+    # The small-signal step lies 2 dB of input and at least 2.2 dB of output
+    # below the start, which keeps it within the 3 dB rule where the gain is
+    # already expanding.
     start = level_for(onset - below_db)
-    first = min(level_for(onset - below_db - 2.5), start - 2.5)
+    first = min(level_for(onset - below_db - 2.2), start - 2.0)
     return first, start, {"probe_onset_dbm": onset}
 
 
