@@ -2,8 +2,10 @@
 * chain_probe.inc  coarse compression probe that places the staircase
 * ==============================================================================
 
-* Fourteen steps 3 dB apart from -40 dBm available, each ramped over four
-* cycles and held 0.45 ns, at a coarse bound (t_bound). The steps come from
+* Steps 3 dB apart from -40 dBm available, eleven of them to -10 dBm, each
+* ramped over four cycles and held 0.45 ns, at a coarse bound (t_bound).
+* Steps past -10 dBm stopped the simulator at fast_hot with "timestep too
+* small" in the driver, and no corner needs them to find the onset. The steps come from
 * one source whose level follows time, so the run is never paused: paused
 * and resumed probes in ngspice 45 died on a corrupted heap or read garbage
 * now and then. The probe only tells the staircase where to begin its 1 dB
