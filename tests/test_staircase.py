@@ -170,6 +170,14 @@ def test_currents_at_compression(figures):
     assert figures["driver_quiescent_ma"] == pytest.approx(6.0, rel=1e-3)
 
 
+def test_currents_above_the_supply_are_left_out(tmp_path, capsys):
+    data = synthetic()
+    data["ipairs"] = data["ipairs"] + 0.02
+    figures, _ = staircase.analyse(staircase.load(write(tmp_path / "chain.dat", data)))
+    assert "pairs_ma" not in figures and "driver_ma" not in figures
+    assert "exceed the vcc current" in capsys.readouterr().err
+
+
 def test_cascode_voltages_at_compression(result):
     figures, _ = result
     # The worse of the two steps around OP1dB is the one past it.

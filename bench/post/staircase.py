@@ -417,6 +417,14 @@ def analyse(data):
     }
     figures["ampm_deg"] = ampm(steps["pout_dbm"][:k + 1], steps["phase_deg"][:k + 1], op1db)
 
+    # The device currents are saved per device; a sum above the whole vcc
+    # current cannot be the pairs' and the driver's, and is left out.
+    if quiescent["ipairs"] + quiescent["idrv"] >= quiescent["ivcc"]:
+        print("staircase: note: the pairs' and driver's currents exceed the vcc current, left out",
+              file=sys.stderr)
+        for name in ("pairs_ma", "pairs_quiescent_ma", "driver_ma", "driver_quiescent_ma"):
+            figures.pop(name)
+
     # The overdrive step is judged on input power, since the output has
     # stopped rising there.
     overdrive = steps["pin_dbm"] - pin_1db
