@@ -2,11 +2,10 @@
 * chain_probe.inc  coarse compression probe that places the staircase
 * ==============================================================================
 
-* Fourteen steps 3 dB apart from -40 dBm available, each ramped over four
-* cycles and held 0.45 ns, at a coarse bound (t_bound). The probe runs gear:
-* trapezoidal steps at 2 ps stopped the simulator deep in overdrive at
-* fast_hot with "timestep too small" in the driver, and gear's damping at that
-* step lowers the gain by about as much at every level. The steps come from
+* Twelve steps 3 dB apart from -40 dBm available, each ramped over four
+* cycles and held 0.45 ns, at a coarse bound (t_bound). A step to -4 dBm
+* stopped the simulator at fast_hot, in gear and in trapezoidal integration,
+* with "timestep too small" in the driver. The steps come from
 * one source whose level follows time, so the run is never paused: paused
 * and resumed probes in ngspice 45 died on a corrupted heap or read garbage
 * now and then. The probe only tells the staircase where to begin its 1 dB
@@ -22,7 +21,7 @@ bprobet env_t0  0  v = (time < {probe_t0}) ? 1 :
 +   {probe_t0} + {probe_step}*min(floor((time - {probe_t0})/{probe_step}), {probe_n} - 1)
 
 .save v(pin_w) v(pout_w) v(env)
-.option method=gear trtol=100
+.option method=trap trtol=100
 .tran 50n {probe_t0 + probe_n*probe_step} 0 {t_bound}
 
 .control

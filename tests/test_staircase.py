@@ -404,6 +404,13 @@ def test_start_lies_below_the_window():
     assert start_output >= OP1DB_DBM - 15
 
 
+def test_probe_short_of_the_onset_starts_below_its_highest_output():
+    rows = [(-40.0, 1e-9, 1e-7), (-28.0, 1.6e-8, 1.6e-6), (-25.0, 3.2e-8, 3.2e-6)]
+    first, start, estimate = staircase.plan(rows)
+    assert estimate["probe_onset_dbm"] == pytest.approx(10 * np.log10(3.2e-6 / 1e-3))
+    assert start == pytest.approx(-25.0 - 12.5, abs=0.01)
+
+
 def staircase_from(first, start):
     """Levels as the staircase run takes them: first, start, then 0.85 dB of output a step."""
     levels = [first, start]
@@ -425,7 +432,6 @@ def test_staircase_from_the_planned_start_keeps_the_rule(tmp_path):
 
 @pytest.mark.parametrize("rows, message", [
     ([(-40.0, 1e-9, 1e-7)], "fewer than two"),
-    ([(-40.0, 1e-9, 1e-7), (-28.0, 1.6e-8, 1.6e-6), (-25.0, 3.2e-8, 3.2e-6)], "never reached"),
     ([(-40.0, 1e-9, 1e-7), (-28.0, 0.0, 1.6e-6), (-25.0, 3.2e-8, 3.2e-6)], "no input or output"),
     ([(-40.0, 1e-9, 1e-7), (-25.0, 3.2e-8, 3.2e-6), (-28.0, 1.6e-8, 1.0e-6)], "do not rise"),
 ])

@@ -23,7 +23,7 @@ T_PROBE = 2e-12
 # Probe steps: 3 dB apart from PROBE_DB0 dBm available, each ramped over
 # four cycles and held PROBE_HOLD, read over their last PROBE_CYCLES cycles.
 PROBE_DB0 = -40.0
-PROBE_STEPS = 14
+PROBE_STEPS = 12
 PROBE_HOLD = 0.45e-9
 PROBE_LEAD = 0.3e-9
 PROBE_CYCLES = 8

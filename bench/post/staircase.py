@@ -362,12 +362,15 @@ def plan(probe, onset_db=0.5, below_db=WINDOW_BELOW_DB + 0.5):
     gain = 10 * np.log10(probe[:, 2] / probe[:, 1])
     compression = gain[0] - gain
     beyond = np.nonzero(compression >= onset_db)[0]
-    if beyond.size == 0:
-        raise StaircaseError(
-            f"the probe never reached {onset_db:g} dB of compression (at most {compression.max():.2f} dB)")
-    k = beyond[0]
-    fraction = (onset_db - compression[k - 1]) / (compression[k] - compression[k - 1])
-    onset = pout[k - 1] + fraction * (pout[k] - pout[k - 1])
+    if beyond.size:
+        k = beyond[0]
+        fraction = (onset_db - compression[k - 1]) / (compression[k] - compression[k - 1])
+        onset = pout[k - 1] + fraction * (pout[k] - pout[k - 1])
+    else:
+        # Still short of the onset at its last step (gain expansion can hold
+        # it off), so OP1dB lies past the probe's highest output.
+        k = len(level) - 1
+        onset = np.max(pout)
 
     def level_for(output):
         if output <= pout[0]:
