@@ -107,7 +107,10 @@ dowhile k lt 40
     let ahead  = (slope gt 0)*ahead + (slope le 0)*1
     let ahead  = (ahead gt 0.3)*ahead + (ahead le 0.3)*0.3
     let ahead  = (ahead lt 3)*ahead + (ahead ge 3)*3
+    * No step goes up more than 1 dB in input, since a flat stretch can be
+    * followed by a steep one where the boost takes hold.
     let p_next = p_db + 0.85/ahead
+    let p_next = (p_next lt p_db + 1)*p_next + (p_next ge p_db + 1)*(p_db + 1)
   end
   let c_last = c_now
   let o_last = o_now
