@@ -185,7 +185,8 @@ each fix is covered by a short test on a known answer or by the bench itself.
        searched code with a bounded, uniform trapezoidal step, so the power-up
        and the search keep their long steps.
      - spacing and settling tests; chain at every corner; the half-bound
-       comparison of the chain
+       comparison of the chain, which does not agree at typical, where OP1dB
+       sits on a 1 dB gain dip
    * - 16
      - The PAE test passed with the vddl power or the input power left out.
      - Degrades the test

@@ -116,9 +116,11 @@ Figures name the bench and corner that produced them.
    to 26.2 dB at 10.5 dBm as the boost lifts the pairs. The dip is 1.01 dB,
    so OP1dB by its definition is 3.42 dBm, against 12.56 dBm in the first
    cut's report, whose 14 dB gap after its first step never sampled the dip.
-   An earlier staircase with other step levels saw at most 0.99 dB, and the
-   2 ps probe 1.21 dB, so OP1dB at typical moves by 9 dB with a hundredth of
-   a dB of the dip. This is the tail rise of 1.1 and 1.6 seen from the
+   An earlier staircase with other step levels saw at most 0.99 dB, the 2 ps
+   probe 1.21 dB, and the same staircase at a 0.3 ps bound stopped just
+   short of 1 dB and read OP1dB at 12.75 dBm, so OP1dB at typical moves by
+   9 dB with a hundredth of a dB of the dip, and the half-bound comparison
+   cannot agree there. This is the tail rise of 1.1 and 1.6 seen from the
    staircase; the circuit is not changed yet.
 
 2. Failures in the bias and trim blocks
@@ -267,18 +269,27 @@ Figures name the bench and corner that produced them.
    bench injected at every corner) and injects it into vbo, which keeps
    97.5 %.
 
-3.13 A crash after paused steps
-   The staircase and the probe step the tone by pausing the transient,
-   moving the envelope's sources and resuming. At fast_hot one probe run
-   died after seven pauses on a corrupted heap ("malloc(): unaligned fastbin
-   chunk detected"); the same deck had run at typical. The steps are now read
-   with meas from two power nodes of the deck instead of new vectors made at
-   every pause, and the chain script makes a run that ends on a signal once
-   more.
+3.13 Paused runs that died or read garbage
+   The probe and the staircase first stepped the tone by pausing the
+   transient, moving the envelope's sources and resuming. At fast_hot one
+   probe died after seven pauses on a corrupted heap ("malloc(): unaligned
+   fastbin chunk detected"), and at typical one probe read 3.7 mW out at
+   -31 dBm in, then negative input power, where the same deck had read
+   0.29 mW a run earlier. The probe is now one unpaused run whose steps
+   follow time, read in Python. The staircase, which sizes each step from the
+   last two and so must pause, reads its steps with meas from two power
+   nodes instead of new vectors at every pause, and a failed staircase run is
+   made once more.
 
 3.14 A staircase that never ended
    At fast_hot the gain first expands by 3.4 dB and then compresses hard, and
    the output never rose 1.3 dB past OP1dB, so the staircase stepped on to
    its limit of 40 steps. It now also ends once the input is 6 dB past the
    1 dB point, and the spacing rule ends at the highest output reached.
+
+3.15 Steps across a collapse of the gain
+   At fast_hot the gain rises about 4 dB above its small-signal value and
+   then collapses. After a flat stretch the staircase took a 2.8 dB input
+   step, sized from the flat slope, and the output rose 2.2 dB across it, so
+   the staircase was refused. The steps now go up at most 1 dB in input.
 

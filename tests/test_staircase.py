@@ -408,7 +408,7 @@ def test_probe_short_of_the_onset_starts_below_its_highest_output():
     rows = [(-40.0, 1e-9, 1e-7), (-28.0, 1.6e-8, 1.6e-6), (-25.0, 3.2e-8, 3.2e-6)]
     first, start, estimate = staircase.plan(rows)
     assert estimate["probe_onset_dbm"] == pytest.approx(10 * np.log10(3.2e-6 / 1e-3))
-    # Gain 0 dB at every probe step, so input level and output power agree.
+    # The output power equals the available input level at every probe step.
     assert start == pytest.approx(10 * np.log10(3.2e-6 / 1e-3) - 12.5, abs=0.01)
 
 

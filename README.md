@@ -80,15 +80,18 @@ chain bench prints these figures as well, from the same run (schematic).
 | fast_hot | 10 | 15.73 | 20.6 | 21.0 | 256 | 348 | 0.88 |
 
 At slow_cold the first step already lies within 10 dB of OP1dB, so AM-PM is
-not measured there.
+not measured there. The chain and loop benches were rebuilt after this run
+(section 5); their figures above come from the first benches, whose staircase
+left gaps of 6 to 14 dB and whose loop margin was read from a wrapped phase.
 
 ## 4. Use
 
-Two commands cover the work.
+Three commands cover the work.
 
 | Command | What it does |
 |---|---|
 | `make chain` | builds the search logic and runs the chain bench at the typical corner, printing its figures |
+| `make chain-halfstep` | runs the chain at its time step bound and at half of it at every corner (or those in CORNERS) and tabulates OP1dB, AM-PM and CPU; outside CI |
 | `make check` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/; this is the test command of CI |
 
 `make check` fails on SIGNOFF FAIL or ERROR and passes on SIGNOFF PASS or
@@ -107,32 +110,87 @@ The project needs these tools, which the machine image provides:
 
 ## 5. CPU time
 
-Each bench was timed alone at the typical corner on this machine with
-`signoff sim signoff/pa26.toml BENCH --corner typ -j 1`, except where the table
-says otherwise. The budget is the plan's, for one run at one corner.
+The figures below were measured on this machine while other simulations
+shared it, which stretches CPU time as well as wall time; each is the user
+CPU of the bench's ngspice runs at one corner (schematic). The budget is the
+plan's, for one run at one corner.
 
-| Bench | CPU time | Budget | Note |
-|---|---|---|---|
-| sparam | 10 to 18 s | 30 s | slow_hot is the slowest corner |
-| loop | 6 s | 30 s | |
-| trim | 42 to 55 s | 60 s | one run, also one mismatch sample |
-| trim, 50 us vcc ramp | about 200 s | 60 s | own row slow_vcc, over the trim budget |
-| chain | 245 s | 300 s | fast_cold took 442 s with three other runs on the machine, over budget |
-| whole .ci/run | 11.5 min (76 min of CPU) | 30 min | 8 cores, clean clone |
-
-The chain sets no step limit of its own, so steps are long until the tone
-starts. Its staircase was compared once, outside CI, with a copy that holds
-the searched code and runs the staircase at a 0.5 ps step limit (first-cut
-blocks, schematic, typical corner).
-
-| Run | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Small-signal gain (dB) |
+| Bench | Corner | CPU time | Budget | Note |
 |---|---|---|---|---|
-| default steps | 14.92 | 21.85 | 9.16 | 25.30 |
-| 0.5 ps step limit | 14.84 | 21.85 | 11.26 | 25.62 |
+| sparam | typ | 37 s | 30 s | five operating points with a reset each; 35 s with the old 0.5 GHz grid |
+| sparam | fast_hot | 20 s | 30 s | |
+| loop | slow_hot | 27 s | 30 s | 50 points a decade from 1 kHz to 1 GHz |
+| loop | fast_hot | 20 s | 30 s | |
+| trim | fast_hot | 55 s | 60 s | vcc first, start-up from en, one run, also one mismatch sample |
+| trim, 50 us vcc ramp | fast_hot | 227 s | 60 s | own row slow_vcc, over the trim budget |
+| chain | typ | 630 s | 300 s | search about 45 s, probe about 30 s, staircase of 27 steps about 555 s |
 
-At the default steps the chain reads AM-PM about 2 degrees low, so the
-AM-PM row has less margin than the bench shows. OP1dB and PAE agree within
-0.1 dB and 0.1 point.
+The chain printed the figures below at typical (schematic, chain bench at
+0.6 ps, commit 99e179c, `make chain-halfstep CORNERS=typ`). At fast_hot it
+refused to print OP1dB, PAE and AM-PM (see the half-bound comparison).
+
+| Figure | typ |
+|---|---|
+| Code | 16 |
+| Small-signal gain | 26.40 dB |
+| OP1dB | 3.50 dBm, at the gain dip (failures, section 1.13) |
+| PAE at OP1dB | 4.0 % |
+| AM-PM | 1.46 deg |
+| Boost and tail rise at OP1dB | 20.2 mV and 31.4 mV |
+| Driver current and its compression at OP1dB | 6.45 mA (5.94 mA quiescent), -0.18 dB |
+| Output cascodes at OP1dB: peak Vce, peak Vcb, least Vce | 2.06 V, 1.33 V, 1.05 V |
+| Output cascodes at the overdrive step: peak Vce, peak Vcb, least Vce | 2.64 V, 1.92 V, 0.29 V |
+| vbf shift at the overdrive step (6.37 dB past the input 1 dB point) | 0.61 mV |
+| Worst spur of the staircase | -63.9 dBc |
+
+The pairs' current of that run (14.8 mA quiescent) exceeds what the vcc
+current leaves beside the driver and the bias, while two earlier runs of the
+same deck read 7.7 and 6.5 mA; the staircase script now leaves the pairs' and
+driver's currents out when their sum exceeds the vcc current.
+
+The trim run with vcc rising over 50 us stays over its budget. Its steps are
+set by the search clock's edges, which are analog breakpoints; an
+event-driven clock halved the run but let the analog side step back past the
+logic's time (failures, section 3.9).
+
+The chain is three ngspice runs. The first powers the chain up, runs the
+search in d_cosim and holds the code, at its own long steps. The second is a
+coarse compression probe, eleven 3 dB steps from -40 dBm at a 2 ps bound,
+which places the 1 dB steps 12.5 dB of output below the point where the gain
+has fallen 0.5 dB. The third is the staircase, from the operating point at
+the searched code, checked against the state at the end of the first run;
+it takes one small-signal step about 2 dB below the 1 dB steps, then steps
+of about 0.85 dB of output until the gain has fallen 1 dB and the output has
+risen 1.3 dB past that point (or the input 6 dB, where the output saturates
+first), and one step 6.3 dB past the input 1 dB point. Each step ramps over four cycles and holds 0.8 ns, and is
+read over its last 10 cycles. The staircase is trapezoidal at a uniform
+0.6 ps step, so its cost is about 19 s of CPU for each nanosecond of tone.
+The chain exceeds its budget at typical because the gain there dips by about
+1 dB near 3 dBm out while the real compression comes near 13 dBm, so the
+probe places the 1 dB steps from -17 dBm out and they run to past the dip.
+
+The half-bound comparison of the chain is `make chain-halfstep`, which runs
+`bench/post/halfstep.py` over the corners in CORNERS, each at the bench's
+0.6 ps bound and at 0.3 ps. It was run on the schematic with
+`make chain-halfstep CORNERS=typ` (the bench run at commit 99e179c, the
+half-bound run at 87b0129, whose probe stops three steps earlier, past the
+level that places the staircase at typical) and with
+`make chain-halfstep CORNERS=fast_hot` at commit 61c036a.
+
+| Corner | Bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Half bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Agree |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.6 | 3.50 | 1.46 | 630 | 0.3 | refused (12.75) | refused | 1273 | no |
+| fast_hot | 0.6 | refused | refused | 486 | 0.3 | not run | | | no |
+
+At typical the two bounds disagree on where the gain first falls 1 dB: at
+0.6 ps the dip near 3 dBm out reaches it, at 0.3 ps it stops just short and
+OP1dB comes at 12.75 dBm, where the half-bound staircase was then refused for
+a 1.66 dB step from 12.30 to 13.96 dBm out. At fast_hot the gain first expands
+by about 4 dB and then collapses; a step across the collapse rose 2.19 dB in
+output (13.21 to 15.40 dBm) and the staircase was refused, so no figure was
+printed. The staircase now steps at most 1 dB in input (commit 49162e8),
+which was not run at both bounds. The comparison at the other corners has
+not been run.
 
 Two more runs were made outside CI, on the schematic at the typical corner,
 with scratch decks that the project does not keep. A tone held 0.4 dB below
