@@ -291,5 +291,8 @@ Figures name the bench and corner that produced them.
    At fast_hot the gain rises about 4 dB above its small-signal value and
    then collapses. After a flat stretch the staircase took a 2.8 dB input
    step, sized from the flat slope, and the output rose 2.2 dB across it, so
-   the staircase was refused. The steps now go up at most 1 dB in input.
+   the staircase was refused. With steps of at most 1 dB in input, a step
+   after the flat stretch still rose 1.71 dB, so fast_hot prints no OP1dB;
+   the staircase would need to go back and fill such a step, which it does
+   not do yet.
 

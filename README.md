@@ -188,9 +188,10 @@ OP1dB comes at 12.75 dBm, where the half-bound staircase was then refused for
 a 1.66 dB step from 12.30 to 13.96 dBm out. At fast_hot the gain first expands
 by about 4 dB and then collapses; a step across the collapse rose 2.19 dB in
 output (13.21 to 15.40 dBm) and the staircase was refused, so no figure was
-printed. The staircase now steps at most 1 dB in input (commit 49162e8),
-which was not run at both bounds. The comparison at the other corners has
-not been run.
+printed. With steps of at most 1 dB in input (commit 49162e8,
+`signoff sim signoff/pa26.toml chain --corner fast_hot`, 737 s) a step after
+the flat stretch still rose 1.71 dB (13.24 to 14.96 dBm) and was refused
+again. The comparison at the other corners has not been run.
 
 Two more runs were made outside CI, on the schematic at the typical corner,
 with scratch decks that the project does not keep. A tone held 0.4 dB below
