@@ -10,7 +10,7 @@ BUILD      := build
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all logic layout figures chain test check clean
+.PHONY: all logic layout figures chain chain-halfstep test check clean
 
 all: logic layout
 
@@ -44,6 +44,13 @@ doc/figures/core_layout.png: $(BUILD)/layout/core.gds layout/plot_core.py
 
 chain: logic
 	$(SIGNOFF) sim signoff/pa26.toml chain --corner typ
+
+# The chain at its time step bound and at half of it, at every corner or at
+# those named in CORNERS. Outside CI: each corner takes 20 to 30 minutes.
+CORNERS ?= typ slow_cold slow_hot fast_cold fast_hot
+
+chain-halfstep: logic
+	$(PYTHON) bench/post/halfstep.py --corners $(CORNERS)
 
 test:
 	$(PYTHON) -m pytest -q tests

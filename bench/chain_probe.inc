@@ -1,0 +1,34 @@
+* ==============================================================================
+* chain_probe.inc  coarse compression probe that places the staircase
+* ==============================================================================
+
+* Twelve steps 3 dB apart from -40 dBm available, each ramped over four
+* cycles and held 0.45 ns, at a coarse bound (t_bound). A step to -4 dBm
+* stopped the simulator at fast_hot, in gear and in trapezoidal integration,
+* with "timestep too small" in the driver. The steps come from
+* one source whose level follows time, so the run is never paused: paused
+* and resumed probes in ngspice 45 died on a corrupted heap or read garbage
+* now and then. The probe only tells the staircase where to begin its 1 dB
+* steps; the figures of the chain come from the staircase run.
+
+* The including deck sets probe_t0, probe_step, probe_db0 and probe_n.
+
+bprobe  env_hi  0  v = (time < {probe_t0}) ? 0 :
++   sqrt(0.4*pwr(10, ({probe_db0} + 3*min(floor((time - {probe_t0})/{probe_step}), {probe_n} - 1))/10))
+bprobe0 env_lo  0  v = (time < {probe_t0} + {probe_step}) ? 0 :
++   sqrt(0.4*pwr(10, ({probe_db0} + 3*min(floor((time - {probe_t0})/{probe_step}) - 1, {probe_n} - 2))/10))
+bprobet env_t0  0  v = (time < {probe_t0}) ? 1 :
++   {probe_t0} + {probe_step}*min(floor((time - {probe_t0})/{probe_step}), {probe_n} - 1)
+
+.save v(pin_w) v(pout_w) v(env)
+.option method=trap trtol=100
+.tran 50n {probe_t0 + probe_n*probe_step} 0 {t_bound}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let pin  = v(pin_w)
+let pout = v(pout_w)
+wrdata probe.dat env pin pout
+.endc
