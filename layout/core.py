@@ -29,33 +29,38 @@ PAIR_A      = "p n n p n p p n"   # equal first and second moments of p and n
 EXTRA_AT    = (1, 3, 5, 7)   # a replica unit before these groups
 CENTRE_GAP  = 2.0
 
-# ---- tail resistors under each half's units: count, w, l ----
-TAIL_UNITS = {"pair": (16, "4u", "2.13u"), "tr": (6, "4u", "2.13u")}
+# ---- cascode emitter nodes, one for each group ----
+GROUP_NETS = [f"m{pair}_{side}{number}" for pair in "ab" for side in "pn" for number in range(1, 5)]
+
+# ---- tail resistors under each half's units: count, model, w, l ----
+TAIL_UNITS = {"pair": (16, "rsil", "1u", "21.4u"), "tr": (6, "rsil", "1u", "21.4u")}
+TAIL_OFFSET = 1.5   # body left edge from the unit centre
 
 # ---- bias row: r dummy, d diode, p and n detector; the right half mirrors ----
 DETECTOR_HALF = "r d p r d n n d r p d r"
 DETECTOR_NETS = {"p": ("icap", "dtp", "vbo"), "n": ("icap", "dtn", "vbo"),
                  "d": ("idd", "idd", "vbf"), "r": ("vcc", "idd", "rb3")}
 
-# npn: Nx, (collector, base, emitter); rppd: (w, l), (first, second), turned
-# The kit's rppd is at least 0.5 um long, so rt is drawn 2.3u by 0.5u, which
-# gives the 86.7 ohm of a 2u by 0.4u unit at typical.
+# npn: Nx, (collector, base, emitter)
+# resistor and chain: model, (w, l), nets, turned across the row
 BIAS_LEFT = [
-    ("npn",   "qf",   4,               ("vcc", "vbref", "vbf")),
-    ("rppd",  "rpd",  ("1u", "3.6u"),  ("vbf", "gnd"), False),
-    ("rppd",  "rt",   ("2.3u", "0.5u"), ("tt", "gnd"), False),
-    ("npn",   "qt",   4,               ("vbf", "vbo", "tt")),
-    ("chain", "riso", ("4u", "0.5u"),  ["vbf", "ri1", "ri2", "vbo"]),
-    ("rppd",  "rbp",  ("1u", "19u"),   ("dtp", "idd"), True),
+    ("npn",      "qf",    6,                                      ("vcc", "vbref", "vbf")),
+    ("resistor", "rpd",   ("rppd", "1u", "3.6u"),                 ("vbf", "gnd"), False),
+    ("resistor", "rt",    ("rsil", "1u", "11.3u"),                ("tt", "gnd"), True),
+    ("npn",      "qt",    3,                                      ("vbf", "vbo", "tt")),
+    ("chain",    "riso",  ("rsil", "1u", "6u"),                   ["vbf", "ri1", "ri2", "vbo"]),
+    ("resistor", "rbp",   ("rppd", "1u", "19u"),                  ("dtp", "idd"), True),
 ]
 BIAS_RIGHT = [
-    ("rppd",  "rbn",  ("1u", "19u"),   ("dtn", "idd"), True),
-    ("chain", "rbase", ("4u", "0.5u"), ["vbf", "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb"]),
+    ("resistor", "rbn",   ("rppd", "1u", "19u"),                  ("dtn", "idd"), True),
+    ("chain",    "rbase", ("rsil", "1u", "6u"),
+     ["vbf", "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb"]),
 ]
 CHAIN_TAPS = {"rb3"}
 
 # ---- capacitors: w, top plate, its channel, bottom plate, its channel ----
-NEUTRAL_W = "3.25u"
+NEUTRAL_W = "1.6u"
+NEUTRAL_LINE = 0.5    # Metal4 line up to the cascode emitter track
 CAP_TAIL = {                 # centre as a fraction of the half row, from the middle
     "cta":  (-0.5,  "30u", "ta",   "base",  "gnd", "upper"),
     "ctb":  (0.5,   "30u", "tb",   "base",  "gnd", "upper"),
@@ -64,6 +69,7 @@ CAP_TAIL = {                 # centre as a fraction of the half row, from the mi
     "ctr":  (0.0,   "25u", "tr",   "base",  "gnd", "upper"),
 }
 CAP_COUPLING = ("ccp", "8u", "inp", "base", "dtp", "bias")
+COUPLING_CLEARANCE = 1.0   # from the tail units either side
 COUPLING_TWIN = ("ccn", "inn", "dtn")
 CAP_DIVIDER = ("cdp", "5u", "dtp", "bias", "gnd", "bottom_gnd")
 DIVIDER_TWIN = ("cdn", "dtn", "gnd")
@@ -80,7 +86,7 @@ CAP_BIAS_RIGHT = [
 # Nets on one line share the level on either side of the centre line.
 CHANNELS = {
     "out":        [(["oan", "obn"], 1.0), (["oap", "obp"], 0)],
-    "mid":        [(["repc"], 2.0), (["ma_p", "mb_p"], 1.2), (["ma_n", "mb_n"], 0)],
+    "mid":        [(["repc"], 2.0), (GROUP_NETS, 0)],
     "base":       [(["inp"], 1.8), (["inn"], 1.8), (["tr"], 1.5), (["ta", "tb"], 1.5), (["rb"], 0)],
     "tail_gnd":   [(["gnd"], 0)],
     "upper":      [(["gnd"], 1.0), (["vcc"], 1.0), (["icap"], 0)],
@@ -89,14 +95,15 @@ CHANNELS = {
     "bottom_gnd": [(["gnd"], 0)],
 }
 TRACK_WIDTH = {"oap": 2.0, "oan": 2.0, "obp": 2.0, "obn": 2.0, "gnd": 2.0,
-               "ta": 1.0, "tb": 1.0, "tr": 0.6, "vbf": 0.8, "vcc": 1.0, "icap": 0.6}
+               "ta": 1.0, "tb": 1.0, "tr": 0.6, "vbf": 0.8, "vcc": 1.0, "icap": 0.6,
+               **dict.fromkeys(GROUP_NETS, 1.0)}
 NARROW = 0.32
 
 # ---- track layers, Metal3 elsewhere ----
 # Neighbouring tracks alternate between Metal3 and Metal4 wherever only
 # Metal2 stubs cross them, since tracks on different layers hardly couple.
-TRACK_LAYER = {"oap": "M4", "obp": "M4", "repc": "M4", "ma_n": "M4", "mb_n": "M4",
-               "inn": "M4", "tr": "M5", "ta": "M4", "tb": "M4"}
+TRACK_LAYER = {"oap": "M4", "obp": "M4", "inn": "M4", "tr": "M5", "ta": "M4", "tb": "M4",
+               **dict.fromkeys(GROUP_NETS, "M4")}
 
 # ---- tracks drawn to the same length, so both sides load alike ----
 BALANCED = [("base", "inp", "inn")]
@@ -142,6 +149,7 @@ TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 CUT    = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4"}
 SPACE  = {"M1": 0.25, "M2": 0.25, "M3": 0.25, "M4": 0.25, "M5": 0.3, "TM1": 1.7}
+WIDE   = {"M5": (5.0, 0.6)}   # width above which a wider space holds (M5.f)
 
 VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE = 0.19, 0.29, 0.06
 TOPVIA_SIZE, TOPVIA_SPACE = 0.42, 0.42
@@ -184,9 +192,11 @@ def rect(layer, area, net=None):
 
 
 def clear(layer, area, net):
-    margin = SPACE[layer]
-    grown = area.enlarged(margin - 0.001, margin - 0.001)
     for shape, other in drawn[layer]:
+        margin = SPACE[layer]
+        if layer in WIDE and max(min(area.width(), area.height()), min(shape.width(), shape.height())) > WIDE[layer][0]:
+            margin = WIDE[layer][1]
+        grown = area.enlarged(margin - 0.001, margin - 0.001)
         if grown.overlaps(shape):
             # a shape of the same net must join, since a near miss is a notch
             if other != net or not (area.overlaps(shape) or area.touches(shape)):
@@ -307,30 +317,23 @@ def npn(nx, nets):
     return Part(cell, terminals, extent, box(-0.1, -0.1, 0.1, 0.1))
 
 
-def rppd(w, l, nets):
-    cell = pcell("rppd", {"w": w, "l": l})
-    width, length = um(w), um(l)
-    count = max(1, round(width / 2.0))
-    low = [0.02 + (k + 0.5) * (width / 2 - 0.12) / count for k in range(count)]
-    high = [width / 2 + 0.1 + (k + 0.5) * (width / 2 - 0.12) / count for k in range(count)]
+def resistor(model, w, l, nets, turned=False):
+    cell = pcell(model, {"w": w, "l": l})
+    width = um(w)
+    low, high = sorted(shapes_of(cell, (8, 2)), key=lambda b: b.bottom)
     half = STUB_WIDTH / 2
-    first = Terminal(nets[0], "M1", [box(x - half, -0.6, x + half, -0.13) for x in low],
-                     box(0.02, -0.43, width - 0.02, -0.13))
-    second = Terminal(nets[1], "M1", [box(x - half, length + 0.13, x + half, length + 0.6) for x in high],
-                      box(0.02, length + 0.13, width - 0.02, length + 0.43))
-    return Part(cell, [first, second], box(-0.2, -0.61, width + 0.2, length + 0.61),
-                box(0, 0, width, length))
-
-
-def rppd_rotated(w, l, nets):
-    cell = pcell("rppd", {"w": w, "l": l})
-    width, length = um(w), um(l)
-    first = Terminal(nets[0], "M1", [box(0.02, -0.6, width - 0.02, -0.13)],
-                     box(0.02, -0.43, width - 0.02, -0.13))
-    second = Terminal(nets[1], "M1", [box(0.02, length + 0.13, width - 0.02, length + 0.6)],
-                      box(0.02, length + 0.13, width - 0.02, length + 0.43))
-    return Part(cell, [first, second], box(-0.2, -0.61, width + 0.2, length + 0.61),
-                box(0, 0, width, length))
+    if turned:
+        first_x, second_x = [width / 2], [width / 2]
+        half = width / 2 - 0.02
+    else:
+        count = max(1, round(width / 2.0))
+        first_x = [0.02 + (k + 0.5) * (width / 2 - 0.12) / count for k in range(count)]
+        second_x = [width / 2 + 0.1 + (k + 0.5) * (width / 2 - 0.12) / count for k in range(count)]
+    first = Terminal(nets[0], "M1", [box(x - half, low.bottom - 0.17, x + half, low.top) for x in first_x],
+                     low)
+    second = Terminal(nets[1], "M1", [box(x - half, high.bottom, x + half, high.top + 0.17) for x in second_x],
+                      high)
+    return Part(cell, [first, second], cell.dbbox(), box(0, 0, width, um(l)))
 
 
 class Cap:
@@ -339,11 +342,12 @@ class Cap:
         self.top_net, self.top_channel = top_net, top_channel
         self.bottom_net, self.bottom_channel = bottom_net, bottom_channel
         self.cell = pcell("cmim", {"w": w, "l": w})
+        self.local_top = shapes_of(self.cell, LAYER["TM1"])[0]
 
     def place(self, x, y):
         self.x, self.y = snap(x), snap(y)
         self.plate = box(self.x - 0.6, self.y - 0.6, self.x + self.width + 0.6, self.y + self.width + 0.6)
-        self.top_plate = box(self.x + 0.41, self.y + 0.41, self.x + self.width - 0.41, self.y + self.width - 0.41)
+        self.top_plate = self.local_top.moved(db.DVector(self.x, self.y))
         if not (clear("M5", self.plate, self.bottom_net) and clear("TM1", self.top_plate, self.top_net)):
             return False
         self.instance = top.insert(db.DCellInstArray(self.cell.cell_index(),
@@ -373,11 +377,10 @@ def add(row, part, x, mirror=False):
     rows[row].append((part.orient(0, mirror), 2 * middle - x if mirror else x))
 
 
-def output_nets(pair, side):
-    collector = {"a": "oa", "b": "ob"}[pair] + side
-    middle_net = {"a": "ma_", "b": "mb_"}[pair] + side
-    tail = {"a": "ta", "b": "tb"}[pair]
-    return collector, middle_net, tail, "in" + side
+def output_nets(pair, side, number):
+    collector = f"o{pair}{side}"
+    middle_net = f"m{pair}_{side}{number}"
+    return collector, middle_net, "t" + pair, "in" + side
 
 
 # ---- unit centres of pair A, left to right ----
@@ -386,30 +389,30 @@ groups = []
 x = PITCH / 2
 for index, side in enumerate(slots):
     if index in EXTRA_AT:
-        units.append((x, "replica", side))
+        units.append((x, "replica", side, 0))
         x += PITCH
-    groups.append((x + (len(GROUP) - 1) * PITCH / 2, side))
+    number = slots[:index + 1].count(side)
+    groups.append((x + (len(GROUP) - 1) * PITCH / 2, side, number))
     for kind in GROUP:
-        units.append((x, kind, side))
+        units.append((x, kind, side, number))
         x += PITCH
-pair_centre = {"a": pair_width / 2, "b": 2 * middle - pair_width / 2}
 
 # ---- output units, replica units and cascodes, pair B mirrored ----
 for pair in ("a", "b"):
-    for x, kind, side in units:
-        collector, middle_net, tail, base = output_nets(pair, side)
+    for x, kind, side, number in units:
+        collector, middle_net, tail, base = output_nets(pair, side, number)
         nets = (middle_net, base, tail) if kind == "ce" else ("repc", "rb", "tr")
         add("ce", npn(UNIT_NX, nets), x, pair == "b")
-    for centre, side in groups:
-        collector, middle_net, tail, base = output_nets(pair, side)
+    for centre, side, number in groups:
+        collector, middle_net, tail, base = output_nets(pair, side, number)
         cascode = npn(CASCODE_NX, (collector, "vcas", middle_net))
         add("cascode", cascode, centre - (CASCODE_NX - 1) * FINGER / 2, pair == "b")
 
 # ---- tail resistors under the output units, spread evenly ----
 # Each sits under a unit with its stubs between that unit's base stub and the
 # next unit, so it meets no replica emitter stub on Metal2.
-ce_x = [x for x, kind, side in units if kind == "ce"]
-count = sum(number for number, w, l in TAIL_UNITS.values())
+ce_x = [x for x, kind, side, number in units if kind == "ce"]
+count = sum(entry[0] for entry in TAIL_UNITS.values())
 replica_share = TAIL_UNITS["tr"][0]
 chosen, tail_kind = [], []
 for k in range(count // 2):
@@ -420,9 +423,9 @@ chosen += [len(ce_x) - 1 - index for index in reversed(chosen)]
 tail_kind += list(reversed(tail_kind))
 for pair in ("a", "b"):
     for index, kind in zip(chosen, tail_kind):
-        net = output_nets(pair, "p")[2] if kind == "pair" else "tr"
-        number, w, l = TAIL_UNITS[kind]
-        add("tail", rppd(w, l, ("gnd", net)), ce_x[index] - 0.97, pair == "b")
+        net = "t" + pair if kind == "pair" else "tr"
+        number, model, w, l = TAIL_UNITS[kind]
+        add("tail", resistor(model, w, l, ("gnd", net)), ce_x[index] + TAIL_OFFSET, pair == "b")
 
 
 # ---- bias row, detector block on the centre line ----
@@ -434,11 +437,11 @@ def bias_part(item, rotation):
         parts = []
         for k in range(len(nets) - 1):
             ends = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
-            parts.append(rppd(size[0], size[1], ends))
+            parts.append(resistor(*size, ends))
         return parts
     if item[4]:
-        return [rppd_rotated(size[0], size[1], nets).orient(rotation)]
-    return [rppd(size[0], size[1], nets)]
+        return [resistor(*size, nets, True).orient(rotation)]
+    return [resistor(*size, nets)]
 
 
 detector = DETECTOR_HALF.split()
@@ -487,7 +490,7 @@ divider_twin = Cap(DIVIDER_TWIN[0], CAP_DIVIDER[1], DIVIDER_TWIN[1], CAP_DIVIDER
                    DIVIDER_TWIN[2], CAP_DIVIDER[5])
 bias_caps_left = [Cap(*entry) for entry in CAP_BIAS_LEFT]
 bias_caps_right = [Cap(*entry) for entry in CAP_BIAS_RIGHT]
-cap_rows = {"tail_cap": list(tail_caps.values()) + [coupling, coupling_twin],
+cap_rows = {"tail_cap": list(tail_caps.values()),
             "cap_bias": bias_caps_left + bias_caps_right + [divider, divider_twin]}
 
 track_y = {}
@@ -606,7 +609,7 @@ for net, channel in LINKED.items():
     low, high = track_y[(channel, net)]
     pair = "a" if net == "ta" else "b"
     half = STUB_WIDTH / 2
-    for centre, side in groups[::LINK_EVERY]:
+    for centre, side, number in groups[::LINK_EVERY]:
         x = centre - len(GROUP) * PITCH / 2
         x = 2 * middle - x if pair == "b" else x
         top_y = row_origin[row] + strap_high
@@ -648,6 +651,8 @@ def land(cap, plate_net, channel, preferred):
         return None
     if plate_net == cap.top_net:
         lowest, highest = cap.top_plate.left + TM1_WIDTH / 2, cap.top_plate.right - TM1_WIDTH / 2
+        if lowest > highest:
+            lowest = highest = snap(cap.top_plate.center().x)
     else:
         lowest, highest = cap.plate.left + 0.5, cap.plate.right - 0.5
     # Candidates step out from the preferred spot, to the left first on the right
@@ -738,24 +743,73 @@ def place_twins(cap, twin, x, y):
     raise RuntimeError(f"no landing for {cap.name}")
 
 
-# ---- neutralization over the middle tracks, mirrored about each pair's centre ----
-NEUTRAL_NETS = {"a": (("inp", "ma_n"), ("inn", "ma_p")), "b": (("inn", "mb_p"), ("inp", "mb_n"))}
-neutral_w = um(NEUTRAL_W)
-neutral_y = (track_y[("strap", "ta")][1] + track_y[("strap", "vcas")][0]) / 2 - neutral_w / 2
-for pair, (left_nets, right_nets) in NEUTRAL_NETS.items():
-    centre = pair_centre[pair]
-    for nets, x in ((left_nets, centre - 1.2 - neutral_w), (right_nets, centre + 1.2)):
-        cap = Cap("cn", NEUTRAL_W, nets[0], "base", nets[1], "mid")
-        found = try_cap(cap, x, neutral_y, centre)
-        if found is None:
-            raise RuntimeError(f"no landing for the neutralization cap at {x:.2f}")
-        finish_cap(cap, found)
+# ---- neutralization under each group's middle unit, on its base track ----
+# Each cap sits on the track of the base that feeds it, so its TopMetal1 runs
+# only to the island beside it. The long way to the cascode emitter track is a
+# narrow Metal4 line, since TopMetal1 is never narrower than 1.64 um.
+def place_neutral(cap, x, island_side):
+    low, high = track_y[("base", cap.top_net)]
+    track_middle = (low + high) / 2
+    island_x = x + island_side * (cap.width / 2 + 0.6 + SPACE["M5"] + 0.5)
+    island = box(island_x - 0.5, track_middle - 0.5, island_x + 0.5, track_middle + 0.5)
+    if not cap.place(x - cap.width / 2, track_middle - cap.width / 2):
+        raise RuntimeError(f"no room for {cap.name} at {x:.2f}")
+    if cap.plate.top > track_y[("strap", "t" + cap.pair)][0] - SPACE["M5"]:
+        raise RuntimeError(f"{cap.name} at {x:.2f} reaches the tail strap")
 
-# ---- detector coupling on the centre line, then the tail band ----
+    bar = island.enlarged(0.25, 0.25) + cap.top_plate
+    bar = bar.enlarged(max(0.0, TM1_WIDTH - bar.width()) / 2, max(0.0, TM1_WIDTH - bar.height()) / 2)
+    if not (clear("M5", island, cap.top_net) and clear("M4", island, cap.top_net)
+            and clear("TM1", bar, cap.top_net)):
+        raise RuntimeError(f"no landing for {cap.name} at {x:.2f}")
+    rect("TM1", bar, cap.top_net)
+    rect("M5", island, cap.top_net)
+    rect("M4", island, cap.top_net)
+    cuts("TV1", island, TOPVIA_SIZE, TOPVIA_SPACE, 0.1)
+    cuts("V4", island, VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+    if layer_of(cap.top_net) == "M3":
+        cuts("V3", box(island.left, low, island.right, high), VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+
+    low, high = track_y[("mid", cap.bottom_net)]
+    landing = box(x - NEUTRAL_LINE / 2, cap.plate.top - 1.0, x + NEUTRAL_LINE / 2, cap.plate.top - 0.2)
+    line = box(landing.left, landing.bottom, landing.right, high)
+    if not clear("M4", line, cap.bottom_net):
+        raise RuntimeError(f"no line from {cap.name} at {x:.2f}")
+    rect("M4", line, cap.bottom_net)
+    cuts("V4", landing, VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+    reach("mid", cap.bottom_net, line.left)
+    reach("mid", cap.bottom_net, line.right)
+
+
+# The islands point away from each pair's centre, so both halves mirror.
+for pair in ("a", "b"):
+    pair_centre = pair_width / 2 if pair == "a" else 2 * middle - pair_width / 2
+    for centre, side, number in groups:
+        x = 2 * middle - centre if pair == "b" else centre
+        base = "inn" if side == "p" else "inp"
+        cap = Cap("cn", NEUTRAL_W, base, None, output_nets(pair, side, number)[1], None)
+        cap.pair = pair
+        place_neutral(cap, x, 1 if x > pair_centre else -1)
+
+# ---- replica tail cap on the centre line ----
 cap_y = row_origin["tail_cap"]
 ctr = tail_caps.pop("ctr")
 place_cap(ctr, middle - ctr.width / 2, cap_y - ctr.width / 2, middle)
-place_twins(coupling, coupling_twin, ctr.plate.left - 2.0 - coupling.width - 0.6, cap_y - coupling.width / 2)
+
+# ---- detector coupling at the top of the tail band, in the last gap before the centre ----
+# The caps sit close to the base tracks, since their top plates load inp and
+# inn, and a TopMetal1 strap down to the cap band cost about 4 fF on each.
+tails = sorted((part.cell.dbbox().transformed(part.trans) for part in rows["tail"]), key=lambda b: b.left)
+tails = [edge for edge in tails if edge.right < middle]
+room = coupling.width + 1.2 + 2 * COUPLING_CLEARANCE
+gaps = [(first.right, second.left) for first, second in zip(tails, tails[1:]) if second.left - first.right >= room]
+if not gaps:
+    raise RuntimeError("no gap in the tail band for the detector coupling")
+gap_left, gap_right = gaps[-1]
+place_twins(coupling, coupling_twin, (gap_left + gap_right - coupling.width) / 2,
+            tail_top - 0.6 - coupling.width)
+
+# ---- the other tail caps ----
 for name, (where, *rest) in CAP_TAIL.items():
     if name not in tail_caps:
         continue
