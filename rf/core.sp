@@ -264,44 +264,4 @@ xqdr8   vcc     idd     rb3     gnd  npn13G2  Nx=1
 * ---- cascode base decoupling ----
 xcca    vcas    gnd     cap_cmim  w=30u  l=30u
 
-* ---- wire loads ----
-* Estimates from the extraction of the drawn row; extraction replaces them.
-xw_inp     inp     gnd     cparasitic c=65f
-xw_inn     inn     gnd     cparasitic c=65f
-xw_ma_p1   ma_p1   gnd     cparasitic c=10f
-xw_ma_p2   ma_p2   gnd     cparasitic c=10f
-xw_ma_p3   ma_p3   gnd     cparasitic c=10f
-xw_ma_p4   ma_p4   gnd     cparasitic c=10f
-xw_ma_n1   ma_n1   gnd     cparasitic c=10f
-xw_ma_n2   ma_n2   gnd     cparasitic c=10f
-xw_ma_n3   ma_n3   gnd     cparasitic c=10f
-xw_ma_n4   ma_n4   gnd     cparasitic c=10f
-xw_mb_p1   mb_p1   gnd     cparasitic c=10f
-xw_mb_p2   mb_p2   gnd     cparasitic c=10f
-xw_mb_p3   mb_p3   gnd     cparasitic c=10f
-xw_mb_p4   mb_p4   gnd     cparasitic c=10f
-xw_mb_n1   mb_n1   gnd     cparasitic c=10f
-xw_mb_n2   mb_n2   gnd     cparasitic c=10f
-xw_mb_n3   mb_n3   gnd     cparasitic c=10f
-xw_mb_n4   mb_n4   gnd     cparasitic c=10f
-xw_oap     oap     gnd     cparasitic c=27f
-xw_oan     oan     gnd     cparasitic c=27f
-xw_obp     obp     gnd     cparasitic c=27f
-xw_obn     obn     gnd     cparasitic c=27f
-xw_ta      ta      gnd     cparasitic c=100f
-xw_tb      tb      gnd     cparasitic c=100f
-xw_tr      tr      gnd     cparasitic c=100f
-xw_repc    repc    gnd     cparasitic c=60f
-xw_rb      rb      gnd     cparasitic c=110f
-xw_rb3     rb3     gnd     cparasitic c=10f
-xw_vbf     vbf     gnd     cparasitic c=58f
-xw_tt      tt      gnd     cparasitic c=5f
-xw_vbo     vbo     gnd     cparasitic c=34f
-xw_vbref   vbref   gnd     cparasitic c=4f
-xw_dtp     dtp     gnd     cparasitic c=5f
-xw_dtn     dtn     gnd     cparasitic c=5f
-xw_icap    icap    gnd     cparasitic c=25f
-xw_idd     idd     gnd     cparasitic c=60f
-xw_vcas    vcas    gnd     cparasitic c=65f
-
 .ends core
