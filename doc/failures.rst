@@ -290,4 +290,47 @@ Figures name the bench and corner that produced them.
    of the detector has four units and qf and qt are Nx=4, so the extracted
    netlist still holds one Nx=4 detector device a side (200 devices against
    the schematic's 206). The drawing has all eight units apart, and LVS sees
-   them as eight.
+   them as eight. The schematic now has qf at Nx=6 and qt at Nx=3, which no
+   group of units matches, and the extraction of the redrawn core keeps all
+   130 npn13G2 devices apart (signoff extract).
+
+4.13 Base tracks loaded by the small caps
+   The first drawing for the netlist with a local emitter node under each
+   cascode brought the sixteen 1.6u neutralization caps onto inp and inn
+   through TopMetal1 straps from over the middle channel. The extraction
+   (signoff extract) gave 75.9 fF on inp and 75.2 fF on inn. Drawings with
+   parts left out, extracted by Magic as signoff does, put about 1.2 fF of
+   that on each small cap and about 7 fF on the detector coupling cap, whose
+   strap now crossed the 23 um band of rsil tail units. Each neutralization
+   cap now sits on the track of the base that feeds it, with only a
+   TopMetal1 bar to an island beside it, and a 0.5 um Metal4 line runs up to
+   its cascode emitter track. The coupling caps sit at the top of the tail
+   band, in the gap next to the centre line. The extraction now gives
+   71.5 fF on inp and 70.4 fF on inn, still above the aim of 60 fF. About
+   42 and 34 fF of it is the 555 um track itself, 16 and 22 fF the unit
+   bases and their stubs, 10 and 11 fF the neutralization caps and 3 fF the
+   coupling cap. The dtp and dtn straps now cross the tail cap band, which
+   raised those nets from 27 and 29 fF to 32 and 34 fF, against the 5 fF
+   that the schematic had estimated.
+
+4.14 Metal5 spacing beside a wide plate
+   The first DRC after the coupling caps moved gave two M5.f errors. The
+   dtp and dtn straps ran 0.3 um beside the 25u plate of ctr for more than
+   10 um, where a line wider than 5 um needs 0.6 um. The script's clearance
+   test now keeps 0.6 um from any Metal5 shape wider than 5 um.
+
+4.15 inp track on Metal5
+   With the inp track on Metal5, inp fell to 66 fF, but the track coupled
+   12 fF to each tail strap on the same layer and inn rose by 1.3 fF. The
+   n-side neutralization caps then had to sit over the inn track, which put
+   0.7 fF from inn onto each n-side cascode emitter, against the
+   neutralization. The track stays on Metal3.
+
+4.16 Neutralization wiring unequal between the sides
+   Each cascode emitter node extracts 7.7 to 8.4 fF. The plate of a p-side
+   cap lies over the inn track on Metal4 and that of an n-side cap over the
+   inp track on Metal3, so the wiring adds unequal amounts to the
+   neutralization. A p-side node couples 0.91 fF to inn and 0.24 fF to inp,
+   and an n-side node 0.56 fF to inp and 0.37 fF to inn. The net addition is
+   about 0.67 fF on the p side and 0.19 fF on the n side, against the 4 fF
+   drawn. Not fixed yet.
