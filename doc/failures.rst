@@ -320,11 +320,11 @@ Figures name the bench and corner that produced them.
    test now keeps 0.6 um from any Metal5 shape wider than 5 um.
 
 4.15 inp track on Metal5
-   With the inp track on Metal5, inp fell to 66 fF, but the track coupled
-   12 fF to each tail strap on the same layer and inn rose by 1.3 fF. The
-   n-side neutralization caps then had to sit over the inn track, which put
-   0.7 fF from inn onto each n-side cascode emitter, against the
-   neutralization. The track stays on Metal3.
+   With the inp track on Metal5, inp fell to 66 fF, but it coupled 12 fF
+   to each of ta and tb, whose straps share that layer, and inn rose by
+   1.3 fF. The n-side neutralization caps then had to sit over the inn
+   track, which put 0.7 fF from inn onto each n-side cascode emitter,
+   against the neutralization. The track stays on Metal3.
 
 4.16 Neutralization wiring unequal between the sides
    Each cascode emitter node extracts 7.7 to 8.4 fF. The plate of a p-side
