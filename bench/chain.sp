@@ -16,6 +16,7 @@ chain: power-up and search in d_cosim, ahead of the tone runs
 .param t_stop  = 10u
 
 vvcc    vcc    0     pwl(0 0 {t_vcc} 0 {t_vcc+1u} {vdd})
+vvcco   vcc     vcco    0
 vvddl   vddl   0     pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} {vddl})
 ven     en_s   0     pwl(0 0 {t_en} 0 {t_en+10n} {vddl})
 ren     en_s   en    1k
@@ -25,7 +26,7 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 
 * ---- device, no RF ----
 rsrc    rf_in  0     50
-xdut    rf_in rf_out vcc vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
+xdut    rf_in rf_out vcc vcco vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
 rload   rf_out 0     50
 
 * ---- run ----

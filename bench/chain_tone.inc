@@ -8,6 +8,7 @@
 
 * ---- supplies, enable and reference ----
 vvcc    vcc     0       {vdd}
+vvcco   vcc     vcco    0
 vvddl   vddl    0       {vddl}
 ven     en_s    0       {vddl}
 ren     en_s    en      1k
@@ -43,7 +44,7 @@ bpin    pin_w   0       v = v(rf_in)*i(vin_i)
 bpout   pout_w  0       v = v(rf_out)*i(vout_i)
 
 * ---- device and load ----
-xdut    rf_in rf_out vcc vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
+xdut    rf_in rf_out vcc vcco vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
 
 vout_i  rf_out  load    0
 rload   load    0       50

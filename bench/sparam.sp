@@ -13,6 +13,7 @@ pa26 small-signal S-parameters after the trim search
 
 * ---- supplies and enable ----
 vcc     vcc     0       {vdd}
+vcco    vcc     vcco    0
 vddl    vddl    0       {vddl}
 ven     en_s    0       {vddl}
 ren     en_s    en      1k
@@ -41,7 +42,7 @@ rrdy    rdy     0       1meg
 vp1     rf_in   0       dc 0  ac 1  portnum=1  z0=50
 vp2     rf_out  0       dc 0  ac 0  portnum=2  z0=50
 
-xdut    rf_in rf_out vcc vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy  pa26
+xdut    rf_in rf_out vcc vcco vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy  pa26
 
 .control
 let code = 0

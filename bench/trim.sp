@@ -22,6 +22,7 @@ trim: quiescent current after the search, start-up from enable
 .param t_stop   = {vcc_last ? t_vcc+t_rise+7u : 10u}
 
 vvcc    vcc    0     pwl(0 0 {t_vcc} 0 {t_vcc+t_rise} {vdd})
+vvcco   vcc    vcco  0
 vvddl   vddl   0     pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} {vddl})
 ven     en_s   0     pwl(0 0 {t_en} 0 {t_en+10n} {vddl})
 ren     en_s   en    1k
@@ -43,22 +44,10 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 
 * ---- device, no RF ----
 rsrc    rf_in  0     50
-xdut    rf_in rf_out vcc vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
+xdut    rf_in rf_out vcc vcco vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
 rload   rf_out 0     50
 
-.save v(vcc) i(vvcc) v(vddl) i(vvddl) v(trim_code) v(ready) v(rdy) v(cmp)
-.save @q.xdut.xcore.xqo1.qnpn13g2[ic] @q.xdut.xcore.xqo2.qnpn13g2[ic] @q.xdut.xcore.xqo3.qnpn13g2[ic] @q.xdut.xcore.xqo4.qnpn13g2[ic]
-.save @q.xdut.xcore.xqo5.qnpn13g2[ic] @q.xdut.xcore.xqo6.qnpn13g2[ic] @q.xdut.xcore.xqo7.qnpn13g2[ic] @q.xdut.xcore.xqo8.qnpn13g2[ic]
-.save @q.xdut.xcore.xqo9.qnpn13g2[ic] @q.xdut.xcore.xqo10.qnpn13g2[ic] @q.xdut.xcore.xqo11.qnpn13g2[ic] @q.xdut.xcore.xqo12.qnpn13g2[ic]
-.save @q.xdut.xcore.xqo13.qnpn13g2[ic] @q.xdut.xcore.xqo14.qnpn13g2[ic] @q.xdut.xcore.xqo15.qnpn13g2[ic] @q.xdut.xcore.xqo16.qnpn13g2[ic]
-.save @q.xdut.xcore.xqo17.qnpn13g2[ic] @q.xdut.xcore.xqo18.qnpn13g2[ic] @q.xdut.xcore.xqo19.qnpn13g2[ic] @q.xdut.xcore.xqo20.qnpn13g2[ic]
-.save @q.xdut.xcore.xqo21.qnpn13g2[ic] @q.xdut.xcore.xqo22.qnpn13g2[ic] @q.xdut.xcore.xqo23.qnpn13g2[ic] @q.xdut.xcore.xqo24.qnpn13g2[ic]
-.save @q.xdut.xcore.xqo25.qnpn13g2[ic] @q.xdut.xcore.xqo26.qnpn13g2[ic] @q.xdut.xcore.xqo27.qnpn13g2[ic] @q.xdut.xcore.xqo28.qnpn13g2[ic]
-.save @q.xdut.xcore.xqo29.qnpn13g2[ic] @q.xdut.xcore.xqo30.qnpn13g2[ic] @q.xdut.xcore.xqo31.qnpn13g2[ic] @q.xdut.xcore.xqo32.qnpn13g2[ic]
-.save @q.xdut.xcore.xqr1.qnpn13g2[ic] @q.xdut.xcore.xqr2.qnpn13g2[ic] @q.xdut.xcore.xqr3.qnpn13g2[ic] @q.xdut.xcore.xqr4.qnpn13g2[ic]
-.save @q.xdut.xcore.xqr5.qnpn13g2[ic] @q.xdut.xcore.xqr6.qnpn13g2[ic] @q.xdut.xcore.xqr7.qnpn13g2[ic] @q.xdut.xcore.xqr8.qnpn13g2[ic]
-.save @q.xdut.xcore.xqr9.qnpn13g2[ic] @q.xdut.xcore.xqr10.qnpn13g2[ic] @q.xdut.xcore.xqr11.qnpn13g2[ic] @q.xdut.xcore.xqr12.qnpn13g2[ic]
-.save @q.xdut.xcore.xqr13.qnpn13g2[ic] @q.xdut.xcore.xqr14.qnpn13g2[ic] @q.xdut.xcore.xqr15.qnpn13g2[ic] @q.xdut.xcore.xqr16.qnpn13g2[ic]
+.save v(vcc) i(vvcc) i(vvcco) v(vddl) i(vvddl) v(trim_code) v(ready) v(rdy) v(cmp) v(xdut.xcore.tr)
 
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the analog part needs no such step control.
@@ -66,18 +55,11 @@ set xtrtol=7
 run
 
 * ---- currents ----
-let iq = @q.xdut.xcore.xqo1.qnpn13g2[ic] + @q.xdut.xcore.xqo2.qnpn13g2[ic] + @q.xdut.xcore.xqo3.qnpn13g2[ic] + @q.xdut.xcore.xqo4.qnpn13g2[ic]
-let iq = iq + @q.xdut.xcore.xqo5.qnpn13g2[ic] + @q.xdut.xcore.xqo6.qnpn13g2[ic] + @q.xdut.xcore.xqo7.qnpn13g2[ic] + @q.xdut.xcore.xqo8.qnpn13g2[ic]
-let iq = iq + @q.xdut.xcore.xqo9.qnpn13g2[ic] + @q.xdut.xcore.xqo10.qnpn13g2[ic] + @q.xdut.xcore.xqo11.qnpn13g2[ic] + @q.xdut.xcore.xqo12.qnpn13g2[ic]
-let iq = iq + @q.xdut.xcore.xqo13.qnpn13g2[ic] + @q.xdut.xcore.xqo14.qnpn13g2[ic] + @q.xdut.xcore.xqo15.qnpn13g2[ic] + @q.xdut.xcore.xqo16.qnpn13g2[ic]
-let iq = iq + @q.xdut.xcore.xqo17.qnpn13g2[ic] + @q.xdut.xcore.xqo18.qnpn13g2[ic] + @q.xdut.xcore.xqo19.qnpn13g2[ic] + @q.xdut.xcore.xqo20.qnpn13g2[ic]
-let iq = iq + @q.xdut.xcore.xqo21.qnpn13g2[ic] + @q.xdut.xcore.xqo22.qnpn13g2[ic] + @q.xdut.xcore.xqo23.qnpn13g2[ic] + @q.xdut.xcore.xqo24.qnpn13g2[ic]
-let iq = iq + @q.xdut.xcore.xqo25.qnpn13g2[ic] + @q.xdut.xcore.xqo26.qnpn13g2[ic] + @q.xdut.xcore.xqo27.qnpn13g2[ic] + @q.xdut.xcore.xqo28.qnpn13g2[ic]
-let iq = iq + @q.xdut.xcore.xqo29.qnpn13g2[ic] + @q.xdut.xcore.xqo30.qnpn13g2[ic] + @q.xdut.xcore.xqo31.qnpn13g2[ic] + @q.xdut.xcore.xqo32.qnpn13g2[ic]
-let irep = @q.xdut.xcore.xqr1.qnpn13g2[ic] + @q.xdut.xcore.xqr2.qnpn13g2[ic] + @q.xdut.xcore.xqr3.qnpn13g2[ic] + @q.xdut.xcore.xqr4.qnpn13g2[ic]
-let irep = irep + @q.xdut.xcore.xqr5.qnpn13g2[ic] + @q.xdut.xcore.xqr6.qnpn13g2[ic] + @q.xdut.xcore.xqr7.qnpn13g2[ic] + @q.xdut.xcore.xqr8.qnpn13g2[ic]
-let irep = irep + @q.xdut.xcore.xqr9.qnpn13g2[ic] + @q.xdut.xcore.xqr10.qnpn13g2[ic] + @q.xdut.xcore.xqr11.qnpn13g2[ic] + @q.xdut.xcore.xqr12.qnpn13g2[ic]
-let irep = irep + @q.xdut.xcore.xqr13.qnpn13g2[ic] + @q.xdut.xcore.xqr14.qnpn13g2[ic] + @q.xdut.xcore.xqr15.qnpn13g2[ic] + @q.xdut.xcore.xqr16.qnpn13g2[ic]
+* The output stage alone draws vcco, so its collector current is the pin's.
+* The replica's tail follows its emitter current, and start-up needs only its
+* ratio to the settled value.
+let iq    = -i(vvcco)
+let irep  = v(xdut.xcore.tr)
 let ivcc  = -i(vvcc)
 let ivddl = -i(vvddl)
 

@@ -885,7 +885,8 @@ for net, area in risers:
         cuts("V1", tie, VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
         y += 12.0
 
-for net in PORTS:
+# The cascode emitter nets are named too, so that benches can probe them.
+for net in PORTS + GROUP_NETS:
     spans = [(channel, span) for (channel, name), span in track_x.items() if name == net]
     if net in STRAPS:
         low, high = track_y[("strap", net)]

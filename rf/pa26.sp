@@ -2,14 +2,14 @@
 * pa26.sp  pa26 top level, RF chain with its bias and trim
 * ==============================================================================
 
-.subckt pa26 rf_in rf_out vcc vddl gnd en iref d0 d1 d2 d3 d4 cmp rdy
+.subckt pa26 rf_in rf_out vcc vcco vddl gnd en iref d0 d1 d2 d3 d4 cmp rdy
 
 * rf chain
 xbalun  rf_in drv_inp drv_inn vbd gnd                          balun_in
 xdrv    drv_inp drv_inn dp dn vcas vbd idrv vcc gnd            driver
 xis     dp dn cip cin vcc vbo gnd                              xfmr_is
 xcore   cip cin oap oan obp obn vbo vbref vcas repc idd icap vcc gnd  core
-xcomb   oap oan obp obn rf_out vcc gnd                         combiner
+xcomb   oap oan obp obn rf_out vcco gnd                        combiner
 
 * bias loop
 xcasc   vcas vref en vcc gnd                                   casc_bias
