@@ -6,8 +6,8 @@ core_ratio: collector current of the output pairs against the replica at the tri
 .include ../rf/core.sp
 .include ../rf/casc_bias.sp
 
-.param i_replica = 3m       ; replica share of the 8.0 mA target
-.param i_det     = 100u     ; detector bias diode, mirror output at the target
+.param i_replica = 4m       ; replica share of the 8.0 mA target
+.param i_det     = 25u     ; detector bias diode, mirror output at the target
 .param i_cap     = 400u     ; detector collectors, mirror output at the target
 
 * ---- supplies ----
@@ -44,8 +44,8 @@ xdut    inp inn oap oan obp obn vbo vbref vcas repc idd icap vcc 0  core
 
 
 .control
-* 64 output units of Nx=1 over 24 replica units of Nx=1
-let ratio_design  = 64 / 24
+* 64 output units of Nx=1 over 32 replica units of Nx=1
+let ratio_design  = 64 / 32
 
 op
 let i_pairs       = i(voap) + i(voan) + i(vobp) + i(vobn)

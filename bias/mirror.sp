@@ -15,10 +15,10 @@ xrcas   gate  in    gnd         rppd  w=2u   l=17u                  ; 2.25 k, 0.
 * gate current, but they keep about 50 pF of gate off the node that the
 * comparator copy follows during the search.
 xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm, 40 ns with the gate
-xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=7200u l=2.4u  ng=600 ; 3 mA replica current, k = 15
-xcrep   rep   in    srep  vcc   sg13_hv_pmos w=2400u l=1u    ng=600 ; keeps repc off the ratio
+xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=9600u l=2.4u  ng=800 ; 4 mA replica current, k = 20
+xcrep   rep   in    srep  vcc   sg13_hv_pmos w=3200u l=1u    ng=800 ; keeps repc off the ratio
 xcrp    rep   gnd               cap_cmim w=115u l=115u              ; 20 pF, slows the replica node for the loop
-xmdet   det   grep  vcc   vcc   sg13_hv_pmos w=120u  l=2.4u  ng=10  ; 50 uA, detector bias diode
+xmdet   det   grep  vcc   vcc   sg13_hv_pmos w=60u   l=2.4u  ng=5   ; 25 uA, detector bias diode
 xmcap   cap   grep  vcc   vcc   sg13_hv_pmos w=960u  l=2.4u  ng=80  ; 400 uA, detector collectors, sets the boost cap
 xmdrv   sdrv  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100 ; 500 uA, driver replica
 xcdrv   drv   in    sdrv  vcc   sg13_hv_pmos w=400u  l=1u    ng=100
@@ -69,7 +69,7 @@ xcw7    scmp  gnd   cparasitic c=3f                              ; short local n
 xcw8    dcmp  gnd   cparasitic c=3f                              ; short local net
 xcw9    hraw  gnd   cparasitic c=3f                              ; short local net
 xcw10   hok   gnd   cparasitic c=3f                              ; short local net
-xcw11   grep  gnd   cparasitic c=200f                            ; gate line across 790 fingers
+xcw11   grep  gnd   cparasitic c=250f                            ; gate line across 985 fingers
 xcw12   hb    gnd   cparasitic c=2f                              ; short local net
 xcw13   k1    gnd   cparasitic c=3f                              ; short local net
 xcw14   k2    gnd   cparasitic c=3f                              ; short local net

@@ -24,16 +24,16 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 UNIT_NX     = 1
 CASCODE_NX  = 2
 PITCH       = 6.3
-GROUP       = ["ce", "ce", "replica", "ce", "ce"]
+GROUP       = ["ce", "replica", "ce", "ce", "replica", "ce"]
 PAIR_A      = "p n n p n p p n"   # equal first and second moments of p and n
-EXTRA_AT    = (1, 3, 5, 7)   # a replica unit before these groups
+EXTRA_AT    = ()             # a replica unit before these groups
 CENTRE_GAP  = 2.0
 
 # ---- cascode emitter nodes, one for each group ----
 GROUP_NETS = [f"m{pair}_{side}{number}" for pair in "ab" for side in "pn" for number in range(1, 5)]
 
 # ---- tail resistors under each half's units: count, model, w, l ----
-TAIL_UNITS = {"pair": (16, "rsil", "1u", "21.4u"), "tr": (6, "rsil", "1u", "21.4u")}
+TAIL_UNITS = {"pair": (16, "rsil", "1u", "21.4u"), "tr": (8, "rsil", "1u", "21.4u")}
 TAIL_OFFSET = 1.5   # body left edge from the unit centre
 
 # ---- bias row: r dummy, d diode, p and n detector; the right half mirrors ----
@@ -54,7 +54,7 @@ BIAS_LEFT = [
 BIAS_RIGHT = [
     ("resistor", "rbn",   ("rppd", "1u", "19u"),                  ("dtn", "idd"), True),
     ("chain",    "rbase", ("rsil", "1u", "6u"),
-     ["vbf", "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb"]),
+     ["vbf", "rb1", "rb2", "rb3", "rb4", "rb5", "rb"]),
 ]
 CHAIN_TAPS = {"rb3"}
 

@@ -150,10 +150,10 @@ xcta    ta      gnd     cap_cmim  w=30u  l=30u     ; 1.35 pF, 2.2 ohm at 53 GHz
 xctb    tb      gnd     cap_cmim  w=30u  l=30u
 
 * ---- replica ----
-* Twenty-four units at the output units' density. The base resistor is eight
-* R_iso units against three for R_iso, so the 3 mA replica drops what the
+* Thirty-two units at the output units' density. The base resistor is six
+* R_iso units against three for R_iso, so the 4 mA replica drops what the
 * 8 mA pairs drop.
-xqr1    repc    rb      tr      gnd  npn13G2  Nx=1 ; 125 uA each, 3 mA in all
+xqr1    repc    rb      tr      gnd  npn13G2  Nx=1 ; 125 uA each, 4 mA in all
 xqr2    repc    rb      tr      gnd  npn13G2  Nx=1
 xqr3    repc    rb      tr      gnd  npn13G2  Nx=1
 xqr4    repc    rb      tr      gnd  npn13G2  Nx=1
@@ -177,7 +177,15 @@ xqr21   repc    rb      tr      gnd  npn13G2  Nx=1
 xqr22   repc    rb      tr      gnd  npn13G2  Nx=1
 xqr23   repc    rb      tr      gnd  npn13G2  Nx=1
 xqr24   repc    rb      tr      gnd  npn13G2  Nx=1
-xrtr1   tr      gnd     gnd  rsil  w=1u  l=21.4u ; 12 x 156 ohm, 1.5 Vt at 3 mA
+xqr25   repc    rb      tr      gnd  npn13G2  Nx=1
+xqr26   repc    rb      tr      gnd  npn13G2  Nx=1
+xqr27   repc    rb      tr      gnd  npn13G2  Nx=1
+xqr28   repc    rb      tr      gnd  npn13G2  Nx=1
+xqr29   repc    rb      tr      gnd  npn13G2  Nx=1
+xqr30   repc    rb      tr      gnd  npn13G2  Nx=1
+xqr31   repc    rb      tr      gnd  npn13G2  Nx=1
+xqr32   repc    rb      tr      gnd  npn13G2  Nx=1
+xrtr1   tr      gnd     gnd  rsil  w=1u  l=21.4u ; 16 x 156 ohm, 1.5 Vt at 4 mA
 xrtr2   tr      gnd     gnd  rsil  w=1u  l=21.4u
 xrtr3   tr      gnd     gnd  rsil  w=1u  l=21.4u
 xrtr4   tr      gnd     gnd  rsil  w=1u  l=21.4u
@@ -189,16 +197,18 @@ xrtr9   tr      gnd     gnd  rsil  w=1u  l=21.4u
 xrtr10  tr      gnd     gnd  rsil  w=1u  l=21.4u
 xrtr11  tr      gnd     gnd  rsil  w=1u  l=21.4u
 xrtr12  tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr13  tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr14  tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr15  tr      gnd     gnd  rsil  w=1u  l=21.4u
+xrtr16  tr      gnd     gnd  rsil  w=1u  l=21.4u
 xctr    tr      gnd     cap_cmim  w=25u  l=25u
-xrrb1   vbf     rb1     gnd  rsil  w=1u  l=6u     ; 8 x 50 ohm
+xrrb1   vbf     rb1     gnd  rsil  w=1u  l=6u     ; 6 x 50 ohm
 xrrb2   rb1     rb2     gnd  rsil  w=1u  l=6u
 xrrb3   rb2     rb3     gnd  rsil  w=1u  l=6u
 xrrb4   rb3     rb4     gnd  rsil  w=1u  l=6u
 xrrb5   rb4     rb5     gnd  rsil  w=1u  l=6u
-xrrb6   rb5     rb6     gnd  rsil  w=1u  l=6u
-xrrb7   rb6     rb7     gnd  rsil  w=1u  l=6u
-xrrb8   rb7     rb      gnd  rsil  w=1u  l=6u
-xcrb    rb      gnd     cap_cmim  w=35u  l=35u     ; 1.8 pF, filter corner near 220 MHz
+xrrb6   rb5     rb      gnd  rsil  w=1u  l=6u
+xcrb    rb      gnd     cap_cmim  w=35u  l=35u     ; 1.8 pF, filter corner near 300 MHz
 
 * ---- bias follower and isolation ----
 xqf      vcc     vbref   vbf     gnd  npn13G2  Nx=6   ; about 1.3 mA, low source impedance for vbo
@@ -218,8 +228,8 @@ xrt     tt      gnd     gnd  rsil  w=1u  l=11.3u   ; 87 ohm, with re about R_iso
 * ---- envelope detector ----
 * The detector takes the pair bases, so it rectifies the same swing as the
 * units and its current rises with theirs. Its quiescent lift at vbo is
-* about 6 mV.
-xqdp1   icap    dtp     vbo     gnd  npn13G2  Nx=1 ; four units a side, 5 uA each
+* about 3 mV.
+xqdp1   icap    dtp     vbo     gnd  npn13G2  Nx=1 ; four units a side, 2.5 uA each
 xqdp2   icap    dtp     vbo     gnd  npn13G2  Nx=1
 xqdp3   icap    dtp     vbo     gnd  npn13G2  Nx=1
 xqdp4   icap    dtp     vbo     gnd  npn13G2  Nx=1
