@@ -123,6 +123,58 @@ Figures name the bench and corner that produced them.
    cannot agree there. This is the tail rise of 1.1 and 1.6 seen from the
    staircase; the circuit is not changed yet.
 
+1.14 Phase that followed the class-AB current
+   Small-signal runs at the pairs' bias (typical, schematic, scratch decks)
+   moved the insertion phase by 11.3 degrees when the pairs' current was
+   doubled, which is what the average current does near OP1dB. The first
+   cut's units ran at 62.5 uA per emitter finger, about 1/40 of the current
+   of peak fT, where both the units' and the cascodes' transit phase still
+   depend strongly on current. Units of Nx=1 at 125 uA and cascodes of 8 Nx a
+   side (a quarter of the old area) bring the shift to 5.4 degrees for the
+   same doubling; the neutralization moved it by less than 1 degree.
+
+1.15 Pairs that split near saturation
+   With the new units the staircase (typical and slow_cold, scratch) found a
+   stable state near 12 dBm out where pair B swung 3.2 V and pair A 2.1 V,
+   with 20 degrees between them, which moved the gain and phase by steps.
+   The series combiner forces equal currents into both primaries, so the
+   voltage split is held only by the magnetizing inductance that the pairs'
+   capacitance resonates. Resistors between the pairs' like outputs carry
+   no current while the pairs swing alike and damp the split; the pairs now
+   stay within 0.3 % of each other through compression.
+
+1.16 Detector on the driver collectors
+   The driver collectors carry the pairs' drive times the interstage's
+   voltage ratio, which moves with the passives and the corner, so the
+   detector started at a different point of the pairs' own class-AB curve at
+   each corner. The detector now takes the pair bases through capacitors, so
+   it rectifies the swing that the units rectify and its current rises with
+   theirs; a capacitor to ground sets its share of that swing.
+
+1.17 Class-AB dip that changed with temperature
+   With rppd tails the tails' drop at the trimmed current was 2.1 Vt at
+   slow_cold and 1.1 Vt at fast_hot, so without boost the gain fell 2 dB by
+   10 dBm out at slow_cold and stayed flat at fast_hot, and no one detector
+   setting served both (scratch staircases, schematic). Silicided poly rises
+   about as fast as Vt, so rsil tails and an rsil R_iso narrow that spread to
+   1.8 to 1.3 Vt, and the gain at 10 dBm out now ranges over about 1 dB
+   between the corners instead of 2 dB.
+
+1.18 Gain and phase that turn at cascode saturation
+   Where the collectors swing to about 0.6 V below vcas (about 1.5 V a side)
+   the cascodes saturate, and the phase falls 12 to 20 degrees within 1.5 dB
+   of output power at every corner (scratch staircases). With the gain held
+   flat up to that point, OP1dB lands in that turn and AM-PM reads 15 to 25
+   degrees. An inductive load from passives tuned for the old core made it
+   worse; resonating the primaries moved the turn up by about 1 dB but kept
+   its shape.
+
+1.19 Boost cap that leaked through the detector's base
+   The mirror's icap output feeds the detector collectors so that the
+   boost stops at icap times R_iso. Halving icap from 400 to 200 uA moved the
+   boost at the top of the staircase by only 3 mV: once the collector falls
+   the detector saturates and its base feed supplies the excess.
+
 2. Failures in the bias and trim blocks
 ---------------------------------------
 
@@ -181,6 +233,22 @@ Figures name the bench and corner that produced them.
    and 64 and 24 units leave 1.25 % and 2.0 % of area spread before that.
    Not fixed yet. The sampled ratio is printed as a stretch row of the
    core's configuration.
+
+2.10 Mirror gate too slow for a 3 mA replica
+   A replica output of 3 mA at the comparator copy's 4.8 um length put about
+   400 pF on the mirror gate, and a code step took 1.7 us to settle within
+   1 %. The mirror now runs at 2.4 um with 5 uA a finger, and the comparator
+   copy carries 40 uA (the comparator's input diode is four copy widths), so
+   the copy keeps its 230 um2 and the big outputs load the gate with about
+   60 pF; a code step settles within 1 % in 0.6 to 0.7 us.
+
+2.11 Quiescent-current spread from the units
+   Twenty fixed-seed samples at fast_hot (schematic core alone, scratch runs
+   with the mismatch of one group of devices at a time) put the ratio's
+   spread at 0.62 % sigma from the output units, 0.81 % from 24 replica
+   units, 0.21 % from the detector against its dummy and under 0.06 % from
+   the tails, R_iso, the bias diodes and the cascodes. The replica now has 32
+   units at 4 mA, and the detector's lift is halved to about 3 mV.
 
 3. Failures in the benches and the search
 -----------------------------------------
