@@ -125,6 +125,10 @@ plan's, for one run at one corner.
 | trim, 50 us vcc ramp | fast_hot | 227 s | 60 s | own row slow_vcc, over the trim budget |
 | chain | typ | 630 s | 300 s | search about 45 s, probe about 30 s, staircase of 27 steps about 555 s |
 
+The core's small-signal bench core_rf (rows gain_a and reverse_a of the
+core's own configuration) took 15 s of CPU at typ on the extracted core,
+its extraction included.
+
 The chain printed the figures below at typical (schematic, chain bench at
 0.6 ps, commit 99e179c, `make chain-halfstep CORNERS=typ`). At fast_hot it
 refused to print OP1dB, PAE and AM-PM (see the half-bound comparison).
