@@ -60,11 +60,11 @@ def test_gains_of_known_low_pass(tmp_path):
     assert figures["gain_b_db"] == pytest.approx(6.021, abs=2e-3)
 
 
-@pytest.mark.parametrize("order, params, near_ghz", [
-    ("low tank higher", {}, 5.0),
-    ("high tank higher", {"r1": 50, "r2": 100}, 40.0),
-])
-def test_largest_reverse_transfer_of_two_tanks(tmp_path, order, params, near_ghz):
+@pytest.mark.parametrize("params, near_ghz", [
+    ({}, 5.0),
+    ({"r1": 50, "r2": 100}, 40.0),
+], ids=["low_tank_higher", "high_tank_higher"])
+def test_largest_reverse_transfer_of_two_tanks(tmp_path, params, near_ghz):
     figures = measure(tmp_path, params)
     values = {**KNOWN, **params}
     expected = db(reverse(FREQUENCY, values))
