@@ -28,13 +28,17 @@ The figures named here are printed by the benches at every corner.
      - Blocking
      - The bias follower's emitter vbf feeds the replica and vbd, and vbo hangs
        from vbf through R_iso, so the detector's boost never reaches the replica.
-     - loop: ``boost_kept_pct`` (at least 90 %); chain: ``boost_mv``
+     - loop: ``boost_kept_pct`` (own row ``boost_kept``, at least 95 %);
+       chain: ``boost_mv``
    * - 2
      - CW at OP1dB: the output-stage bases swing only about 0.1 V, too little for
        an emitter-follower detector to lift vbo.
      - Blocking
-     - The detector bases take the driver collectors through cap_cmim dividers,
-       with their DC level a few Vt below conduction.
+     - The detector bases take the pair bases inside the core through
+       cap_cmim dividers, biased at conduction from a mirror output, so the
+       detector rectifies the swing that the units rectify. The first cut
+       took the driver collectors; failures, section 1.16, gives the reason
+       for the change.
      - chain: ``boost_mv``
    * - 3
      - At OP1dB the pairs' tails rise with the average current and cancel most
@@ -47,8 +51,11 @@ The figures named here are printed by the benches at every corner.
      - The driver compressed first at the chain's OP1dB, where the adaptive bias
        does not act.
      - Degrades margin
-     - The core carries +14 dB and the driver 6 mA, so the driver stays within
-       0.3 dB of linear at the chain's OP1dB.
+     - The core carries +14 dB and the driver 6 mA. The aim of 0.3 dB of
+       driver compression at the chain's OP1dB was not held by the first cut,
+       which measured 1.03 dB at typical and 2.47 dB
+       at fast_cold. The driver now takes a closed bias from its own trimmed
+       mirror output.
      - chain: ``driver_comp_db``
    * - 5
      - The driver's bias came from the boosted node and rose 2.3 times with level.

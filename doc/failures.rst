@@ -175,6 +175,21 @@ Figures name the bench and corner that produced them.
    boost at the top of the staircase by only 3 mV: once the collector falls
    the detector saturates and its base feed supplies the excess.
 
+1.20 AM-PM that the detector can't hold
+   OP1dB lands where the gain collapses at cascode saturation, and the phase
+   turns 10 to 20 degrees within the last 1.5 dB there, so AM-PM read 15 to
+   18 degrees at typical. Scratch staircases at typical (schematic core,
+   combiner with linear capacitors across the primaries) tried four ways to
+   bring the 1 dB point below the turn. The mirror's icap output at 25, 100
+   and 400 uA gave the same boost within 6 mV, as 1.19 found. Without the
+   detector the gain drooped 0.7 dB by 12.8 dBm and OP1dB came at 13.3 dBm,
+   with 8.6 degrees of AM-PM. Tails of 2 and 2.5 Vt brought back the
+   class-A to class-AB dip, with the gain 0.9 to 1.3 dB down near 8 dBm out.
+   The phase also rises with the class-AB current before the turn, by about
+   12 degrees from 10 dB back-off with the passives centred on the band.
+   No setting of the detector, its cap or the tails met 6 degrees at
+   typical, and the row stays open with its figure.
+
 2. Failures in the bias and trim blocks
 ---------------------------------------
 
@@ -249,6 +264,16 @@ Figures name the bench and corner that produced them.
    units, 0.21 % from the detector against its dummy and under 0.06 % from
    the tails, R_iso, the bias diodes and the cascodes. The replica now has 32
    units at 4 mA, and the detector's lift is halved to about 3 mV.
+
+2.12 Thin margin over 50 samples
+   The trim bench over 50 fixed-seed samples at fast_hot (core extracted,
+   the rest schematic) gave 48 figures from -3.75 to +3.36 % with a sigma
+   of 1.75 %. Scratch runs with the mismatch of one group of blocks at a
+   time put about 0.8 % of it in the comparator's quarter copy and 0.45 % in the mirror's
+   comparator copy, beside 1.1 to 1.2 % from the core's ratio. Two samples
+   (27 and 34) stopped with a time step too small in the driver's xq1 at
+   2.89 us, after en, and gave no figure. The cause of the stop was not
+   found, and both the margin and the stop stay open.
 
 3. Failures in the benches and the search
 -----------------------------------------
