@@ -17,14 +17,13 @@ vstep_lo  env_lo  0  0
 vstep_hi  env_hi  0  0
 vstep_t0  env_t0  0  1
 
-.save v(env) v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(vcc) i(vvcc) v(vddl) i(vvddl) v(pin_w) v(pout_w)
+.save v(env) v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(vcc) i(vvcc) i(vvcco) v(vddl) i(vvddl) v(pin_w) v(pout_w)
 .save v(xdut.vbo) v(xdut.xcore.ta) v(xdut.xcore.tb) v(xdut.xcore.vbf) v(xdut.dp) v(xdut.dn)
 .save v(xdut.oap) v(xdut.oan) v(xdut.obp) v(xdut.obn) v(xdut.vcas)
-.save v(xdut.xcore.ma_p) v(xdut.xcore.ma_n) v(xdut.xcore.mb_p) v(xdut.xcore.mb_n)
-.save @q.xdut.xcore.xqc1.qnpn13g2[ic] @q.xdut.xcore.xqc2.qnpn13g2[ic] @q.xdut.xcore.xqc3.qnpn13g2[ic] @q.xdut.xcore.xqc4.qnpn13g2[ic]
-.save @q.xdut.xcore.xqc5.qnpn13g2[ic] @q.xdut.xcore.xqc6.qnpn13g2[ic] @q.xdut.xcore.xqc7.qnpn13g2[ic] @q.xdut.xcore.xqc8.qnpn13g2[ic]
-.save @q.xdut.xcore.xqc9.qnpn13g2[ic] @q.xdut.xcore.xqc10.qnpn13g2[ic] @q.xdut.xcore.xqc11.qnpn13g2[ic] @q.xdut.xcore.xqc12.qnpn13g2[ic]
-.save @q.xdut.xcore.xqc13.qnpn13g2[ic] @q.xdut.xcore.xqc14.qnpn13g2[ic] @q.xdut.xcore.xqc15.qnpn13g2[ic] @q.xdut.xcore.xqc16.qnpn13g2[ic]
+.save v(xdut.xcore.ma_p1) v(xdut.xcore.ma_p2) v(xdut.xcore.ma_p3) v(xdut.xcore.ma_p4)
+.save v(xdut.xcore.ma_n1) v(xdut.xcore.ma_n2) v(xdut.xcore.ma_n3) v(xdut.xcore.ma_n4)
+.save v(xdut.xcore.mb_p1) v(xdut.xcore.mb_p2) v(xdut.xcore.mb_p3) v(xdut.xcore.mb_p4)
+.save v(xdut.xcore.mb_n1) v(xdut.xcore.mb_n2) v(xdut.xcore.mb_n3) v(xdut.xcore.mb_n4)
 .save @q.xdut.xdrv.xq7.qnpn13g2[ic] @q.xdut.xdrv.xq8.qnpn13g2[ic] @q.xdut.xdrv.xq9.qnpn13g2[ic] @q.xdut.xdrv.xq10.qnpn13g2[ic]
 
 * Trapezoidal integration, with the truncation error control relaxed so that
@@ -151,23 +150,32 @@ let vbf   = v(xdut.xcore.vbf)
 let vdp   = v(xdut.dp)
 let vdn   = v(xdut.dn)
 
-* ---- supply currents of the pairs (cascode collectors) and of the driver ----
-let ipairs = @q.xdut.xcore.xqc1.qnpn13g2[ic] + @q.xdut.xcore.xqc2.qnpn13g2[ic] + @q.xdut.xcore.xqc3.qnpn13g2[ic] + @q.xdut.xcore.xqc4.qnpn13g2[ic]
-let ipairs = ipairs + @q.xdut.xcore.xqc5.qnpn13g2[ic] + @q.xdut.xcore.xqc6.qnpn13g2[ic] + @q.xdut.xcore.xqc7.qnpn13g2[ic] + @q.xdut.xcore.xqc8.qnpn13g2[ic]
-let ipairs = ipairs + @q.xdut.xcore.xqc9.qnpn13g2[ic] + @q.xdut.xcore.xqc10.qnpn13g2[ic] + @q.xdut.xcore.xqc11.qnpn13g2[ic] + @q.xdut.xcore.xqc12.qnpn13g2[ic]
-let ipairs = ipairs + @q.xdut.xcore.xqc13.qnpn13g2[ic] + @q.xdut.xcore.xqc14.qnpn13g2[ic] + @q.xdut.xcore.xqc15.qnpn13g2[ic] + @q.xdut.xcore.xqc16.qnpn13g2[ic]
-let idrv  = @q.xdut.xdrv.xq7.qnpn13g2[ic] + @q.xdut.xdrv.xq8.qnpn13g2[ic] + @q.xdut.xdrv.xq9.qnpn13g2[ic] + @q.xdut.xdrv.xq10.qnpn13g2[ic]
+* ---- supply currents of the pairs (the vcco pin) and of the driver ----
+let ipairs = i(vvcco)
+let idrv   = @q.xdut.xdrv.xq7.qnpn13g2[ic] + @q.xdut.xdrv.xq8.qnpn13g2[ic] + @q.xdut.xdrv.xq9.qnpn13g2[ic] + @q.xdut.xdrv.xq10.qnpn13g2[ic]
 
-* ---- output cascodes, collector to emitter and to base ----
-let vce_ap = v(xdut.oap) - v(xdut.xcore.ma_p)
-let vce_an = v(xdut.oan) - v(xdut.xcore.ma_n)
-let vce_bp = v(xdut.obp) - v(xdut.xcore.mb_p)
-let vce_bn = v(xdut.obn) - v(xdut.xcore.mb_n)
+* ---- output cascodes, collector to each emitter node and to base ----
+let vce_map1 = v(xdut.oap) - v(xdut.xcore.ma_p1)
+let vce_map2 = v(xdut.oap) - v(xdut.xcore.ma_p2)
+let vce_map3 = v(xdut.oap) - v(xdut.xcore.ma_p3)
+let vce_map4 = v(xdut.oap) - v(xdut.xcore.ma_p4)
+let vce_man1 = v(xdut.oan) - v(xdut.xcore.ma_n1)
+let vce_man2 = v(xdut.oan) - v(xdut.xcore.ma_n2)
+let vce_man3 = v(xdut.oan) - v(xdut.xcore.ma_n3)
+let vce_man4 = v(xdut.oan) - v(xdut.xcore.ma_n4)
+let vce_mbp1 = v(xdut.obp) - v(xdut.xcore.mb_p1)
+let vce_mbp2 = v(xdut.obp) - v(xdut.xcore.mb_p2)
+let vce_mbp3 = v(xdut.obp) - v(xdut.xcore.mb_p3)
+let vce_mbp4 = v(xdut.obp) - v(xdut.xcore.mb_p4)
+let vce_mbn1 = v(xdut.obn) - v(xdut.xcore.mb_n1)
+let vce_mbn2 = v(xdut.obn) - v(xdut.xcore.mb_n2)
+let vce_mbn3 = v(xdut.obn) - v(xdut.xcore.mb_n3)
+let vce_mbn4 = v(xdut.obn) - v(xdut.xcore.mb_n4)
 let vcb_ap = v(xdut.oap) - v(xdut.vcas)
 let vcb_an = v(xdut.oan) - v(xdut.vcas)
 let vcb_bp = v(xdut.obp) - v(xdut.vcas)
 let vcb_bn = v(xdut.obn) - v(xdut.vcas)
 
-wrdata chain.dat env vin iin vout iout vcc ivcc vddl ivddl vbo vtail vbf vdp vdn ipairs idrv vce_ap vce_an vce_bp vce_bn vcb_ap vcb_an vcb_bp vcb_bn
+wrdata chain.dat env vin iin vout iout vcc ivcc vddl ivddl vbo vtail vbf vdp vdn ipairs idrv vce_map1 vce_map2 vce_map3 vce_map4 vce_man1 vce_man2 vce_man3 vce_man4 vce_mbp1 vce_mbp2 vce_mbp3 vce_mbp4 vce_mbn1 vce_mbn2 vce_mbn3 vce_mbn4 vcb_ap vcb_an vcb_bp vcb_bn
 quit
 .endc

@@ -2,29 +2,31 @@
 * margin.inc  loop gain by double injection, phase margin
 * ==============================================================================
 
-* The including deck breaks its loop with three elements that close it at DC,
-* loop_x being the driving side and loop_y the driven side:
-*   vloop_inj   loop_y  loop_x  dc 0 ac 0
-*   iloop_inj   0       loop_y  dc 0 ac 0
-*   vloop_load  loop_y  LOAD    dc 0
+* The including deck sets the variables loop (a tag), loop_fstart and
+* loop_fstop, and breaks that loop with three elements that close it at DC,
+* TAG_x being the driving side and TAG_y the driven side:
+*   vinj_TAG    TAG_y  TAG_x  dc 0 ac 0
+*   iinj_TAG    0      TAG_y  dc 0 ac 0
+*   vload_TAG   TAG_y  LOAD   dc 0
 * Each side keeps its own load, and the two injections are combined by
 * Middlebrook's rule, so the result is the loop gain at any impedance ratio.
+* margin_ok is 1 once pm_TAG_deg has been printed.
 
 .control
 
 * ---- voltage injection ----
-alter @vloop_inj[acmag] = 1
-alter @iloop_inj[acmag] = 0
-ac dec 50 1k 1g
-let loop_tv = -v(loop_x)/v(loop_y)
+alter @vinj_{$loop}[acmag] = 1
+alter @iinj_{$loop}[acmag] = 0
+ac dec 50 $loop_fstart $loop_fstop
+let loop_tv = -v({$loop}_x)/v({$loop}_y)
 set loop_vplot = $curplot
 
 * ---- current injection ----
-alter @vloop_inj[acmag] = 0
-alter @iloop_inj[acmag] = 1
-ac dec 50 1k 1g
-let loop_ti = i(vloop_inj)/i(vloop_load)
-alter @iloop_inj[acmag] = 0
+alter @vinj_{$loop}[acmag] = 0
+alter @iinj_{$loop}[acmag] = 1
+ac dec 50 $loop_fstart $loop_fstop
+let loop_ti = i(vinj_{$loop})/i(vload_{$loop})
+alter @iinj_{$loop}[acmag] = 0
 
 * ---- loop gain ----
 let loop_tv   = {$loop_vplot}.loop_tv
@@ -47,14 +49,18 @@ let loop_f    = real(frequency[0,loop_n-2])*(real(frequency[1,loop_n-1])/real(fr
 let loop_pm   = 180 + loop_ph
 let loop_crossings = mean(loop_fall)*length(loop_fall)
 
+let margin_ok = 0
+echo "loop_{$loop}_dc_db = $&loop_dc_db"
+echo "crossings_{$loop} = $&loop_crossings"
 if (loop_crossings > 0) & (real(loopgain[0]) > 0)
-  let pm_deg = vecmin(loop_fall*loop_pm + (1 - loop_fall)*1e9)
-  let loop_worst = loop_fall*(loop_pm le pm_deg)
-  let ugf_hz = vecmax(loop_worst*loop_f)
-  print pm_deg ugf_hz loop_dc_db loop_crossings
+  let loop_pm_min = vecmin(loop_fall*loop_pm + (1 - loop_fall)*1e9)
+  let loop_worst  = loop_fall*(loop_pm le loop_pm_min)
+  let loop_ugf    = vecmax(loop_worst*loop_f)
+  let margin_ok   = 1
+  echo "pm_{$loop}_deg = $&loop_pm_min"
+  echo "ugf_{$loop}_hz = $&loop_ugf"
 else
-  echo "margin: no falling 0 dB crossing of a negative feedback loop, no phase margin"
-  print loop_dc_db loop_crossings
+  echo "margin: no falling 0 dB crossing of a negative feedback loop $loop, no phase margin"
 end
 
 .endc

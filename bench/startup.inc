@@ -5,9 +5,9 @@
 * Reads time, iq, irep, v(trim_code) and v(vcc) of the current plot, and the
 * constants en_on (the middle of the enable edge) and iq_target. The settled
 * window is the last 80 ns before the search first moves the code away from
-* its reset value 16. vcc must have been in range and the replica off when
-* en rose, or the start-up would be timed from the supply or from a
-* half-charged bias.
+* its reset value 16, and su_window tells the including deck whether there is
+* one. vcc must have been in range and the replica off when en rose, or the
+* start-up would be timed from the supply or from a half-charged bias.
 
 .control
 
@@ -23,7 +23,8 @@ let su_code    = vecmax(su_w*abs(v(trim_code) - 16))
 let su_on      = vecmax((time ge $&en_on - 20n)*(time le $&en_on)*irep)
 let su_vcc_on  = vecmin((time ge $&en_on - 20n)*(time le $&en_on)*su_vcc_in + (1 - (time ge $&en_on - 20n)*(time le $&en_on)))
 
-if (t_move lt 1e3) & (su_pts gt 2) & (su_vcc eq 1) & (su_code lt 0.5)
+let su_window  = (t_move lt 1e3)*(su_pts gt 2)*(su_vcc eq 1)*(su_code lt 0.5)
+if su_window eq 1
   let iq_unt    = mean(iq*su_w)/mean(su_w)
   let irep_set  = mean(irep*su_w)/mean(su_w)
   let iq_err_untrimmed_pct = 100*(iq_unt/$&iq_target - 1)

@@ -48,6 +48,7 @@ xdut    rf_in rf_out vcc vcco vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy pa26
 rload   rf_out 0     50
 
 .save v(vcc) i(vvcc) i(vvcco) v(vddl) i(vvddl) v(trim_code) v(ready) v(rdy) v(cmp) v(xdut.xcore.tr)
+.save v(xdut.xref.base) v(xdut.vcas) v(xdut.vbref)
 
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the analog part needs no such step control.
@@ -56,12 +57,20 @@ run
 
 * ---- currents ----
 * The output stage alone draws vcco, so its collector current is the pin's.
-* The replica's tail follows its emitter current, and start-up needs only its
-* ratio to the settled value.
-let iq    = -i(vvcco)
+* vvcco runs from vcc to the pin, so the pin's current enters its positive
+* node and reads positive. The replica's tail voltage follows its emitter
+* current, and start-up needs only its ratio to the settled value.
+let iq    = i(vvcco)
 let irep  = v(xdut.xcore.tr)
 let ivcc  = -i(vvcc)
 let ivddl = -i(vvddl)
+
+* ---- outputs of the self-biased blocks ----
+* The reference's resistor head carries its Vbe/R current, so its voltage
+* settles with that current.
+let sb_ref  = v(xdut.xref.base)
+let sb_casc = v(xdut.vcas)
+let sb_ota  = v(xdut.vbref)
 
 .endc
 
@@ -77,5 +86,6 @@ end
 .endc
 
 .include startup.inc
+.include blocks.inc
 
 .end

@@ -2,7 +2,7 @@
 * ref.sp  untrimmed Vbe/R currents for the DAC and the OTA
 * ==============================================================================
 
-.subckt ref iu ib en vcc gnd
+.subckt ref iu ib en vcc gnd core fol
 
 * ---- enable level shift ----
 xmlsn   enx   en    gnd   gnd   sg13_hv_nmos w=2u    l=1u    ng=1  ; pulls enx low when en is high
@@ -11,8 +11,9 @@ xmivn   ens   enx   gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 xmivp   ens   enx   vcc   vcc   sg13_hv_pmos w=2u    l=0.5u  ng=1
 
 * ---- Vbe/R core ----
+* The top level ties fol to core; the loop bench opens the core loop there.
 xq1     core  base  gnd   gnd   npn13G2 Nx=1                        ; 10 uA, well below peak fT
-xmfol   pg    core  base  gnd   sg13_hv_nmos w=20u   l=1u    ng=2  ; drives the Vbe across the resistor, small Vdsat
+xmfol   pg    fol   base  gnd   sg13_hv_nmos w=20u   l=1u    ng=2  ; drives the Vbe across the resistor, small Vdsat
 xrpd    base  rmid  gnd         rppd  w=1u   l=140u                 ; 37 k, half of the Vbe resistor
 xrhi    rmid  gnd   gnd         rhigh w=1u   l=28u                  ; 38 k, its negative TC offsets the Vbe's
 xmp1    pg    pg    vcc   vcc   sg13_hv_pmos w=64u   l=2u    ng=16 ; 10 uA diode, low Vsg so the core runs from 2 V at slow_cold

@@ -2,7 +2,7 @@
 * driver.sp  neutralized cascode driver pair
 * ==============================================================================
 
-.subckt driver inp inn outp outn vcas vbd ib vcc gnd
+.subckt driver inp inn outp outn vcas vbd ib ibase vcc gnd
 
 .param cn_w = 2.6u   ; neutralization, 10 fF
 
@@ -42,11 +42,12 @@ xct     tail    gnd     cap_cmim  w=35u  l=35u     ; 1.8 pF, even-order bypass
 * ---- bias replica ----
 * The mirror's trimmed current ib runs through a diode-connected 1/12 copy of
 * the pair with a 1/12 tail, so the search sets the driver current with the
-* output stage's.
-xqr1    ib      ib      tr      gnd  npn13G2  Nx=1   ; 250 uA each, the units' density
-xqr2    ib      ib      tr      gnd  npn13G2  Nx=1
+* output stage's. The top level ties ibase to ib; the loop bench opens the
+* diode connection there.
+xqr1    ib      ibase   tr      gnd  npn13G2  Nx=1   ; 250 uA each, the units' density
+xqr2    ib      ibase   tr      gnd  npn13G2  Nx=1
 xrtr    tr      gnd     gnd  rppd  w=8u  l=0.65u   ; one tail unit
-xrbd    ib      vbd     gnd  rppd  w=2u  l=0.5u    ; 100 ohm into the balun centre tap
+xrbd    ibase   vbd     gnd  rppd  w=2u  l=0.5u    ; 100 ohm into the balun centre tap
 xcbd    vbd     gnd     cap_cmim  w=35u  l=35u     ; 1.8 pF
 
 * ---- cascode base decoupling ----

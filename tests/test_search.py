@@ -107,3 +107,47 @@ def test_search_that_never_moves_the_code_gives_no_startup(tmp_path):
     assert "startup_ns" not in figures
     assert "iq_err_untrimmed_pct" not in figures
     assert "no settled window" in output
+
+
+# ---- start-up of the self-biased blocks ----
+
+
+def test_startup_of_each_block_from_known_exponentials(tmp_path):
+    figures, _ = run_case("startup_case.sp", tmp_path)
+    assert figures["startup_ref_ns"] == pytest.approx(300 * math.log(100), abs=3)
+    assert figures["startup_casc_ns"] == pytest.approx(100 * math.log(0.6 / 1.8 * 100), abs=3)
+    assert figures["startup_ota_ns"] == pytest.approx(150 * math.log(100), abs=3)
+
+
+@pytest.mark.parametrize("tau_ref, tau_ota", [("100n", "400n"), ("400n", "100n")])
+def test_block_startups_are_not_mixed_up(tmp_path, tau_ref, tau_ota):
+    # The reset code is held for 15 of the longer time constants.
+    figures, _ = run_case("startup_case.sp", tmp_path, {
+        "tau_ref": tau_ref, "tau_ota": tau_ota, "t_move": "16u", "t_end": "17u"})
+    assert figures["startup_ref_ns"] == pytest.approx(float(tau_ref[:-1]) * math.log(100), abs=3)
+    assert figures["startup_ota_ns"] == pytest.approx(float(tau_ota[:-1]) * math.log(100), abs=3)
+
+
+def test_block_that_was_not_off_at_en_gives_no_startup(tmp_path):
+    figures, output = run_case("startup_case.sp", tmp_path, {"ota_start": 1.005})
+    assert "startup_ota_ns" not in figures
+    assert "startup_ref_ns" in figures and "startup_casc_ns" in figures
+    assert "ota not off" in output
+
+
+def test_block_still_moving_in_the_window_gives_no_startup(tmp_path):
+    figures, output = run_case("startup_case.sp", tmp_path, {"tau_casc": "2u"})
+    assert "startup_casc_ns" not in figures
+    assert "casc did not settle" in output
+
+
+def test_block_startup_with_vcc_still_rising_is_refused(tmp_path):
+    figures, output = run_case("startup_case.sp", tmp_path, {"t_vup": "10.5u"})
+    assert not any(name.startswith("startup_") for name in figures)
+
+
+def test_missing_block_output_gives_no_startup(tmp_path):
+    figures, output = run_case("startup_case.sp", tmp_path, replace={"let sb_ota  = v(ota_n)\n": ""})
+    assert "startup_ota_ns" not in figures
+    assert "no output of ota" in output
+    assert figures["startup_casc_ns"] == pytest.approx(100 * math.log(0.6 / 1.8 * 100), abs=3)

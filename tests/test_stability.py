@@ -97,25 +97,65 @@ def loop_margin(**params):
 def test_phase_margin_of_a_known_loop(tmp_path, params):
     figures, _ = run_case("margin_loop.sp", tmp_path, params)
     margin, crossing = loop_margin(**params)
-    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
-    assert figures["ugf_hz"] == pytest.approx(crossing, rel=0.01)
-    assert figures["loop_dc_db"] == pytest.approx(
+    assert figures["pm_case_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["ugf_case_hz"] == pytest.approx(crossing, rel=0.01)
+    assert figures["loop_case_dc_db"] == pytest.approx(
         20 * np.log10(abs(loop_gain(1e3, **params))), abs=0.01)
 
 
 def test_phase_past_minus_180_reads_as_a_negative_margin(tmp_path):
     params = {"a0": 1000, "f1": 1e4, "f2": 1e6, "f3": 1e6, "rs": 1e4, "rl": 1e4}
     figures, _ = run_case("margin_loop.sp", tmp_path, params)
-    assert figures["pm_deg"] < -15
+    assert figures["pm_case_deg"] < -15
 
 
 def test_loop_of_positive_feedback_gives_no_margin(tmp_path):
     figures, output = run_case("margin_loop.sp", tmp_path, replace={"{-a0}": "{a0}"})
-    assert "pm_deg" not in figures
+    assert "pm_case_deg" not in figures
     assert "no falling 0 dB crossing" in output
 
 
 def test_loop_that_never_crosses_gives_no_margin(tmp_path):
     figures, output = run_case("margin_loop.sp", tmp_path, {"a0": 0.5})
-    assert "pm_deg" not in figures
+    assert "pm_case_deg" not in figures
     assert "no falling 0 dB crossing" in output
+
+
+# ---- closed-loop impedance of zpeak_tank.sp ----
+
+def tank(frequency, r0=1e3, rl=10.0, lt=1e-9, ct=1e-12, gneg=0.0):
+    w = 2 * np.pi * frequency
+    return 1 / (1 / r0 + 1 / (rl + 1j * w * lt) + 1j * w * ct + gneg)
+
+
+SWEEP = 10 ** (6 + np.arange(5 * 50 + 1) / 50)
+
+
+def test_peaking_of_a_known_tank(tmp_path):
+    figures, _ = run_case("zpeak_tank.sp", tmp_path)
+    z = tank(SWEEP)
+    assert figures["z_case_low_ohm"] == pytest.approx(abs(z[0]), rel=1e-4)
+    assert figures["zpeak_case_db"] == pytest.approx(20 * np.log10(abs(z).max() / abs(z[0])), abs=0.01)
+    assert figures["zpeak_case_hz"] == pytest.approx(SWEEP[np.argmax(abs(z))], rel=1e-3)
+    assert figures["zre_case_min_ohm"] == pytest.approx(z.real.min(), abs=1e-3)
+    assert 15 < figures["zpeak_case_db"] < 25
+
+
+@pytest.mark.parametrize("lt", ["0.5n", "2n"])
+def test_peak_follows_the_resonance(tmp_path, lt):
+    figures, _ = run_case("zpeak_tank.sp", tmp_path, {"lt": lt})
+    z = tank(SWEEP, lt=float(lt[:-1]) * 1e-9)
+    assert figures["zpeak_case_hz"] == pytest.approx(SWEEP[np.argmax(abs(z))], rel=1e-3)
+    assert figures["zpeak_case_db"] == pytest.approx(20 * np.log10(abs(z).max() / abs(z[0])), abs=0.01)
+
+
+def test_negative_resistance_shows_in_the_real_part(tmp_path):
+    figures, _ = run_case("zpeak_tank.sp", tmp_path, {"gneg": "-20m"})
+    z = tank(SWEEP, gneg=-20e-3)
+    assert figures["zre_case_min_ohm"] == pytest.approx(z.real.min(), rel=1e-3)
+    assert figures["zre_case_min_ohm"] < -50
+
+
+def test_impedance_of_a_missing_node_gives_no_figures(tmp_path):
+    figures, output = run_case("zpeak_tank.sp", tmp_path, replace={"set znode = tank": "set znode = nonode"})
+    assert "zpeak_case_db" not in figures and "zre_case_min_ohm" not in figures

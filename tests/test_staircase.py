@@ -41,7 +41,8 @@ DRIVER_COMP_DB = 0.2
 DRIVER_X = (10 ** (DRIVER_COMP_DB * SMOOTHNESS / 10) - 1) ** (1 / (2 * SMOOTHNESS))
 DRIVER_SATURATION = DRIVER_GAIN * A_1DB / DRIVER_X
 
-# Cascode swings per unit of drive, pair A positive side the largest.
+# Cascode swings per unit of drive, pair A positive side the largest. Each
+# side's four cascodes swing alike unless a unit is given its own.
 SWING = {"ap": 0.9, "an": 0.7, "bp": 0.5, "bn": 0.6}
 VCE_DC = 1.3
 VCB_DC = 1.0
@@ -68,7 +69,7 @@ def envelope(steps_db, one_db, quiet_ns=3.0, ramp_cycles=4, hold_ns=1.2):
 
 
 def synthetic(steps_db=STEPS_DB, phase_slope=0.3, gain=GAIN, saturation=SATURATION,
-              ivddl=2e-4, swing=None, one_db=None, seed=7):
+              ivddl=2e-4, swing=None, unit_swing=None, one_db=None, seed=7):
     one_db = one_db or one_db_amplitude(gain, saturation)
     op1db = 10 * np.log10((gain * one_db * 10 ** (-1 / 20)) ** 2 / 100 / 1e-3)
     corners_t, corners_v = envelope(steps_db, one_db)
@@ -97,8 +98,10 @@ def synthetic(steps_db=STEPS_DB, phase_slope=0.3, gain=GAIN, saturation=SATURATI
     }
     for side, amplitude in (swing or SWING).items():
         wave = amplitude * ratio * np.cos(OMEGA * time + phase + np.pi)
-        data["vce_" + side] = VCE_DC + wave
         data["vcb_" + side] = VCB_DC + wave
+        for unit in range(1, 5):
+            own = (unit_swing or {}).get((side, unit), amplitude)
+            data[f"vce_m{side}{unit}"] = VCE_DC + own * ratio * np.cos(OMEGA * time + phase + np.pi)
     return data
 
 
@@ -192,6 +195,17 @@ def test_cascode_voltages_at_overdrive(figures):
     assert figures["vcb_peak_overdrive_v"] == pytest.approx(VCB_DC + 0.9 * ratio, abs=2e-3)
     assert figures["vce_least_overdrive_v"] == pytest.approx(VCE_DC - 0.9 * ratio, abs=2e-3)
     assert figures["vcb_peak_v"] == pytest.approx(figures["vcb_peak_overdrive_v"])
+
+
+@pytest.mark.parametrize("side, unit", [("ap", 4), ("an", 1), ("bp", 2), ("bn", 3)])
+def test_cascode_worst_vce_is_taken_from_any_unit(side, unit, tmp_path):
+    swing = {name: 0.4 for name in SWING}
+    figures, _ = staircase.analyse(staircase.load(write(
+        tmp_path / "chain.dat", synthetic(swing=swing, unit_swing={(side, unit): 0.8}))))
+    ratio = step_ratio(len(STEPS_DB) - 1)
+    assert figures["vce_peak_overdrive_v"] == pytest.approx(VCE_DC + 0.8 * ratio, abs=2e-3)
+    assert figures["vce_least_overdrive_v"] == pytest.approx(VCE_DC - 0.8 * ratio, abs=2e-3)
+    assert figures["vcb_peak_overdrive_v"] == pytest.approx(VCB_DC + 0.4 * ratio, abs=2e-3)
 
 
 @pytest.mark.parametrize("largest", ["an", "bp", "bn"])

@@ -33,13 +33,14 @@ SETTLED_PHASE_DEG = 0.2
 SPUR_DBC = -40.0
 HARMONICS = 7
 
+# Each side of each pair has four cascodes, each on its own emitter node.
+SIDES = ("ap", "an", "bp", "bn")
+VCE = tuple(f"vce_m{side}{unit}" for side in SIDES for unit in range(1, 5))
+VCB = tuple(f"vcb_{side}" for side in SIDES)
+
 COLUMNS = ("time", "env", "vin", "iin", "vout", "iout", "vcc", "ivcc",
            "vddl", "ivddl", "vbo", "vtail", "vbf", "vdp", "vdn", "ipairs",
-           "idrv", "vce_ap", "vce_an", "vce_bp", "vce_bn",
-           "vcb_ap", "vcb_an", "vcb_bp", "vcb_bn")
-
-VCE = ("vce_ap", "vce_an", "vce_bp", "vce_bn")
-VCB = ("vcb_ap", "vcb_an", "vcb_bp", "vcb_bn")
+           "idrv") + VCE + VCB
 
 
 class StaircaseError(Exception):
@@ -420,8 +421,9 @@ def analyse(data):
     }
     figures["ampm_deg"] = ampm(steps["pout_dbm"][:k + 1], steps["phase_deg"][:k + 1], op1db)
 
-    # The device currents are saved per device; a sum above the whole vcc
-    # current cannot be the pairs' and the driver's, and is left out.
+    # The pairs' current is the vcco pin's and the driver's is summed over its
+    # cascodes; a sum above the whole vcc current cannot be theirs, and is
+    # left out.
     if quiescent["ipairs"] + quiescent["idrv"] >= quiescent["ivcc"]:
         print("staircase: note: the pairs' and driver's currents exceed the vcc current, left out",
               file=sys.stderr)

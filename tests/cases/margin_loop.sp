@@ -9,7 +9,7 @@ margin_loop: three-pole loop of known gain, broken between finite impedances
 .param a0 = 1000  f1 = 1e4  f2 = 1e6  f3 = 1e9  rs = 10k  rl = 10k
 
 * ---- forward path, one pole a stage ----
-g1      0       n1      loop_y  0  1m
+g1      0       n1      case_y  0  1m
 r1      n1      0       1k
 c1      n1      0       {1/(6.283185307179586*f1*1k)}
 e2      n2a     0       n1  0  1
@@ -19,13 +19,19 @@ e3      n3a     0       n2  0  1
 r3      n3a     n3      1k
 c3      n3      0       {1/(6.283185307179586*f3*1k)}
 e4      n4      0       n3  0  {-a0}
-rsrc    n4      loop_x  {rs}
+rsrc    n4      case_x  {rs}
 
 * ---- break ----
-vloop_inj   loop_y  loop_x  dc 0 ac 0
-iloop_inj   0       loop_y  dc 0 ac 0
-vloop_load  loop_y  load    dc 0
+vinj_case   case_y  case_x  dc 0 ac 0
+iinj_case   0       case_y  dc 0 ac 0
+vload_case  case_y  load    dc 0
 rload       load    0       {rl}
+
+.control
+set loop = case
+set loop_fstart = 1k
+set loop_fstop = 1g
+.endc
 
 .include ../../bench/margin.inc
 
