@@ -2,10 +2,10 @@
 * margin.inc  loop gain by double injection, phase margin
 * ==============================================================================
 
-* The including deck sets the variables loop (a tag), loop_fstart and
-* loop_fstop, and breaks that loop with three elements that close it at DC,
-* TAG_x being the driving side and TAG_y the driven side:
-*   vinj_TAG    TAG_y  TAG_x  dc 0 ac 0
+* The including deck sets the variables loop (a tag), loop_from (the node
+* that drives the break), loop_fstart and loop_fstop, and breaks the loop
+* with three elements that close it at DC:
+*   vinj_TAG    TAG_y  FROM   dc 0 ac 0
 *   iinj_TAG    0      TAG_y  dc 0 ac 0
 *   vload_TAG   TAG_y  LOAD   dc 0
 * Each side keeps its own load, and the two injections are combined by
@@ -18,7 +18,7 @@
 alter @vinj_{$loop}[acmag] = 1
 alter @iinj_{$loop}[acmag] = 0
 ac dec 50 $loop_fstart $loop_fstop
-let loop_tv = -v({$loop}_x)/v({$loop}_y)
+let loop_tv = -v({$loop_from})/v({$loop}_y)
 set loop_vplot = $curplot
 
 * ---- current injection ----

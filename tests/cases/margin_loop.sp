@@ -29,6 +29,7 @@ rload       load    0       {rl}
 
 .control
 set loop = case
+set loop_from = case_x
 set loop_fstart = 1k
 set loop_fstop = 1g
 .endc
