@@ -1,6 +1,6 @@
 loop: bias loop margin, detector full scale and the share of the boost kept
 * ==============================================================================
-* loop.sp  OTA loop margin and kept boost at the searched code
+* loop.sp  OTA loop margin and kept boost
 * ==============================================================================
 
 .include pa26_open.inc
@@ -11,8 +11,8 @@ loop: bias loop margin, detector full scale and the share of the boost kept
 
 * The loops run at code 31, not at the searched code, because the five
 * operating points of a search would take the bench past its CPU budget.
-* Code 31 gives the largest replica and driver currents, so the highest
-* crossover and the least margin.
+* Code 31 gives the largest replica current, so the highest crossover of the
+* OTA loop and its least margin.
 .param code = 31
 
 * ---- supplies and reference ----
@@ -59,6 +59,14 @@ rclamp   repc     clamp    1e12
 vclamp   clamp    0        0
 
 .control
+* ---- isothermal ----
+* ngspice 45 stamps the npn13G2 self-heating into the small-signal matrix
+* with the wrong sign below the thermal corner (about 30 MHz), which turns
+* the replica's output conductance negative, so the loop is linearized
+* without self-heating. The DC cases run isothermal too, which cuts the CPU
+* of each operating point by four at slow_cold.
+alterparam npn13G2 selft=0
+reset
 
 * ---- full-scale detector current ----
 alter rfs_p resistance = 1k
@@ -128,18 +136,10 @@ else
   echo "loop: a detector sweep stopped short of full scale, no boost figures"
 end
 
-* ---- small signal, isothermal ----
-* ngspice 45 stamps the npn13G2 self-heating into the small-signal matrix
-* with the wrong sign below the thermal corner (about 30 MHz), which turns
-* the replica's output conductance negative. The loop is linearized without
-* self-heating to avoid that.
-alterparam npn13G2 selft=0
-reset
-
 set loop = ota
 set loop_from = ota_x
-set loop_fstart = 1k
-set loop_fstop = 1g
+let loop_fstart = 1e3
+let loop_fstop = 1e9
 .endc
 
 .include margin.inc

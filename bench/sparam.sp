@@ -5,11 +5,9 @@ pa26 small-signal S-parameters after the trim search
 
 .include ../rf/pa26.sp
 
-.param b4 = 1  b3 = 0  b2 = 0  b1 = 0  b0 = 0
-
 * Some trial codes fail every op homotopy at slow_hot without a 1 Tohm shunt
 * on each node, and the failed op then costs a minute of transient op.
-.option rshunt=1e12
+.option rshunt=1e12 noopiter
 
 * ---- supplies and enable ----
 vcc     vcc     0       {vdd}
@@ -22,12 +20,12 @@ ren     en_s    en      1k
 iref    0       iref    10u
 rrefp   iref    0       100meg
 
-* ---- code bits ----
-vd4     d4_s    0       {b4*vddl}
-vd3     d3_s    0       {b3*vddl}
-vd2     d2_s    0       {b2*vddl}
-vd1     d1_s    0       {b1*vddl}
-vd0     d0_s    0       {b0*vddl}
+* ---- code bits, through a logic cell's output resistance ----
+vd4     d4_s    0       {vddl}
+vd3     d3_s    0       0
+vd2     d2_s    0       0
+vd1     d1_s    0       0
+vd0     d0_s    0       0
 rd4     d4_s    d4      1k
 rd3     d3_s    d3      1k
 rd2     d2_s    d2      1k
@@ -44,60 +42,15 @@ vp2     rf_out  0       dc 0  ac 0  portnum=2  z0=50
 
 xdut    rf_in rf_out vcc vcco vddl 0 en iref d0 d1 d2 d3 d4 cmp rdy  pa26
 
+.include codesearch.inc
+
 .control
-let code = 0
-
-* ---- successive approximation, bit 4 down to 0 ----
-alterparam b4=1
-reset
-op
-if v(cmp) > v(vddl) / 2
-  let code = code + 16
-else
-  alterparam b4=0
-end
-
-alterparam b3=1
-reset
-op
-if v(cmp) > v(vddl) / 2
-  let code = code + 8
-else
-  alterparam b3=0
-end
-
-alterparam b2=1
-reset
-op
-if v(cmp) > v(vddl) / 2
-  let code = code + 4
-else
-  alterparam b2=0
-end
-
-alterparam b1=1
-reset
-op
-if v(cmp) > v(vddl) / 2
-  let code = code + 2
-else
-  alterparam b1=0
-end
-
-alterparam b0=1
-reset
-op
-if v(cmp) > v(vddl) / 2
-  let code = code + 1
-else
-  alterparam b0=0
-end
-
 * ---- S-parameters at the final code, 0.25 GHz grid ----
 * The grid holds 26.5 GHz and both band edges.
-reset
+if search_ok ne 1
+  quit
+end
 sp lin 317 1e9 80e9
-print code
 .endc
 
 .include twoport.inc

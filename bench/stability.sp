@@ -9,10 +9,9 @@ stability: driver bias, reference core and detector sink loops
 * each node.
 .option rshunt=1e12 noopiter
 
-* The loops run at code 31, not at the searched code, because the five
-* operating points of a search would take the bench past its CPU budget.
-* Code 31 gives the largest replica and driver currents, so the highest
-* crossover and the least margin.
+* The loops run at code 31, as in the loop bench, because a search would take
+* the bench past its CPU budget. The reference loop does not depend on the
+* code, and the driver's margin moves by a few degrees between codes 16 and 31.
 .param code = 31
 
 * ---- supplies and reference ----
@@ -44,6 +43,7 @@ rrdy    rdy    0     1meg
 iz_vbo   0        vbo       dc 0 ac 0
 
 .control
+* ---- isothermal ----
 * The loops are linearized without self-heating, whose small-signal stamp in
 * ngspice 45 has the wrong sign below about 30 MHz.
 alterparam npn13G2 selft=0
@@ -51,8 +51,8 @@ reset
 
 set loop = drv
 set loop_from = idrv
-set loop_fstart = 10k
-set loop_fstop = 200g
+let loop_fstart = 1e4
+let loop_fstop = 2e11
 .endc
 
 .include margin.inc
@@ -60,8 +60,8 @@ set loop_fstop = 200g
 .control
 set loop = ref
 set loop_from = refc
-set loop_fstart = 1k
-set loop_fstop = 10g
+let loop_fstart = 1e3
+let loop_fstop = 1e10
 .endc
 
 .include margin.inc
@@ -69,8 +69,8 @@ set loop_fstop = 10g
 .control
 set zloop = vbo
 set znode = vbo
-set zfstart = 1meg
-set zfstop = 20g
+let zfstart = 1e6
+let zfstop = 2e10
 .endc
 
 .include zpeak.inc

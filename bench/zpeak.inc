@@ -2,8 +2,8 @@
 * zpeak.inc  closed-loop impedance at a node, its peaking
 * ==============================================================================
 
-* The including deck sets the variables zloop (a tag), znode (the node),
-* zfstart and zfstop, and drives the node from a current source
+* The including deck sets the variables zloop (a tag) and znode (the node),
+* the vectors zfstart and zfstop, and drives the node from a current source
 *   iz_TAG  0  NODE  dc 0 ac 0
 * The impedance is read at every point of the sweep. Its peaking is the
 * largest magnitude over the magnitude at zfstart, and its least real part
@@ -12,7 +12,7 @@
 .control
 
 alter @iz_{$zloop}[acmag] = 1
-ac dec 50 $zfstart $zfstop
+ac dec 50 $&zfstart $&zfstop
 alter @iz_{$zloop}[acmag] = 0
 
 let z_node   = v($znode)

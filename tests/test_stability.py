@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ngspice_case import run_case
+from ngspice_case import ROOT, run_case
 
 Z0 = 50.0
 
@@ -159,3 +159,15 @@ def test_negative_resistance_shows_in_the_real_part(tmp_path):
 def test_impedance_of_a_missing_node_gives_no_figures(tmp_path):
     figures, output = run_case("zpeak_tank.sp", tmp_path, replace={"set znode = tank": "set znode = nonode"})
     assert "zpeak_case_db" not in figures and "zre_case_min_ohm" not in figures
+
+
+def test_injections_swept_differently_give_no_margin(tmp_path):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    text = (ROOT / "bench" / "margin.inc").read_text()
+    assert "ac dec 50 $&loop_lo $&loop_hi" in text
+    (bench / "margin.inc").write_text(text.replace("ac dec 50 $&loop_lo $&loop_hi", "ac dec 50 $&loop_lo 1e8"))
+    figures, output = run_case("margin_loop.sp", tmp_path, replace={
+        str(ROOT / "bench" / "margin.inc"): str(bench / "margin.inc")})
+    assert "pm_case_deg" not in figures
+    assert "not swept alike" in output

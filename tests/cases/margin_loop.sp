@@ -30,8 +30,8 @@ rload       load    0       {rl}
 .control
 set loop = case
 set loop_from = case_x
-set loop_fstart = 1k
-set loop_fstop = 1g
+let loop_fstart = 1e3
+let loop_fstop = 1e9
 .endc
 
 .include ../../bench/margin.inc

@@ -18,8 +18,8 @@ iz_case 0       tank    dc 0 ac 0
 .control
 set zloop = case
 set znode = tank
-set zfstart = 1meg
-set zfstop = 100g
+let zfstart = 1e6
+let zfstop = 1e11
 op
 .endc
 
