@@ -218,3 +218,51 @@ each fix is covered by a short test on a known answer or by the bench itself.
      - en comes through 1 k with a 10 ns edge in the search run and through
        1 k in the tone runs.
      - chain
+   * - 20
+     - After the redesign the loop bench still placed the core with the ports
+       idet, dp and dn, and only the OTA loop had a margin. The driver's bias
+       loop, the reference's core loop and the detector sink loop in the core
+       had none.
+     - Blocking for ``loop_pm`` and the stability of every loop
+     - The benches that open a loop place the blocks from one include, held
+       to the top netlist by a test. The driver and the reference carry a
+       loop-break port pair that the top level ties closed. The stability
+       bench gives the driver's and the reference's margins by double
+       injection, and the peaking of the closed-loop impedance at vbo for the
+       sink loop, whose core is drawn and can't be opened.
+     - loop wiring test; stability at every corner, rows ``pm_driver``,
+       ``pm_reference`` and ``zpeak_vbo``
+   * - 21
+     - The detector's full-scale current was read from the detector with its
+       bases pulled up, which is not what caps the boost once icap feeds its
+       collectors.
+     - Degrades ``boost_kept``
+     - Full scale is the mirror's icap current, read through a source that
+       holds icap in saturation with the detector turned off.
+     - loop at every corner
+   * - 22
+     - A search at the start of the loop bench takes five operating points of
+       the extracted chain, which put the bench at 45 to 76 s of CPU against
+       30 s.
+     - Blocks the CPU budget of ``loop_pm``
+     - The loop runs at code 31, the largest replica current and the least
+       margin (typical: 87.1, 61.8 and 51.6 degrees at codes 0, 16 and 31).
+       The searched code is kept in a run outside CI. The kept boost is
+       least at code 0 (97.4 % at typical), which CI does not run.
+     - loop at every corner at code 31; the searched-code runs in the README
+   * - 23
+     - A second AC sweep started from freed text at fast_hot, and a failed
+       held sweep left the closed sweep's plot current. Both printed passing
+       figures.
+     - Blocking for ``loop_pm`` and ``boost_kept``
+     - The sweeps take their ends from vectors and must have equal points;
+       the held and closed sweeps have different point counts.
+     - margin test with unequal sweeps; loop at every corner
+   * - 24
+     - The start-up of the reference, casc_bias and the OTA loop was not
+       shown, only the replica's.
+     - Blocking for the start-up of every self-biased block
+     - trim times each block's output from en into a 1 % band about its
+       settled value, only if it was outside the band at en and stayed in it.
+     - start-up tests; rows ``startup_reference``, ``startup_cascode_bias``
+       and ``startup_ota_loop``

@@ -374,6 +374,67 @@ Figures name the bench and corner that produced them.
    the staircase would need to go back and fill such a step, which it does
    not do yet.
 
+3.16 Loop bench on a stale top level
+   The loop bench repeated the top netlist's instance lines, and after the
+   redesign it still gave the core the ports idet, dp and dn, which the core
+   no longer has. The instance lines of every bench that opens a bias loop
+   now come from one include, which a test holds to the top netlist, and the
+   product ties the driver's and the reference's break ports closed.
+
+3.17 Code search by a DC sweep
+   To save the five operating points of a search, the code was swept from 0
+   to 31 as one DC analysis and the decisions replayed on the table. Every
+   point of the sweep fell back to gmin stepping, so the sweep took 9.5
+   minutes of CPU at typical. The search stays a chain of operating points.
+
+3.18 Operating points of the extracted chain
+   Each operating point of the whole chain takes about 1000 Newton
+   iterations of dynamic gmin stepping, which is 3 to 4 s of CPU at typical
+   and 13 s at slow_cold with self-heating on. Operating points at the five
+   search codes and the bench's own analyses took the loop bench to 45 s at
+   typical and 76 s at slow_cold against 30 s. The loop and stability
+   benches are therefore isothermal, which cuts an operating point to about
+   3 s, and run at code 31 without a search. A nodeset on every node of a
+   solved point converged in 15 iterations, but such values hold for one
+   corner and code only.
+
+3.19 Operating point refused by KLU
+   At code 0 the operating point of the loop bench failed every homotopy and
+   the transient operating point with KLU, and converged with the default
+   solver. The loop and stability benches use the default solver.
+
+3.20 A second AC sweep from freed text
+   At fast_hot the second injection of the OTA loop was swept from a stray
+   start frequency (1.6 GHz and then a negative value in a rerun), and the
+   bench printed a phase margin of 132.8 degrees from vectors of unequal
+   length. ngspice 45 frees the text of a variable that an analysis command
+   has used. The sweeps now take their ends from vectors, the second from the
+   first one's frequencies, and no margin is printed unless both sweeps have
+   the same points.
+
+3.21 Kept boost from the closed sweep
+   When the held sweep of the detector current failed to start, the closed
+   sweep's plot stayed current and ``boost_kept_pct`` read 100 % from two
+   copies of the same sweep. The two sweeps now have 11 and 13 points, with
+   their stops just past full scale so that rounding never drops a point,
+   and the figures need both counts.
+
+3.22 Quiescent current 34 % high
+   trim read +34.4 % at typical and the search went from 16 to 26 at
+   slow_hot. The extracted core came from a drawing made before the replica
+   grew to 32 units, so it held 24. After ``make layout`` trim reads +0.81 %
+   at typical. Every run in the tables of the README was made after the
+   drawing was rebuilt.
+
+3.23 OTA loop margin at the cold corners
+   At code 31 the loop bench reads 51.6 degrees of margin at typical, 41.3
+   at slow_cold and 12.5 at fast_cold, with crossovers from 22 to 145 MHz
+   against the plan's 3 MHz. At the searched code it reads 61.8 degrees at
+   typical (code 16), 45.3 at slow_cold (code 24) and 28.6 at fast_cold
+   (code 7), so the row fails at the searched code too. The fix belongs to
+   the loop, not the bench: its crossover must come down, for example with
+   more compensation in the OTA or more capacitance at the replica collector.
+
 4. Failures in the layout
 -------------------------
 
