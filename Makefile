@@ -10,7 +10,7 @@ BUILD      := build
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all logic layout figures chain chain-halfstep test check clean
+.PHONY: all logic layout figures chain chain-halfstep crossed test check clean
 
 all: logic layout
 
@@ -51,6 +51,11 @@ CORNERS ?= typ slow_cold slow_hot fast_cold fast_hot
 
 chain-halfstep: logic
 	$(PYTHON) bench/post/halfstep.py --corners $(CORNERS)
+
+# Crossed corners of process, supply and passives, with their own limits.
+# Outside CI: the chain alone takes most of an hour at each crossing.
+crossed: logic layout
+	$(SIGNOFF) run crossed/crossed.toml -j 2
 
 test:
 	$(PYTHON) -m pytest -q tests
