@@ -76,9 +76,12 @@ def simulate(name, text, folder, attempts=1):
     with open(path, "w") as handle:
         handle.write(text)
     for attempt in range(attempts):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         with open(os.path.join(folder, name + ".log"), "w") as log:
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        print(f"chain: {name} run took {used:.1f} s of CPU", file=sys.stderr)
         with open(os.path.join(folder, name + ".log")) as log:
             output = log.read()
         errors = [line for line in output.splitlines()
