@@ -136,6 +136,7 @@ else
   echo "loop: a detector sweep stopped short of full scale, no boost figures"
 end
 
+* ---- OTA loop ----
 set loop = ota
 set loop_from = ota_x
 let loop_fstart = 1e3

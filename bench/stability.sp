@@ -1,6 +1,6 @@
 stability: driver bias, reference core and detector sink loops
 * ==============================================================================
-* stability.sp  local bias loops: margins and closed-loop impedance
+* stability.sp  margins and impedance of the local bias loops
 * ==============================================================================
 
 .include pa26_open.inc
@@ -49,6 +49,7 @@ iz_vbo   0        vbo       dc 0 ac 0
 alterparam npn13G2 selft=0
 reset
 
+* ---- driver bias loop ----
 set loop = drv
 set loop_from = idrv
 let loop_fstart = 1e4
@@ -58,6 +59,7 @@ let loop_fstop = 2e11
 .include margin.inc
 
 .control
+* ---- reference core loop ----
 set loop = ref
 set loop_from = refc
 let loop_fstart = 1e3
@@ -67,6 +69,10 @@ let loop_fstop = 1e10
 .include margin.inc
 
 .control
+* ---- detector sink loop, closed ----
+* The core is drawn, so the sink loop can't be opened. It closes through
+* vbo, where an under-damped pole pair would show as peaking of the
+* impedance and as a negative real part.
 set zloop = vbo
 set znode = vbo
 let zfstart = 1e6
