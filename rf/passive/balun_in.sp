@@ -8,12 +8,13 @@
 
 .subckt balun_in in inp inn ct gnd
 
-.param lp   = 1.09n    ; primary
-.param ls   = 314p     ; each secondary half
-.param kss  = 0.6      ; between secondary halves
-.param kps  = 0.67     ; primary to each half, 0.75 differential
-.param cp_w = 4.4u     ; primary tuning
-.param cs_w = 3.1u     ; secondary tuning
+.param lp   = 164p     ; primary
+.param ls   = 94p      ; each secondary half, tunes the driver's input (42 fF)
+.param kss  = 0.56     ; between secondary halves
+.param kps  = 0.57     ; primary to each half, 0.65 differential
+.param cp_w = 9.28u    ; input tuning, 131 fF, S11 below -12 dB at 26.5 GHz
+.param cs_w = 4.56u    ; secondary tuning, 32 fF
+.param rb_l = 1.11u    ; secondary damping, 179 ohm
 .param wq   = 1.665e11/12
 
 * ---- primary ----
@@ -34,6 +35,11 @@ kss12   ls1     ls2     {kss}
 * ---- tuning ----
 xcp     in      gnd     cap_cmim  w=cp_w  l=cp_w
 xcs     inp     inn     cap_cmim  w=cs_w  l=cs_w
+
+* ---- damping ----
+* The driver's input Q moves with the HBT corner. The resistor sets most of
+* the secondary's loss, so the balun's gain and S11 move less between corners.
+xrb     inp     inn     gnd  rppd  w=2u  l=rb_l
 
 * ---- wire loads ----
 xw_in   in      gnd     cparasitic c=15f   ; pad side feed

@@ -4,15 +4,15 @@
 
 .subckt combiner oap oan obp obn out vcc gnd
 
-.param lp   = 196p     ; each primary half, 290 ohm per pair
-.param ls   = 55p      ; each secondary, sees 25 ohm
-.param kh   = 0.6      ; between primary halves
-.param kps  = 0.716    ; primary half to secondary, 0.8 differential
-.param co_w = 7.2u     ; output tuning, 78 fF
+.param lp   = 175p     ; each primary half, about 250 ohm per pair
+.param ls   = 75p      ; each secondary, sees 25 ohm
+.param kh   = 0.58     ; between primary halves
+.param kps  = 0.71     ; primary half to secondary, 0.80 differential
+.param cp_w = 4.21u    ; primary tuning, 27 fF, about the pairs' own output
+.param ca_w = 2.53u    ; secondary A, 10 fF
+.param cr_w = 24.47u   ; return bypass, 0.9 pF
+.param rr_l = 1.28u    ; return resistor, 40 ohm
 .param wq   = 1.665e11/12
-
-* The primaries carry no tuning capacitor: the pairs' own output
-* capacitance resonates them.
 
 * ---- transformer A ----
 lpa1    oap     npa1    {lp}
@@ -31,10 +31,16 @@ rpb1    npb1    vcc     {wq*lp*(1+kh)}
 lpb2    vcc     npb2    {lp}
 rpb2    npb2    obn     {wq*lp*(1+kh)}
 lsb     mid     nsb     {ls}
-rsb     nsb     gnd     {wq*ls}
+rsb     nsb     ret     {wq*ls}
 kpb     lpb1    lpb2    {kh}
 kb1     lpb1    lsb     {kps}
 kb2     lpb2    lsb     {kps}
+
+* ---- primary tuning ----
+* The pairs' output capacitance alone would set the resonance, and it moves
+* where the cascodes saturate. The linear capacitor carries half of the tank.
+xcpa    oap     oan     cap_cmim  w=cp_w  l=cp_w
+xcpb    obp     obn     cap_cmim  w=cp_w  l=cp_w
 
 * ---- odd-mode damping ----
 * The secondaries in series force equal currents, so the voltage split between
@@ -44,8 +50,17 @@ kb2     lpb2    lsb     {kps}
 xrbp    oap     obp     gnd  rppd  w=2u  l=0.5u    ; 100 ohm
 xrbn    oan     obn     gnd  rppd  w=2u  l=0.5u
 
-* ---- output tuning ----
-xco     out     gnd     cap_cmim  w=co_w  l=co_w
+* ---- secondary balance ----
+* The mid node's wire load lies across secondary B alone. Secondary A carries
+* the same capacitance as a capacitor, so both pairs see one network.
+xcsa    out     mid     cap_cmim  w=ca_w  l=ca_w
+
+* ---- secondary return ----
+* Below the band the output sees only the secondaries' series loss, and mu
+* follows 1/|S22|. The resistor adds loss there, and the capacitor bypasses
+* it in the band.
+xcr     ret     gnd     cap_cmim  w=cr_w  l=cr_w
+xrr     ret     gnd     gnd  rppd  w=10u  l=rr_l
 
 * ---- wire loads ----
 xw_oap  oap     gnd     cparasitic c=10f
@@ -54,5 +69,6 @@ xw_obp  obp     gnd     cparasitic c=10f
 xw_obn  obn     gnd     cparasitic c=10f
 xw_mid  mid     gnd     cparasitic c=10f   ; crossover between secondaries
 xw_out  out     gnd     cparasitic c=15f   ; pad side feed
+xw_ret  ret     gnd     cparasitic c=5f
 
 .ends combiner

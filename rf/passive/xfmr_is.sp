@@ -4,12 +4,14 @@
 
 .subckt xfmr_is inp inn outp outn vcc vbo gnd
 
-.param lp   = 349p     ; each primary half
-.param ls   = 76p      ; each secondary half
-.param kh   = 0.6      ; between halves of one winding
-.param kps  = 0.64     ; half to half across, 0.8 differential
-.param cp_w = 1.64u    ; primary tuning
-.param cs_w = 5.24u    ; secondary tuning
+.param lp   = 689p     ; each primary half, about 150 ohm at the driver collectors
+.param ls   = 61p      ; each secondary half, tunes the pairs' input (181 fF)
+.param kh   = 0.56     ; between halves of one winding
+.param kps  = 0.50     ; half to half across, 0.64 differential
+.param cp_w = 2.32u    ; primary tuning, 8 fF
+.param cs_w = 5.58u    ; secondary tuning, 48 fF
+.param rd_l = 23.05u   ; primary damping, 6.0 kohm
+.param ri_l = 21.76u   ; secondary damping, 5.7 kohm
 .param wq   = 1.665e11/12
 
 * ---- primary halves, centre tap at vcc ----
@@ -35,6 +37,13 @@ k22     lp2     ls2     {kps}
 * ---- tuning ----
 xcp     inp     inn     cap_cmim  w=cp_w  l=cp_w
 xcs     outp    outn    cap_cmim  w=cs_w  l=cs_w
+
+* ---- damping ----
+* The primary with the driver's output forms a second mode near 17 GHz, which
+* rises above the band's gain without these resistors. They cost about
+* 0.1 dB in the band.
+xrd     inp     inn     gnd  rppd  w=1u  l=rd_l
+xri     outp    outn    gnd  rppd  w=1u  l=ri_l
 
 * ---- wire loads ----
 xw_inp  inp     gnd     cparasitic c=8f
