@@ -4,7 +4,7 @@
 
 .subckt driver inp inn outp outn vcas vbd ib vcc gnd
 
-.param cn_w = 2.09u  ; neutralization, 7 fF
+.param cn_w = 3.00u  ; neutralization, 14 fF
 
 * ---- common-emitter devices ----
 xq1     mp      inp     tail    gnd  npn13G2  Nx=4   ; 1 mA each, 250 uA a finger

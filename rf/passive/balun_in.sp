@@ -8,13 +8,13 @@
 
 .subckt balun_in in inp inn ct gnd
 
-.param lp   = 164p     ; primary
-.param ls   = 94p      ; each secondary half, tunes the driver's input (42 fF)
-.param kss  = 0.56     ; between secondary halves
-.param kps  = 0.57     ; primary to each half, 0.65 differential
-.param cp_w = 9.28u    ; input tuning, 131 fF, S11 below -12 dB at 26.5 GHz
-.param cs_w = 4.56u    ; secondary tuning, 32 fF
-.param rb_l = 1.11u    ; secondary damping, 179 ohm
+.param lp   = 150p     ; primary
+.param ls   = 87p      ; each secondary half, tunes the driver's input (42 fF)
+.param kss  = 0.59     ; between secondary halves
+.param kps  = 0.52     ; primary to each half, 0.58 differential
+.param cp_w = 9.42u    ; input tuning, 135 fF, S11 below -11 dB at 26.5 GHz
+.param cs_w = 4.88u    ; secondary tuning, 37 fF
+.param rb_l = 0.93u    ; secondary damping, 156 ohm
 .param wq   = 1.665e11/12
 
 * ---- primary ----

@@ -4,14 +4,15 @@
 
 .subckt combiner oap oan obp obn out vcc gnd
 
-.param lp   = 175p     ; each primary half, about 250 ohm per pair
-.param ls   = 75p      ; each secondary, sees 25 ohm
-.param kh   = 0.58     ; between primary halves
-.param kps  = 0.71     ; primary half to secondary, 0.80 differential
-.param cp_w = 4.21u    ; primary tuning, 27 fF, about the pairs' own output
-.param ca_w = 2.53u    ; secondary A, 10 fF
-.param cr_w = 24.47u   ; return bypass, 0.9 pF
-.param rr_l = 1.28u    ; return resistor, 40 ohm
+.param lp   = 170p     ; each primary half, about 260 ohm per pair
+.param ls   = 71p      ; each secondary, sees 25 ohm
+.param kh   = 0.60     ; between primary halves
+.param kps  = 0.71     ; primary half to secondary, 0.79 differential
+.param cp_w = 4.20u    ; primary tuning, 27 fF, about the pairs' own output
+.param cb_w = 3.47u    ; secondary B tuning, 19 fF
+.param ca_w = 4.31u    ; secondary A tuning, 29 fF
+.param cr_w = 22.38u   ; return bypass, 0.75 pF
+.param rr_l = 2.02u    ; return resistor, 60 ohm
 .param wq   = 1.665e11/12
 
 * ---- transformer A ----
@@ -50,10 +51,11 @@ xcpb    obp     obn     cap_cmim  w=cp_w  l=cp_w
 xrbp    oap     obp     gnd  rppd  w=2u  l=0.5u    ; 100 ohm
 xrbn    oan     obn     gnd  rppd  w=2u  l=0.5u
 
-* ---- secondary balance ----
-* The mid node's wire load lies across secondary B alone. Secondary A carries
-* the same capacitance as a capacitor, so both pairs see one network.
+* ---- secondary tuning ----
+* The mid node's wire load adds to secondary B's capacitor, so secondary A's
+* capacitor is larger by that load and both pairs see one network.
 xcsa    out     mid     cap_cmim  w=ca_w  l=ca_w
+xcsb    mid     gnd     cap_cmim  w=cb_w  l=cb_w
 
 * ---- secondary return ----
 * Below the band the output sees only the secondaries' series loss, and mu
