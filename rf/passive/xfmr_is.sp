@@ -4,12 +4,13 @@
 
 .subckt xfmr_is inp inn outp outn vcc vbo gnd
 
-.param lp   = 349p     ; each primary half
-.param ls   = 76p      ; each secondary half
-.param kh   = 0.6      ; between halves of one winding
-.param kps  = 0.64     ; half to half across, 0.8 differential
-.param cp_w = 1.64u    ; primary tuning
-.param cs_w = 5.24u    ; secondary tuning
+.param lp   = 700p     ; each primary half, about 115 ohm at the driver collectors
+.param ls   = 73p      ; each secondary half, tunes the pairs' input (181 fF)
+.param kh   = 0.58     ; between halves of one winding
+.param kps  = 0.56     ; half to half across, 0.71 differential
+.param cp_w = 1.82u    ; primary tuning, 5 fF
+.param cs_w = 6.42u    ; secondary tuning, 63 fF
+.param rd_l = 5.71u    ; primary damping, 1.5 kohm
 .param wq   = 1.665e11/12
 
 * ---- primary halves, centre tap at vcc ----
@@ -35,6 +36,11 @@ k22     lp2     ls2     {kps}
 * ---- tuning ----
 xcp     inp     inn     cap_cmim  w=cp_w  l=cp_w
 xcs     outp    outn    cap_cmim  w=cs_w  l=cs_w
+
+* ---- damping ----
+* The primary with the driver's output forms a second mode near 17 GHz. The
+* resistor holds it 1.3 dB or more below the band's gain at every corner.
+xrd     inp     inn     gnd  rppd  w=1u  l=rd_l
 
 * ---- wire loads ----
 xw_inp  inp     gnd     cparasitic c=8f
