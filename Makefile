@@ -10,7 +10,7 @@ BUILD      := build
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all logic layout figures chain chain-halfstep crossed test check clean
+.PHONY: all logic layout figures chain chain-halfstep iq-mismatch crossed test check clean
 
 all: logic layout
 
@@ -56,6 +56,15 @@ chain-halfstep: logic
 # Outside CI: the chain alone takes most of an hour at each crossing.
 crossed: logic layout
 	$(SIGNOFF) run crossed/crossed.toml -j 2
+
+# The trim bench over 50 fixed-seed mismatch samples at the corners in
+# IQ_CORNERS. Outside CI: each corner takes about 100 minutes of CPU.
+IQ_CORNERS ?= fast_hot slow_hot
+
+iq-mismatch: logic layout
+	@for corner in $(IQ_CORNERS); do \
+	  $(SIGNOFF) sim signoff/pa26.toml trim --corner $$corner --samples 50 -j 2 || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
