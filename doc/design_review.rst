@@ -140,9 +140,14 @@ cut, and each is kept as a row of the project's own configuration.
 3. Review of the first cut
 --------------------------
 
-The benches of the first cut were read against the rule that a figure exists
-only once its event happened. Each fault below came with a failing case, and
-each fix is covered by a short test on a known answer or by the bench itself.
+The first cut's netlists, benches, logic and records were read, and its
+benches rerun at typical, slow_cold and fast_hot with extra probes. Rows 13
+to 19 are faults of the benches against the rule that a figure exists only
+once its event happened, rows 20 to 24 faults of the loop and start-up
+benches on the redesigned circuit, rows 25 to 32 faults of the circuit at
+the corners and over mismatch, and rows 33 to 37 the faults found in the
+changed architecture before the redesign. Each names the test, row or run
+that covers it, and says where the fix does not hold yet.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +278,110 @@ each fix is covered by a short test on a known answer or by the bench itself.
        settled value, only if it was outside the band at en and stayed in it.
      - start-up tests; rows ``startup_reference``, ``startup_cascode_bias``
        and ``startup_ota_loop``
+   * - 25
+     - slow_cold, first cut: the gain fell 2.71 dB between -35 and -21 dBm
+       in while the pairs' tails rose from 85 to 124 mV. At 0.25 mA a unit
+       the pairs left class A before the detector lifted vbo, and the same
+       dip was 0.90 dB at typical.
+     - Blocking
+     - Units of Nx=1 at 125 uA, tails of rsil units at about 1.5 Vt, whose
+       drop tracks Vt over temperature, and a detector on the pair bases
+       at conduction, biased from the trimmed mirror.
+     - chain: gain at each step, ``boost_mv`` and ``tail_rise_mv`` at every
+       corner; ``op1db_corners``
+   * - 26
+     - fast_hot, first cut: the gain expanded 4.4 dB on a 256 mV boost,
+       OP1dB lay 0.3 dB below saturation with pair B's cascode saturated
+       (Vce 0.046 V) and AM-PM read 21 degrees.
+     - Blocking
+     - Resistors between the pairs' like outputs damp a split of the pairs.
+       The mirror's icap output into R_iso was meant to cap the boost, but
+       the detector's base feeds the excess once its collector falls
+       (failures, 1.19), and AM-PM stays open at the corners (failures,
+       1.20).
+     - own row ``ampm_corners`` (6 degrees, every corner); chain: cascode
+       Vce and Vcb at OP1dB and at the overdrive step
+   * - 27
+     - The driver took its bias from vbf open loop: 6.0 mA at typical,
+       9.2 mA at slow_cold, and 2.3 mA after a 40 mV move of vbf.
+     - Degrades margin
+     - A diode-connected 1/12 copy of the driver pair, fed from the
+       mirror's drv output, so the search trims it with the pairs.
+     - chain: driver current and its compression at OP1dB; stability bench:
+       driver bias loop
+   * - 28
+     - The detector's diode was fed from vcc through rppd, so its start
+       moved with vcc, Vbe and the resistor corner.
+     - Degrades margin
+     - The diode current idd comes from the mirror's det output.
+     - chain: ``boost_mv`` at every corner
+   * - 29
+     - vbo carried only its wire load, and 29 mV of the detector's 53 GHz
+       reached the pairs' common mode at OP1dB.
+     - Degrades margin
+     - A 0.6 pF cap_cmim holds vbo, and the detector collectors return
+       their 53 GHz current to ground through 1.8 pF on icap.
+     - chain: worst spur of the staircase
+   * - 30
+     - The small-signal gain peaked at 14.8 to 16.4 GHz, 5 to 6 dB above
+       the gain at 26.5 GHz, with S11 near -1 dB there, and fell 3.4 to
+       5.7 dB across the band; mu_min was 1.063 at every corner.
+     - Blocking
+     - The passives were retuned for the drawn core on the band.
+     - sparam: ``gain_db``, ``gain_band_min_db``, ``gain_out_max_db``,
+       ``mu_min`` and ``mu_min_ghz`` at every corner; core rows ``gain_a``
+       and ``reverse_a`` on the extracted core
+   * - 31
+     - The halved-tail trial drove a collector to 5.4 V, above the kit's
+       vbc_max of 5.1 V.
+     - Serious in use
+     - Own row on the output cascodes' peak Vcb.
+     - own row ``cascode_vcb`` at OP1dB and at the overdrive step
+   * - 32
+     - Other fixed-seed draws of the first cut came within a few tenths of
+       a percent of the quiescent-current limit at fast_hot.
+     - Blocking
+     - A replica of 32 separate units at 4 mA, tails and R_iso of equal
+       units, a full-size dummy detector at a 3 mV lift, and the error
+       budget recomputed on the circuit as built.
+     - ``iq_trim`` (10 samples, every corner); the 50-sample run outside CI;
+       core rows ``ratio`` and ``ratio_mismatch``
+   * - 33
+     - Boost cap from the untrimmed reference: with the reference 25 % off,
+       a cap spreads from 112 to 188 mV, below what the tails need at one
+       end and above the first cut's boost at the other.
+     - Blocking
+     - The cap was built as the trimmed icap output into R_iso, whose rsil
+       units match the tails. It does not hold: icap at 25, 100 and 400 uA
+       gave the same boost within 6 mV (failures, 1.19 and 1.20). Open.
+     - chain: ``boost_mv`` and ``tail_rise_mv`` at every corner;
+       ``ampm_corners``
+   * - 34
+     - PAE budget on a planned current: the first cut's pairs averaged
+       26.5 mA at OP1dB, which gives 12.8 % PAE at 10.5 dBm.
+     - Degrades margin
+     - The chain prints the pairs' average current at OP1dB, read at the
+       vcco pin.
+     - ``pae_typ``; chain: pairs' current at OP1dB
+   * - 35
+     - A driver replica fed from the untrimmed reference would run 4.5 to
+       7.5 mA, and the gain at slow_hot would fall to about 11.9 dB.
+     - Blocking
+     - The driver's replica takes a third mirror output, trimmed by the
+       search.
+     - ``gain`` at every corner; chain: driver current; stability bench:
+       driver bias loop
+   * - 36
+     - A 42 mV detector lift with a 2 % mismatch against its dummy adds
+       1.3 % sigma to the quiescent current.
+     - Blocking
+     - The quiescent lift is about 3 mV, and its term is in the budget.
+     - ``iq_trim``; the error budget of the quiescent current
+   * - 37
+     - The chain set no global step limit, so half its time step was
+       undefined, and one comparison at typical could not cover the
+       corners.
+     - Degrades the test
+     - The step is bounded during the tone only, and the half-bound run is
+       a make target over every corner.
+     - ``make chain-halfstep``, with its results recorded

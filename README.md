@@ -3,27 +3,30 @@
 pa26 is a two-stage differential power amplifier for the 24.25 to 29.5 GHz
 transmit path of a phased-array radio, on IHP SG13G2. Both stages are npn13G2
 cascode pairs with cross-coupled cap_cmim neutralization. The output stage is
-two pairs that drive a two-way series transformer combiner into 50 ohm. Its
-base bias is adaptive: an emitter-follower envelope detector on the driver
-collectors lifts the output stage's base bias with the drive level, while a
-one-stage sg13_hv OTA holds the quiescent current through a replica. A 5-bit
-current DAC trims that current to 800 times the reference current at enable,
-through a continuous-time sg13_lv comparator and a SystemVerilog
-successive-approximation search.
+two pairs of 32 Nx=1 units each, which drive a two-way series transformer
+combiner into 50 ohm from their own supply pin vcco. Its base bias is
+adaptive: an emitter-follower envelope detector on the pair bases lifts vbo
+with the drive level, while a one-stage sg13_hv OTA holds the quiescent
+current through a replica of 32 units. A 5-bit current DAC trims that current
+to 800 times the reference current at enable, through a continuous-time
+sg13_lv comparator and a SystemVerilog successive-approximation search. The
+same trimmed mirror feeds the driver's own bias replica and the detector's
+bias and collector currents. The core (pairs, replica, follower and
+detector) is drawn by layout/core.py and simulated from its extracted
+netlist; every other block is a schematic.
 
 ## 1. Block diagram
 
 ```
-             vcc 2.4 V                        vbo = vbf + I_det x R_iso
-rf_in ─ balun_in ─ driver ─ xfmr_is ─────┬─── core: pair A ─┐
- 50 ohm   (CT vbd)           (CT vbo)    │          pair B ─┴─ combiner ─ rf_out 50 ohm
-                    dp, dn ─> detector ──┤
-                       bias follower vbref ─> vbf ─> R_iso ─> vbo
-                                  vbf ─> replica base, vbd
-                                  replica collector repc ─> ota ─> vbref
-          ref ─> dac5 <─ code[4:0] ─ trim_sar <─ cmp, rdy ─ comp <─ iref
-                  └─> mirror ─> repc
-                           └──> comparator copy ───────────────┘
+                   vcc 2.4 V                                   vcco 2.4 V
+rf_in ─ balun_in ─ driver ─ xfmr_is ─ core: pairs A and B ─ combiner ─ rf_out
+50 ohm  (CT vbd)     │      (CT vbo)    │ detector on the pair bases lifts vbo  50 ohm
+                     │                  │ follower: vbref ─> vbf ─> R_iso ─> vbo
+                     │                  │ replica on vbf, collector repc ─> ota ─> vbref
+                     │ drv              │ rep, det, cap
+                     └──── mirror ──────┘
+                             │  └─ comparator copy ─> comp <─ iref
+                           dac5 <─ code[4:0] ─ trim_sar <─ cmp, rdy
 ```
 
 ## 2. Pins
@@ -34,7 +37,8 @@ The top level, `pa26` in rf/pa26.sp, has the pins below.
 |---|---|---|
 | rf_in | in | RF input, 50 ohm |
 | rf_out | out | RF output, 50 ohm |
-| vcc | supply | 2.4 V +/-5 %, RF stages and bias |
+| vcc | supply | 2.4 V +/-5 %, driver and bias |
+| vcco | supply | 2.4 V +/-5 %, the output stage alone (combiner centre taps) |
 | vddl | supply | 1.2 V +/-10 %, comparator and logic |
 | gnd | supply | ground |
 | en | in | enable, 1.2 V logic |
@@ -86,12 +90,14 @@ left gaps of 6 to 14 dB and whose loop margin was read from a wrapped phase.
 
 ## 4. Use
 
-Three commands cover the work.
+The make targets below cover the work.
 
 | Command | What it does |
 |---|---|
 | `make chain` | builds the search logic and runs the chain bench at the typical corner, printing its figures |
 | `make chain-halfstep` | runs the chain at its time step bound and at half of it at every corner (or those in CORNERS) and tabulates OP1dB, AM-PM and CPU; outside CI |
+| `make crossed` | runs crossed/crossed.toml, the shortest benches at the crossed corners of process, supply and passives; outside CI |
+| `make iq-mismatch` | runs the trim bench over 50 mismatch samples at the corners in IQ_CORNERS (fast_hot and slow_hot unless set); outside CI |
 | `make check` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/; this is the test command of CI |
 
 `make check` fails on SIGNOFF FAIL or ERROR and passes on SIGNOFF PASS or
@@ -105,6 +111,7 @@ The project needs these tools, which the machine image provides:
 | signoff | the sign-off command, which runs the benches at every corner and judges each figure against the locked limits |
 | ngspice 45 with XSPICE and ivlng | the benches, and the search logic in d_cosim |
 | Icarus Verilog | builds the search logic for d_cosim |
+| KLayout Python module ($PYTHON_EXE) | draws the core from the kit's PCells |
 | IHP SG13G2 kit under PDK_ROOT | device models |
 | Python 3 with numpy and pytest | the staircase measurement and its tests |
 
@@ -206,17 +213,22 @@ rdy rise once at vcc = 1.954 V and ended at code 16, the code of the fast ramp.
 
 ## 6. Design notes
 
-The circuit departs from the plan in the ways below, each for a failure that
-doc/failures.rst records.
+The circuit differs from its first architecture in the ways below, each for
+a failure that the failure notes record.
 
-| Part | Plan | As built | Reason |
+| Part | First architecture | As built | Reason |
 |---|---|---|---|
-| Detector bias | 3 to 4 Vt below conduction | at conduction, with a 1/8 dummy detector in the replica's base path | the driver collectors swing about 0.2 V at OP1dB, not 1 V, and the tails rise from small drive |
+| Detector | on the driver collectors, 3 to 4 Vt below conduction | on the pair bases through cap_cmim dividers, at conduction, biased from the mirror's det output, with a full-size dummy detector into one R_iso unit of the replica's base path | the driver swing moved with the passives and the corner (failures, 1.1 and 1.16) |
+| Output units | 32 units of 250 uA | 64 Nx=1 units of 125 uA, each Nx=2 cascode on its own four units | the phase followed the class-AB current (failures, 1.14) |
+| Tails and R_iso | rppd units at 3 Vt | rsil units at about 1.5 Vt | the class-AB dip moved with temperature (failures, 1.17) |
+| Replica | 16 units | 32 units at 4 mA | quiescent-current spread over mismatch (failures, 2.11) |
+| Driver bias | a filtered copy of vbf | a diode-connected 1/12 replica fed from the mirror's drv output | open-loop bias spread 2.3 to 9.2 mA |
 | vbf | follower with a pull-down | follower, pull-down and a sink driven from vbo | the sink takes what the detector returns, so a held tone keeps its boost |
-| Bias current | at most 3.5 mA besides the RF stages | about 5.3 mA (19.3 mA on vcc in all, chain bench before the tone, typical, schematic) | follower, sink and dummy detector; the quiescent power stays at 46 mW |
+| Output supply | vcc | its own pin vcco | benches read the pairs' current at the pin |
 | Search timing | 4 clocks a bit | 4 clocks a bit, the comparator sampled 350 ns after each trial code | one-LSB decisions take up to 350 ns at slow_hot |
+| Code step settling | 1 % within 300 ns | 1 % within about 0.7 us | the 800-finger replica output hangs off the mirror gate through 800 ohm |
 | Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror | a slow vcc let the search run on a starved reference |
 
-The core's layout, the real-number model, the logic bench, the reset test,
-the flow and the datasheet are not built yet, and the rows that need them are
-open. signoff/pending lists them with every row that is measured and not met.
+The real-number model, the logic bench, the reset test, the flow and the
+datasheet are not built yet, and the rows that need them are open.
+signoff/pending lists them with every row that is measured and not met.
