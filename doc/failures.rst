@@ -175,6 +175,63 @@ Figures name the bench and corner that produced them.
    boost at the top of the staircase by only 3 mV: once the collector falls
    the detector saturates and its base feed supplies the excess.
 
+1.20 Passives tuned for the larger core
+   The first cut's passives were sized for output units and cascodes four
+   times larger. With the redesigned core they gave each pair 201+156j ohm
+   at 26.5 GHz, and the chain peaked at 18.25 GHz, 8 dB above its in-band
+   gain (sparam at typ, extracted core: 27.9 dB at 26.5 GHz, 35.8 dB out of
+   band, mu 1.063 at 1 GHz; pair load from a scratch copy of that run).
+   The balun, interstage and combiner were resized together on the
+   transistors' small-signal parameters at all five corners and then run on
+   the sparam bench.
+
+1.21 mu held by the output port outside the band
+   Where S21 is small, mu reduces to 1/\|S22\|, and the secondaries' own loss
+   at Q = 12 left \|S22\| near 0.88 from 1 to 20 GHz and near 80 GHz, so mu
+   sat at 1.13 at every corner whatever the neutralization did (sizing runs
+   on the extracted core's parameters). Secondary B now returns to ground
+   through 60 ohm bypassed by 0.75 pF. Without that network mu falls to 1.08
+   at 1 GHz and the combiner's efficiency is 1 to 1.5 points higher (model).
+   With it mu is 1.19 or more from 1 to 80 GHz (sparam, every corner,
+   extracted core).
+
+1.22 Even-mode resonance of the combiner primaries near 2f0
+   A sizing run with a coupling of 0.28 between the primary halves placed
+   the primaries' even mode with the collector capacitance at 53 GHz. The
+   collectors then carried a second harmonic of 0.15 V at -3 dBm out, three
+   quarters of the fundamental, fell to 0.76 V at 7 dBm out and the gain was
+   1.9 dB down there (scratch staircase at typ, extracted core). The sizing
+   now holds the even-mode impedance from 49 to 59 GHz below 40 ohm at the
+   collectors and below 4 ohm at the pair bases. With 0.60 between the
+   primary halves the collectors see 26 to 29 ohm there (model).
+
+1.23 Interstage mode near 16 GHz
+   The interstage's large primary resonates with the driver's output in a
+   second mode near 16 GHz. A first sizing held it down with 6 kohm across
+   each winding and kept only 0.2 dB between that mode and the in-band peak
+   at fast_cold, and without the resistors it rose up to 2.5 dB above the
+   band (model). A 1.5 kohm resistor across the primary alone now keeps it about
+   5 dB below the in-band peak at every corner (sparam, extracted core).
+
+1.24 Linear tank capacitance and the phase at the collectors
+   Each combiner primary now carries 27 fF of cap_cmim, about the pairs'
+   own output capacitance. The phase of S21 still moves 11.5 to 12.5
+   degrees for 5 fF more at each pair's output, against 9.4 to 12.3 degrees
+   with the first cut's passives (model at typ, slow_hot and fast_cold),
+   because a parallel tank turns by the added susceptance times its
+   resistance, whatever share of the tank the pairs hold. In scratch
+   staircases at typ (extracted core, code 16) the phase still turns by 26
+   degrees between 12.4 and 15.3 dBm out, against 31 degrees between 10.5
+   and 13.9 dBm with the first cut's passives. The turn moved up with the
+   saturated power (15.4 dBm against 14.4 dBm) and kept its shape.
+
+1.25 Pair imbalance left free
+   A sizing run that chose both secondary capacitors freely left pair A 3 to
+   4 % above pair B, because the mid node's wire load lies across secondary
+   B alone. Secondary A's capacitor is now larger by that load, and the pairs
+   agree within 1.2 % in magnitude and 0.4 degrees in phase across the band
+   (scratch copy of sparam, extracted core, both pairs driven alike).
+
 2. Failures in the bias and trim blocks
 ---------------------------------------
 

@@ -38,8 +38,9 @@ xcp     inp     inn     cap_cmim  w=cp_w  l=cp_w
 xcs     outp    outn    cap_cmim  w=cs_w  l=cs_w
 
 * ---- damping ----
-* The primary with the driver's output forms a second mode near 17 GHz. The
-* resistor holds it 1.3 dB or more below the band's gain at every corner.
+* The primary with the driver's output forms a second mode near 16 GHz, which
+* reaches the band's gain at the fast corners without the resistor. With it
+* the mode stays about 5 dB below the in-band peak, for 0.4 dB of gain.
 xrd     inp     inn     gnd  rppd  w=1u  l=rd_l
 
 * ---- wire loads ----
