@@ -6,7 +6,7 @@
 
 .param lp   = 170p     ; each primary half, about 260 ohm per pair
 .param ls   = 71p      ; each secondary, sees 25 ohm
-.param kh   = 0.60     ; between primary halves
+.param kh   = 0.60     ; between primary halves, even mode above 80 GHz
 .param kps  = 0.71     ; primary half to secondary, 0.79 differential
 .param cp_w = 4.20u    ; primary tuning, 27 fF, about the pairs' own output
 .param cb_w = 3.47u    ; secondary B tuning, 19 fF
