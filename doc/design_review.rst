@@ -298,7 +298,7 @@ that covers it, and says where the fix does not hold yet.
        The mirror's icap output into R_iso was meant to cap the boost, but
        the detector's base feeds the excess once its collector falls
        (failures, 1.19), and AM-PM stays open at the corners (failures,
-       1.20).
+       1.26).
      - own row ``ampm_corners`` (6 degrees, every corner); chain: cascode
        Vce and Vcb at OP1dB and at the overdrive step
    * - 27
@@ -353,7 +353,7 @@ that covers it, and says where the fix does not hold yet.
      - Blocking
      - The cap was built as the trimmed icap output into R_iso, whose rsil
        units match the tails. It does not hold: icap at 25, 100 and 400 uA
-       gave the same boost within 6 mV (failures, 1.19 and 1.20). Open.
+       gave the same boost within 6 mV (failures, 1.19 and 1.26). Open.
      - chain: ``boost_mv`` and ``tail_rise_mv`` at every corner;
        ``ampm_corners``
    * - 34

@@ -211,7 +211,49 @@ and 236 ns of tone (final blocks; the first-cut blocks lost 0.25 dB by
 100 ns). A trim run with vcc rising to 2.4 V over 1 ms, en already high, saw
 rdy rise once at vcc = 1.954 V and ended at code 16, the code of the fast ramp.
 
-## 6. Design notes
+## 6. Crossed corners
+
+CROSSED
+
+## 7. Quiescent-current error budget
+
+The search ends on the largest code whose comparator copy stays below
+iref x 4 x 81/80, so the trimmed current lies within one LSB below a trip
+point. The DAC adds code LSBs to 24 fixed ones, so one LSB is 1/(24 + code)
+of the current: 2.9 % at code 10 (fast_hot) and 2.0 % at code 26. The
+trip point itself lies 1.9 % above target at every corner, 1.25 % from the
+comparator's 81st finger and 0.65 % from the pairs-to-copy ratio at the
+trimmed bias (scratch operating points at code 16, schematic, extracted
+core). The terms below were measured at fast_hot, with mismatch switched on
+in one group of blocks at a time (scratch operating points with iref swept
+for the comparator's trip, extracted core, 5 to 9 samples a group, so each
+sigma is known to about 30 %), except the ratio term, which comes from the
+core's own ratio bench.
+
+| Term | Sigma or bound | Source |
+|---|---|---|
+| Quantization, one LSB below the trip point | -1.0 to +1.9 % at code 10, -0.1 to +1.9 % at code 26 | arithmetic |
+| Pairs to replica ratio (64 output and 32 replica units, detector and dummy) | 1.1 to 1.2 % | core_ratio, 30 samples, typ and fast_hot |
+| Comparator (quarter copy and half-LSB mirror) | about 0.8 % | group run, 5 samples |
+| Mirror (comparator copy against the replica output) | about 0.45 % | group run, 5 samples |
+| DAC | about 0.35 % | group run, 5 samples |
+| OTA, reference and casc_bias | about 0.35 % | group run, 5 samples |
+| Sum of the mismatch terms (root sum of squares) | about 1.6 % | |
+
+The trim bench over 50 fixed-seed samples at fast_hot
+(`signoff sim signoff/pa26.toml trim --corner fast_hot --samples 50 -j 2`
+at commit 80848b6, with the trim bench's pin current read with the sign it
+has now, core extracted, the rest schematic; `make iq-mismatch` runs the
+same) gave 48 figures from -3.75 to +3.36 % with a sigma of
+1.75 %, against the limit of +/-5 %. Two runs (samples 27 and 34) stopped
+with a time step too small in the driver's xq1 at 2.89 us, during the
+start-up after en, and gave no figure; they are on the open list. The
+other corners were not run with 50 samples. With a mismatch sigma of
+1.6 % and the quantization window above, the worst of 50 samples lies
+beyond 5 % in about one set in three (numpy draw, 20000 sets), so the
+margin is thin; the ratio and comparator terms are the ones to reduce.
+
+## 8. Design notes
 
 The circuit differs from its first architecture in the ways below, each for
 a failure that the failure notes record.
