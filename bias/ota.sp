@@ -33,7 +33,7 @@ xm3     d1    d1    gnd   gnd   sg13_hv_nmos w=16u   l=4u    ng=4  ; 40 uA diode
 xm4     vo    d1    gnd   gnd   sg13_hv_nmos w=16u   l=4u    ng=4
 
 * ---- compensation ----
-xrz     vo    cz    gnd         rppd  w=1u   l=30u                  ; 8 k zero near 1 MHz
+xrz     vo    cz    gnd         rppd  w=1u   l=15u                  ; 4 k, zero near 2 MHz
 xcc     cz    gnd               cap_cmim w=115u l=115u              ; 20 pF dominant pole
 
 * ---- output follower ----

@@ -335,6 +335,16 @@ Figures name the bench and corner that produced them.
    2.89 us, after en, and gave no figure. The cause of the stop was not
    found, and both the margin and the stop stay open.
 
+2.13 OTA loop crossover at the fast corners
+   The full run at 46e6f07 read 12.5 degrees of margin at fast_cold and
+   41.3 at slow_cold at code 31, with crossovers up to 145 MHz. Above the
+   OTA's zero its gain is gm times the zero resistor, so the replica's
+   larger gm at 32 units pushed the crossover up. The zero resistor is
+   halved to 4 k, which puts the zero near 2 MHz and brings the margin to
+   85.9 to 129 degrees at every corner (loop bench at code 31, core
+   extracted). The OTA loop's start-up at slow_cold fell from 1542 to
+   1169 ns with it.
+
 3. Failures in the benches and the search
 -----------------------------------------
 

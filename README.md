@@ -49,44 +49,51 @@ The top level, `pa26` in rf/pa26.sp, has the pins below.
 
 ## 3. Results
 
-The figures below come from the full `signoff run signoff/pa26.toml` made by
-.ci/run in a clean clone on 2026-12-20, with every block simulated from its
-schematic (no block is drawn yet). Each row is given at its worst corner or
-sample; rows marked open are on the list of open items.
+The figures below come from one `signoff run signoff/pa26.toml` at commit
+46e6f07, with the core simulated from its extracted layout and every other
+block from its schematic (build/signoff/pa26/report.json of that run). The
+OTA's zero resistor was halved after that run, and the bias-loop rows come
+from `signoff sim signoff/pa26.toml loop` with that change at every corner
+(same netlists otherwise). A row is met only where it holds at every corner
+and sample that it names; the rows not met are on the list of open items.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Small-signal gain at 26.5 GHz | at least 12 dB | 17.9 dB | slow_hot | met, schematic |
-| Output P1dB, typical | at least 8 dBm | 12.56 dBm | typ | met, schematic |
-| Output P1dB, every corner | at least 7 dBm | -2.74 dBm | slow_cold | open, schematic |
-| PAE at output P1dB | at least 15 % | 17.9 % | typ | met, schematic |
-| AM-PM, OP1dB - 10 dB to OP1dB | at most 6 deg | 4.04 deg | typ | met, schematic |
-| Quiescent power | at most 75 mW | 46.4 mW | typ | met, schematic |
-| Quiescent current after the search, 10 samples | within +/-5 % | +5.57 % | slow_hot sample 4 | open, schematic |
-| Quiescent current at the reset code (printed) | none | -20.5 to +31.2 % | all | stretch, schematic |
-| Stability factor mu, 1 to 80 GHz | at least 1 | 1.063 | all corners | met, schematic |
-| Bias loop phase margin | at least 50 deg | 74.3 deg | slow_hot | met, schematic |
-| Start-up | at most 2000 ns | 1606 ns | slow_cold | met, schematic |
-| S11 at 26.5 GHz (stretch) | at most -10 dB | -6.4 dB | fast_hot | missed, schematic |
-| Quiescent current, vcc rising last over 50 us (own row) | within +/-5 % | +1.52 % | typ | met, schematic |
-| Boost kept by the settled loop (own row) | at least 95 % | 89.1 % | slow_hot | open, schematic |
-| vbf shift 6 dB past the input 1 dB point (own row) | within +/-50 mV | 5.5 mV | fast_cold | met, schematic |
-
-The model rows, the logic rows and the flow rows are not measured yet. The
-chain bench prints these figures as well, from the same run (schematic).
-
-| Corner | Code | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Boost (mV) | Tail rise (mV) | Driver compression (dB) |
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| typ | 16 | 12.56 | 17.9 | 4.0 | 133 | 179 | 1.03 |
-| slow_cold | 24 | -2.74 | 2.0 | not measured | 7 | 16 | -0.04 |
-| slow_hot | 26 | -0.51 | 1.9 | 2.3 | 9 | 18 | 0.28 |
-| fast_cold | 7 | 12.26 | 10.6 | 4.3 | 334 | 347 | 2.47 |
-| fast_hot | 10 | 15.73 | 20.6 | 21.0 | 256 | 348 | 0.88 |
+| Small-signal gain at 26.5 GHz (dB) | at least 12 | 25.73 | 27.71 | 20.03 | 30.57 | 22.80 | met |
+| Least gain in 24.25 to 29.5 GHz (dB, printed) | none | 24.55 | 25.77 | 17.81 | 29.06 | 21.39 | |
+| Largest gain outside the band (dB, printed) | none | 24.53 | 27.21 | 19.77 | 30.39 | 22.41 | |
+| mu, 1 to 80 GHz | at least 1 | 1.211 | 1.194 | 1.194 | 1.211 | 1.212 | met |
+| Frequency of the least mu (GHz, printed) | none | 54.5 | 17.25 | 17.25 | 58.0 | 57.75 | |
+| S11 at 26.5 GHz (dB, stretch) | at most -10 | -15.90 | -18.66 | -21.16 | -11.16 | -11.45 | met |
+| Code after the search | none | 16 | 24 | 26 | 7 | 10 | |
+| Quiescent current after the search, 10 samples (%) | within +/-5 | -1.46 to +1.74 | -2.67 to +3.26 | -3.05 to +4.74 | -3.51 to +2.22 | -4.69 to +3.36 | met |
+| Quiescent current at the reset code, 10 samples (%, stretch) | none | -2.9 to +4.4 | -20.4 to -13.7 | -21.6 to -16.0 | +22.1 to +31.6 | +14.8 to +22.6 | |
+| Quiescent power (mW) | at most 75 | 49.72 | | | | | met |
+| Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1183 | 1657 | 1401 | 1051 | 1120 | met |
+| Quiescent current with vcc rising last over 50 us (%, own row) | within +/-5 | +0.81 | timed out | | | +0.84 | open run |
+| OTA loop phase margin at code 31 (deg) | at least 50 | 118.9 | 129.0 | 91.8 | 85.9 | 104.8 | met after the change |
+| OTA loop crossover at code 31 (MHz, printed) | none | 11.8 | 13.3 | 4.5 | 67.2 | 15.4 | |
+| Boost kept by the settled loop (%, own row) | at least 95 | 102.0 | 101.2 | 101.5 | 102.5 | 102.7 | met |
+| Driver bias loop phase margin (deg, own row) | at least 50 | 149.2 | 148.7 | 139.9 | 140.2 | 148.4 | met |
+| Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.6 | 79.8 | 79.6 | 80.1 | met |
+| Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.39 | 0.71 | 0.40 | 0.43 | 0.32 | met |
+| Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 5, 1091 | 153, 7, 1542 | 170, 8, 1158 | 92, 4, 1002 | 107, 4, 794 | met |
+| Output P1dB (dBm) | at least 7, 8 at typ | not measured | 1.57 | 1.60 | 3.28 | not measured | open |
+| PAE at OP1dB (%) | at least 15 at typ | not measured | 2.85 | 2.79 | 3.57 | not measured | open |
+| AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | not measured | 1.31 | 1.64 | 3.29 | not measured | open |
+| Output cascodes' peak Vcb (V, own row) | at most 5.1 | not measured | 1.31 | 1.62 | 1.68 | not measured | open |
+| vbf shift at the overdrive step (mV, own row) | within +/-50 | not measured | 0.04 | 0.05 | 0.07 | not measured | open |
 
-At slow_cold the first step already lies within 10 dB of OP1dB, so AM-PM is
-not measured there. The chain and loop benches were rebuilt after this run
-(section 5); their figures above come from the first benches, whose staircase
-left gaps of 6 to 14 dB and whose loop margin was read from a wrapped phase.
+At typ the chain's coarse probe stopped with a time step too small in the
+driver's xq1 at 7.44 ns, and at fast_hot its staircase did not finish
+within the bench's 30 minutes while the machine was shared, so neither
+printed its figures. At the three other corners OP1dB lies in the gain dip
+from the class-A to class-AB transition, 1 dB below the small-signal gain
+at 1.6 to 3.3 dBm, with the boost under 1 mV and the tails up 7 to 13 mV
+there (chain, same run). The core's own rows (signoff/core.toml, core
+alone, extracted) are met at every corner: DRC and LVS clean, the ratio
+row, the gain of pair A (11.9 to 17.4 dB into 300 ohm) and its reverse
+transfer (-59.0 dB or less), and both planted faults caught.
 
 ## 4. Use
 
@@ -117,52 +124,24 @@ The project needs these tools, which the machine image provides:
 
 ## 5. CPU time
 
-The figures below were measured on this machine while other simulations
-shared it, which stretches CPU time as well as wall time; each is the user
-CPU of the bench's ngspice runs at one corner (schematic). The budget is the
-plan's, for one run at one corner.
+Each bench is held to a CPU budget for one run at one corner: sparam 30 s,
+loop 30 s, trim 60 s and chain 300 s, with CI within 30 minutes on 8 cores.
+The figures below are user CPU on this machine while other simulations
+shared it, which stretches CPU time as well as wall time (core extracted,
+rest schematic).
 
-| Bench | Corner | CPU time | Budget | Note |
+| Bench | Corner | CPU time | Budget | Run |
 |---|---|---|---|---|
-| sparam | typ | 37 s | 30 s | five operating points with a reset each; 35 s with the old 0.5 GHz grid |
-| sparam | fast_hot | 20 s | 30 s | |
-| loop | slow_hot | 27 s | 30 s | 50 points a decade from 1 kHz to 1 GHz |
-| loop | fast_hot | 20 s | 30 s | |
-| trim | fast_hot | 55 s | 60 s | vcc first, start-up from en, one run, also one mismatch sample |
-| trim, 50 us vcc ramp | fast_hot | 227 s | 60 s | own row slow_vcc, over the trim budget |
-| chain | typ | 630 s | 300 s | search about 45 s, probe about 30 s, staircase of 27 steps about 555 s |
+| chain | slow_cold | 773 s | 300 s | full run at 46e6f07 (cpu_s of the bench) |
+| chain | slow_hot | 700 s | 300 s | same run |
+| chain | fast_cold | 867 s | 300 s | same run |
+| trim | fast_hot | about 123 s a run | 60 s | 51 runs in 104.5 minutes of user CPU, 50-sample run at 80848b6 |
+| core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
+| whole `signoff run signoff/pa26.toml` | all | 222 minutes, 48 minutes wall | 30 minutes wall for CI | full run at 46e6f07, with two other workers on the machine |
 
-The core's small-signal bench core_rf (rows gain_a and reverse_a of the
-core's own configuration) took 15 s of CPU at typ on the extracted core,
-its extraction included.
-
-The chain printed the figures below at typical (schematic, chain bench at
-0.6 ps, commit 99e179c, `make chain-halfstep CORNERS=typ`). At fast_hot it
-refused to print OP1dB, PAE and AM-PM (see the half-bound comparison).
-
-| Figure | typ |
-|---|---|
-| Code | 16 |
-| Small-signal gain | 26.40 dB |
-| OP1dB | 3.50 dBm, at the gain dip (failures, section 1.13) |
-| PAE at OP1dB | 4.0 % |
-| AM-PM | 1.46 deg |
-| Boost and tail rise at OP1dB | 20.2 mV and 31.4 mV |
-| Driver current and its compression at OP1dB | 6.45 mA (5.94 mA quiescent), -0.18 dB |
-| Output cascodes at OP1dB: peak Vce, peak Vcb, least Vce | 2.06 V, 1.33 V, 1.05 V |
-| Output cascodes at the overdrive step: peak Vce, peak Vcb, least Vce | 2.64 V, 1.92 V, 0.29 V |
-| vbf shift at the overdrive step (6.37 dB past the input 1 dB point) | 0.61 mV |
-| Worst spur of the staircase | -63.9 dBc |
-
-The pairs' current of that run (14.8 mA quiescent) exceeds what the vcc
-current leaves beside the driver and the bias, while two earlier runs of the
-same deck read 7.7 and 6.5 mA; the staircase script now leaves the pairs' and
-driver's currents out when their sum exceeds the vcc current.
-
-The trim run with vcc rising over 50 us stays over its budget. Its steps are
-set by the search clock's edges, which are analog breakpoints; an
-event-driven clock halved the run but let the analog side step back past the
-logic's time (failures, section 3.9).
+The chain and the trim bench are over their budgets, and the whole run was
+over the CI budget while the machine was shared; these are on the list of
+open items.
 
 The chain is three ngspice runs. The first powers the chain up, runs the
 search in d_cosim and holds the code, at its own long steps. The second is a
@@ -182,38 +161,27 @@ probe places the 1 dB steps from -17 dBm out and they run to past the dip.
 
 The half-bound comparison of the chain is `make chain-halfstep`, which runs
 `bench/post/halfstep.py` over the corners in CORNERS, each at the bench's
-0.6 ps bound and at 0.3 ps. It was run on the schematic with
-`make chain-halfstep CORNERS=typ` (the bench run at commit 99e179c, the
-half-bound run at 87b0129, whose probe stops three steps earlier, past the
-level that places the staircase at typical) and with
-`make chain-halfstep CORNERS=fast_hot` at commit 61c036a.
+0.6 ps bound and at 0.3 ps. It was run on the first cut only, with the
+results below (schematic; the bench run at commit 99e179c, the half-bound
+runs at 87b0129 and 61c036a). It has not been run on the redesigned
+circuit, which is on the list of open items.
 
 | Corner | Bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Half bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Agree |
 |---|---|---|---|---|---|---|---|---|---|
 | typ | 0.6 | 3.50 | 1.46 | 630 | 0.3 | refused (12.75) | refused | 1273 | no |
 | fast_hot | 0.6 | refused | refused | 486 | 0.3 | not run | | | no |
 
-At typical the two bounds disagree on where the gain first falls 1 dB: at
-0.6 ps the dip near 3 dBm out reaches it, at 0.3 ps it stops just short and
-OP1dB comes at 12.75 dBm, where the half-bound staircase was then refused for
-a 1.66 dB step from 12.30 to 13.96 dBm out. At fast_hot the gain first expands
-by about 4 dB and then collapses; a step across the collapse rose 2.19 dB in
-output (13.21 to 15.40 dBm) and the staircase was refused, so no figure was
-printed. With steps of at most 1 dB in input (commit 49162e8,
-`signoff sim signoff/pa26.toml chain --corner fast_hot`, 737 s) a step after
-the flat stretch still rose 1.71 dB (13.24 to 14.96 dBm) and was refused
-again. The comparison at the other corners has not been run.
-
-Two more runs were made outside CI, on the schematic at the typical corner,
-with scratch decks that the project does not keep. A tone held 0.4 dB below
-the 1 dB step with the code fixed at 16 moved the gain by 0.014 dB between 30
-and 236 ns of tone (final blocks; the first-cut blocks lost 0.25 dB by
-100 ns). A trim run with vcc rising to 2.4 V over 1 ms, en already high, saw
-rdy rise once at vcc = 1.954 V and ended at code 16, the code of the fast ramp.
-
 ## 6. Crossed corners
 
-CROSSED
+crossed/crossed.toml runs sparam, loop, trim and chain at the crossings
+that the ranges allow: slow and cold at high supply (ss, 2.52 V, -40 C,
+wcs passives), fast and hot at low supply (ff, 2.28 V, 105 C, bcs
+passives), and the passives against the transistors (ss with bcs resistors
+and capacitors, ff with wcs ones, each at -40 and 105 C, the HBT corner
+with the transistors). Its rows are the locked limits of those figures, and
+`make crossed` runs it outside CI. The run on this circuit has not finished,
+so its table is not recorded here; it is on the list of open items. The
+locked corners are unchanged.
 
 ## 7. Quiescent-current error budget
 
