@@ -674,3 +674,9 @@ Figures name the bench and corner that produced them.
    and an n-side node 0.56 fF to inp and 0.37 fF to inn. The net addition is
    about 0.67 fF on the p side and 0.19 fF on the n side, against the 4 fF
    drawn. Not fixed yet.
+
+4.17 Two drawings built at once
+   The two planted faults of the core build their drawings in parallel, and
+   one build stopped in the kit's PCell library, which preprocesses its
+   modules into fixed file names in the temporary folder and removes them
+   again. layout/core.py now gives the library a private temporary folder.

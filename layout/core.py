@@ -3,10 +3,18 @@
 # core.py  layout of the core, drawn from the kit's PCells
 # ==============================================================================
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
+
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary folder, so two builds at once would remove each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="core_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KIT)
