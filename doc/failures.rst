@@ -530,6 +530,15 @@ Figures name the bench and corner that produced them.
    the loop, not the bench: its crossover must come down, for example with
    more compensation in the OTA or more capacitance at the replica collector.
 
+3.24 Logic path lowered by ngspice
+   In a clean clone under a folder name with capitals, every chain run
+   stopped with its search unfinished, because ngspice lowers the case of
+   d_cosim's arguments and the chain passed the logic by the project's
+   absolute path. The chain now copies the logic into its run folder and
+   names it relatively, as signoff does for deck benches. With that, the
+   search at fast_hot finished at code 10 under such a folder, and the probe
+   that followed stopped with a time step too small.
+
 4. Failures in the layout
 -------------------------
 

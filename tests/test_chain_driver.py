@@ -22,7 +22,8 @@ def test_search_deck_inlines_the_logic_and_keeps_the_top_netlist(monkeypatch):
     assert text.startswith("chain search\n.include /run/header.spice\n.include /run/cells.spice")
     assert f".include {ROOT / 'rf' / 'pa26.sp'}" in text
     assert "d_cosim" in text and "$ROOT" not in text
-    assert str(ROOT / "build" / "logic" / "trim_sar.vvp") in text
+    assert 'sim_args=["./trim_sar.vvp"]' in text
+    assert str(ROOT / "build" / "logic") not in text
     assert text.count("\n.end\n") == 1 and text.rstrip().endswith(".end")
 
 

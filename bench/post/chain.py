@@ -6,6 +6,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -34,6 +35,9 @@ QUIESCENT_ICC_PCT = 1.0
 QUIESCENT_MV = 3.0
 
 
+LOGIC = "build/logic/trim_sar.vvp"
+
+
 class BenchError(Exception):
     pass
 
@@ -52,6 +56,7 @@ def resolve(root, path, text):
             return resolve(root, target, handle.read())
 
     text = re.sub(r"^\.include\s+(\S+)\s*$", include, text, flags=re.MULTILINE)
+    text = text.replace(f"$ROOT/{LOGIC}", f"./{os.path.basename(LOGIC)}")
     return text.replace("$ROOT", root)
 
 
@@ -177,6 +182,9 @@ def check_quiescent(searched, quiescent):
 
 
 def run(root, folder, bound):
+    # ngspice lowers the case of d_cosim's arguments, so the logic is read
+    # from the run folder by a relative name, never by the project's path.
+    shutil.copy(os.path.join(root, LOGIC), folder)
     searched = search(root, folder)
     code = searched["code"]
     rows = probe(root, folder, code, T_PROBE)
