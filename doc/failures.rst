@@ -435,6 +435,14 @@ Figures name the bench and corner that produced them.
    the loop, not the bench: its crossover must come down, for example with
    more compensation in the OTA or more capacitance at the replica collector.
 
+3.24 Chain CPU on the extracted core
+   With the core extracted the chain took 670 s of CPU at typical and 717 s
+   at slow_cold against 300 s. The search run alone took 127 and 177 s, the
+   probe 77 and 84 s, and the staircase of 24 and 23 steps at 0.6 ps 466 and
+   456 s. At typical the gain falls slowly from the first steps (28.2 dB at
+   -15 dBm out, 27.2 dB at 3 dBm out), so the probe places the 1 dB steps
+   from -12.7 dBm out and they run 17 dB to past OP1dB.
+
 4. Failures in the layout
 -------------------------
 

@@ -6,6 +6,7 @@ import importlib.util
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -58,3 +59,68 @@ def test_chain_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert chain.main() == 2
     assert "run by signoff" in capsys.readouterr().err
+
+
+# ---- probe stopped by the simulator ----
+
+GAIN_DB = 28.0
+
+
+def probe_table(path, last_step=None, onset_step=8):
+    """A probe.dat whose gain falls 0.3 dB a step from onset_step on, cut after last_step."""
+    steps = chain.PROBE_STEPS if last_step is None else last_step + 1
+    end = chain.PROBE_LEAD + steps * chain.probe_step()
+    time = np.append(np.arange(0, end, 1e-12), end)
+    index = np.clip(np.floor((time - chain.PROBE_LEAD) / chain.probe_step()), 0, chain.PROBE_STEPS - 1)
+    level = chain.PROBE_DB0 + 3 * index
+    pin = 1e-3 * 10 ** (level / 10)
+    gain = GAIN_DB - 0.3 * np.maximum(index - onset_step + 1, 0)
+    pout = pin * 10 ** (gain / 10)
+    with open(path, "w") as handle:
+        handle.write("time env pin pout\n")
+        np.savetxt(handle, np.column_stack([time, np.sqrt(pin), pin, pout]))
+
+
+def run_probe(monkeypatch, tmp_path, stops):
+    def simulate(name, text, folder, attempts=1):
+        if stops:
+            raise chain.BenchError("probe run failed: run simulation(s) aborted")
+        return ""
+    monkeypatch.setattr(chain, "simulate", simulate)
+    monkeypatch.setattr(chain, "deck", lambda *args, **kwargs: "")
+    return chain.probe(str(ROOT), str(tmp_path), 16, 2e-12)
+
+
+def test_whole_probe_gives_every_step(monkeypatch, tmp_path):
+    probe_table(tmp_path / "probe.dat")
+    rows = run_probe(monkeypatch, tmp_path, stops=False)
+    assert len(rows) == chain.PROBE_STEPS
+    assert [row[0] for row in rows[:2]] == [chain.PROBE_DB0, chain.PROBE_DB0 + 3]
+    assert 10 * np.log10(rows[0][2] / rows[0][1]) == pytest.approx(GAIN_DB, abs=1e-3)
+
+
+def test_probe_stopped_past_the_onset_keeps_its_whole_steps(monkeypatch, tmp_path, capsys):
+    probe_table(tmp_path / "probe.dat", last_step=9)
+    rows = run_probe(monkeypatch, tmp_path, stops=True)
+    assert len(rows) == 10
+    assert chain.compressed(rows)
+    assert "stopped after 10 steps" in capsys.readouterr().err
+
+
+def test_probe_stopped_short_of_the_onset_fails(monkeypatch, tmp_path):
+    probe_table(tmp_path / "probe.dat", last_step=8)
+    with pytest.raises(chain.BenchError, match="before the gain had fallen"):
+        run_probe(monkeypatch, tmp_path, stops=True)
+
+
+def test_probe_with_a_garbled_table_fails(monkeypatch, tmp_path):
+    (tmp_path / "probe.dat").write_text("time env pin pout\n0 1 x 2\n")
+    with pytest.raises(chain.BenchError, match="no readable"):
+        run_probe(monkeypatch, tmp_path, stops=True)
+
+
+@pytest.mark.parametrize("gains, expected", [
+    ((28.0, 28.0, 27.6), False), ((28.0, 27.9, 27.5), True), ((27.5, 28.0, 28.1), False), ((28.0,), False)])
+def test_compression_reaches_the_onset_from_the_first_step(gains, expected):
+    rows = [(-40 + 3 * k, 1e-6, 1e-6 * 10 ** (gain / 10)) for k, gain in enumerate(gains)]
+    assert chain.compressed(rows) == expected

@@ -27,6 +27,7 @@ PROBE_STEPS = 12
 PROBE_HOLD = 0.45e-9
 PROBE_LEAD = 0.3e-9
 PROBE_CYCLES = 8
+PROBE_ONSET_DB = 0.5
 
 # The tone runs start from an operating point, which must be the state that
 # the powered-up chain settled in.
@@ -123,11 +124,13 @@ def probe_step():
 
 
 def probe_rows(data):
-    """(available dBm, absorbed W, delivered W) of each probe step."""
+    """(available dBm, absorbed W, delivered W) of each probe step that the data covers."""
     rows = []
     step = probe_step()
     for index in range(PROBE_STEPS):
         end = PROBE_LEAD + (index + 1) * step
+        if end > data["time"][-1] + 0.1e-12:
+            break
         start = end - PROBE_CYCLES / staircase.FREQUENCY_HZ
         rows.append((PROBE_DB0 + 3 * index,
                      staircase.mean(data["time"], data["pin"], start, end),
@@ -135,12 +138,22 @@ def probe_rows(data):
     return rows
 
 
+def compressed(rows, onset_db=PROBE_ONSET_DB):
+    """Whether the gain of some probe step has fallen onset_db below the first one's."""
+    gain = [10 * np.log10(delivered / absorbed) for _, absorbed, delivered in rows]
+    return len(gain) > 1 and gain[0] - min(gain[1:]) >= onset_db
+
+
 def probe(root, folder, code, bound):
     params = (f" probe_t0={PROBE_LEAD:.3e} probe_step={probe_step():.6e}"
               f" probe_db0={PROBE_DB0:g} probe_n={PROBE_STEPS}")
     text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
                 before=tone_params(code, bound) + params)
-    simulate("probe", text, folder)
+    try:
+        simulate("probe", text, folder)
+        stopped = None
+    except BenchError as error:
+        stopped = error
     path = os.path.join(folder, "probe.dat")
     try:
         with open(path) as handle:
@@ -148,9 +161,18 @@ def probe(root, folder, code, bound):
             table = np.loadtxt(handle, ndmin=2)
         keep = np.append(np.diff(table[:, header.index("time")]) > 0, True)
         data = {name: table[keep, header.index(name)] for name in ("time", "pin", "pout")}
-    except (OSError, ValueError) as error:
-        raise BenchError(f"the probe wrote no readable {path} ({error})")
-    return probe_rows(data)
+    except (OSError, ValueError, IndexError) as error:
+        raise BenchError(f"{stopped or 'the probe'}: no readable {path} ({error})")
+    if not len(data["time"]):
+        raise BenchError(f"{stopped or 'the probe'}: {path} holds no time points")
+    rows = probe_rows(data)
+    if stopped:
+        # The staircase needs only the steps up to the onset, so a probe that
+        # the simulator stopped later still places it.
+        if not compressed(rows):
+            raise BenchError(f"{stopped}, before the gain had fallen {PROBE_ONSET_DB} dB")
+        print(f"chain: note: the probe stopped after {len(rows)} steps, past the onset", file=sys.stderr)
+    return rows
 
 
 def stair(root, folder, code, first, start, bound):
@@ -180,13 +202,14 @@ def run(root, folder, bound):
     searched = search(root, folder)
     code = searched["code"]
     rows = probe(root, folder, code, T_PROBE)
-    first, start, estimate = staircase.plan(rows)
+    first, start, estimate = staircase.plan(rows, onset_db=PROBE_ONSET_DB)
     path = stair(root, folder, code, first, start, bound)
     figures, quiescent = staircase.analyse(staircase.load(path))
     check_quiescent(searched, quiescent)
 
     result = {"code": code, "t_ready_us": searched["t_ready_us"]}
     result.update(estimate)
+    result["probe_steps"] = len(rows)
     result["t_bound_ps"] = bound * 1e12
     result.update(figures)
     return result
