@@ -443,6 +443,22 @@ Figures name the bench and corner that produced them.
    -15 dBm out, 27.2 dB at 3 dBm out), so the probe places the 1 dB steps
    from -12.7 dBm out and they run 17 dB to past OP1dB.
 
+3.25 Probe stopped at fast_hot
+   At fast_hot the probe stopped with "timestep too small" in the driver's
+   xq1 at its step to -10 dBm available, and the chain gave up before the
+   staircase. The probe's steps up to the stop had already passed the point
+   where the gain falls 0.5 dB, which is all that places the staircase. The
+   chain now keeps the probe's whole steps up to a stop and goes on if they
+   reach that point, and fails otherwise. The staircase at 0.6 ps then ran
+   to -5.8 dBm in without a stop.
+
+3.26 Output not periodic at fast_hot
+   The staircase at fast_hot was refused at step 32 (-13.36 dBm in, 14.0 dBm
+   out), whose output holds -37.2 dBc outside the harmonics of the drive,
+   where the boost has just lifted the gain 1 dB and the phase turns by 8
+   degrees a step. No figure is printed for fast_hot; its curve is in the
+   README. The fix belongs to the circuit.
+
 4. Failures in the layout
 -------------------------
 

@@ -108,97 +108,215 @@ The project needs these tools, which the machine image provides:
 | IHP SG13G2 kit under PDK_ROOT | device models |
 | Python 3 with numpy and pytest | the staircase measurement and its tests |
 
-## 5. CPU time
+## 5. Benches on the redesigned circuit
 
-The figures below were measured on this machine while other simulations
-shared it, which stretches CPU time as well as wall time; each is the user
-CPU of the bench's ngspice runs at one corner (schematic). The budget is the
-plan's, for one run at one corner.
+The figures in this section come from `signoff sim signoff/pa26.toml BENCH
+--corner CORNER --samples 0`, run on this branch with the core simulated from
+its extracted layout (capacitance only) and every other block from its
+schematic. The drawing was rebuilt with `make layout` before these runs
+(Failures, section 3.22). CPU times are the user CPU of the bench's ngspice
+runs alone, measured while other simulations shared the machine.
 
-| Bench | Corner | CPU time | Budget | Note |
+### 5.1 Bias loops
+
+The loop bench opens the OTA output at the bias follower's base. The
+stability bench opens the driver's bias loop between its replica's collector
+(ib) and its base and vbd filter (ibase), and the reference's core loop
+between the collector of xq1 (core) and the gate of xmfol (fol). The top
+level ties both pairs closed. Both benches place the blocks from
+bench/pa26_open.inc, which a test holds to the top netlist, and both take the
+loop gain by double injection. The detector sink loop closes inside the drawn
+core, so it is shown by the closed-loop impedance at vbo, through which it
+closes. An under-damped pole pair in any loop through vbo would show there as
+peaking and as a negative real part.
+
+Every operating point of the extracted chain costs 3 to 13 s of CPU
+(Failures, section 3.18), and the five operating points of a search took the
+loop bench to 45 to 76 s against its 30 s budget. Both benches therefore run
+isothermal at code 31. The OTA loop's margin falls with the code, so code 31
+is its worst case: at typical it reads 87.1, 61.8 and 51.6 degrees at codes
+0, 16 and 31. The kept boost is least at code 0 (97.4 % at typical), which
+CI does not run. The table below gives the loop bench at code 31.
+
+| Corner | Margin (deg) | Crossover (MHz) | Detector full scale (mA) | Boost (mV) | Boost kept (%) | CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | 51.6 | 73.5 | 0.558 | 77.2 | 102.0 | 21.3 |
+| slow_cold | 41.3 | 83.0 | 0.460 | 56.6 | 101.2 | 39.9 |
+| slow_hot | 106.6 | 22.1 | 0.450 | 82.1 | 101.5 | 22.1 |
+| fast_cold | 12.5 | 144.8 | 0.703 | 69.9 | 102.5 | 38.4 |
+| fast_hot | 58.1 | 64.0 | 0.654 | 99.8 | 102.7 | 19.2 |
+
+The same bench with the search of bench/codesearch.inc in front of it was
+run once outside CI, from a scratch copy of the deck, to see the margin at
+the searched code. It fails the specification's 50 degrees at both cold
+corners as well (Failures, section 3.23).
+
+| Corner | Searched code | Margin (deg) | Crossover (MHz) |
+|---|---|---|---|
+| typ | 16 | 61.8 | 65.1 |
+| slow_cold | 24 | 45.3 | 79.6 |
+| slow_hot | 26 | 109.3 | 20.2 |
+| fast_cold | 7 | 28.6 | 124.3 |
+| fast_hot | 10 | 73.9 | 51.1 |
+
+The stability bench printed the figures below at code 31. The driver's
+margin was 144.3 degrees at code 16 at typical, and the reference does not
+depend on the code. The real part of the impedance at vbo stays positive from
+1 MHz to 20 GHz at every corner, and its peaking stays under 0.8 dB, so the
+sink loop is well damped and no passive load at the centre tap can make vbo
+oscillate. The impedance at vbo hardly sees the OTA loop, whose margin is
+given by the loop bench.
+
+| Corner | Driver margin (deg) | Driver crossover (GHz) | Reference margin (deg) | Reference crossover (MHz) | Z(vbo) at 1 MHz (ohm) | Peaking (dB) | Least real part (ohm) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 149.1 | 3.43 | 79.0 | 350 | 124.7 | 0.39 | 0.093 | 20.9 |
+| slow_cold | 148.6 | 3.56 | 78.5 | 349 | 111.6 | 0.71 | 0.174 | 29.1 |
+| slow_hot | 139.9 | 0.96 | 79.8 | 200 | 167.3 | 0.40 | 0.174 | 28.1 |
+| fast_cold | 140.1 | 8.89 | 79.6 | 627 | 87.9 | 0.43 | 0.151 | 20.7 |
+| fast_hot | 148.4 | 2.82 | 80.1 | 335 | 136.8 | 0.31 | 0.055 | 23.9 |
+
+### 5.2 Start-up
+
+trim times the start-up of the replica current and of the outputs of the
+self-biased blocks from the middle of the en edge, at the reset code, into a
+1 % band about each one's settled value. The table below gives the runs made.
+
+| Corner | Replica (ns) | Reference (ns) | casc_bias (ns) | OTA loop, vbref (ns) |
 |---|---|---|---|---|
-| sparam | typ | 37 s | 30 s | five operating points with a reset each; 35 s with the old 0.5 GHz grid |
-| sparam | fast_hot | 20 s | 30 s | |
-| loop | slow_hot | 27 s | 30 s | 50 points a decade from 1 kHz to 1 GHz |
-| loop | fast_hot | 20 s | 30 s | |
-| trim | fast_hot | 55 s | 60 s | vcc first, start-up from en, one run, also one mismatch sample |
-| trim, 50 us vcc ramp | fast_hot | 227 s | 60 s | own row slow_vcc, over the trim budget |
-| chain | typ | 630 s | 300 s | search about 45 s, probe about 30 s, staircase of 27 steps about 555 s |
+| typ | 1183 | 126 | 5.4 | 1091 |
+| fast_hot | 1120 | 107 | 4.3 | 794 |
 
-The chain printed the figures below at typical (schematic, chain bench at
-0.6 ps, commit 99e179c, `make chain-halfstep CORNERS=typ`). At fast_hot it
-refused to print OP1dB, PAE and AM-PM (see the half-bound comparison).
+Each block counts only if vcc was in range and its output outside the band
+when en rose, and if it stayed in the band without drifting over the settled
+window. The rows ``startup_reference``, ``startup_cascode_bias`` and
+``startup_ota_loop`` hold each one to 2000 ns, the budget of the whole
+start-up. casc_bias has no start-up loop of its own; its 5 ns is the charging
+of vcas through its feed resistor once the enable switch closes.
 
-| Figure | typ |
-|---|---|
-| Code | 16 |
-| Small-signal gain | 26.40 dB |
-| OP1dB | 3.50 dBm, at the gain dip (failures, section 1.13) |
-| PAE at OP1dB | 4.0 % |
-| AM-PM | 1.46 deg |
-| Boost and tail rise at OP1dB | 20.2 mV and 31.4 mV |
-| Driver current and its compression at OP1dB | 6.45 mA (5.94 mA quiescent), -0.18 dB |
-| Output cascodes at OP1dB: peak Vce, peak Vcb, least Vce | 2.06 V, 1.33 V, 1.05 V |
-| Output cascodes at the overdrive step: peak Vce, peak Vcb, least Vce | 2.64 V, 1.92 V, 0.29 V |
-| vbf shift at the overdrive step (6.37 dB past the input 1 dB point) | 0.61 mV |
-| Worst spur of the staircase | -63.9 dBc |
+### 5.3 CPU time
 
-The pairs' current of that run (14.8 mA quiescent) exceeds what the vcc
-current leaves beside the driver and the bias, while two earlier runs of the
-same deck read 7.7 and 6.5 mA; the staircase script now leaves the pairs' and
-driver's currents out when their sum exceeds the vcc current.
+The table below gives the CPU of each bench at one corner against the plan's
+budget.
 
-The trim run with vcc rising over 50 us stays over its budget. Its steps are
-set by the search clock's edges, which are analog breakpoints; an
-event-driven clock halved the run but let the analog side step back past the
-logic's time (failures, section 3.9).
+| Bench | Corner | CPU (s) | Budget (s) | Note |
+|---|---|---|---|---|
+| sparam | typ | 28.3 | 30 | search by five operating points, then 317 frequencies |
+| sparam | fast_hot | 34.1 | 30 | |
+| loop | typ | 21.3 | 30 | code 31, isothermal |
+| loop | slow_cold | 39.9 | 30 | operating points take longer at the cold corners |
+| stability | slow_cold | 29.1 | none | code 31, isothermal |
+| trim | typ | 125.6 | 60 | one run; the slow_vcc run at typ, slow_cold and fast_hot comes on top |
+| chain | typ | 670 | 300 | see section 5.4 |
+| chain | fast_cold | 928 | 300 | |
 
-The chain is three ngspice runs. The first powers the chain up, runs the
-search in d_cosim and holds the code, at its own long steps. The second is a
-coarse compression probe, eleven 3 dB steps from -40 dBm at a 2 ps bound,
-which places the 1 dB steps 12.5 dB of output below the point where the gain
-has fallen 0.5 dB. The third is the staircase, from the operating point at
-the searched code, checked against the state at the end of the first run;
-it takes one small-signal step about 2 dB below the 1 dB steps, then steps
-of about 0.85 dB of output until the gain has fallen 1 dB and the output has
-risen 1.3 dB past that point (or the input 6 dB, where the output saturates
-first), and one step 6.3 dB past the input 1 dB point. Each step ramps over four cycles and holds 0.8 ns, and is
-read over its last 10 cycles. The staircase is trapezoidal at a uniform
-0.6 ps step, so its cost is about 19 s of CPU for each nanosecond of tone.
-The chain exceeds its budget at typical because the gain there dips by about
-1 dB near 3 dBm out while the real compression comes near 13 dBm, so the
-probe places the 1 dB steps from -17 dBm out and they run to past the dip.
+Every operating point of the whole chain with the extracted core takes about
+1000 Newton iterations of gmin stepping, so the benches that are made of
+operating points (sparam, loop, stability) sit at their budgets, and the
+transient benches (trim, chain) are two to three times over theirs.
 
-The half-bound comparison of the chain is `make chain-halfstep`, which runs
-`bench/post/halfstep.py` over the corners in CORNERS, each at the bench's
-0.6 ps bound and at 0.3 ps. It was run on the schematic with
-`make chain-halfstep CORNERS=typ` (the bench run at commit 99e179c, the
-half-bound run at 87b0129, whose probe stops three steps earlier, past the
-level that places the staircase at typical) and with
-`make chain-halfstep CORNERS=fast_hot` at commit 61c036a.
+### 5.4 Chain
+
+The chain is three ngspice runs: the power-up and search in d_cosim, a
+coarse compression probe, and the staircase from the operating point at the
+searched code. The probe places the staircase's 1 dB steps 12.5 dB of output
+below the point where its gain has fallen 0.5 dB. The staircase is
+trapezoidal at a uniform 0.6 ps step. The pairs' current is read at the vcco
+pin, and the output cascodes' Vce at each of their 16 emitter nets.
+
+The half-bound comparison below was made with `make chain-halfstep
+CORNERS="typ slow_hot fast_hot"` and `make chain-halfstep CORNERS="slow_cold
+fast_cold"` at commit 4e23c6e, and with `make chain-halfstep
+CORNERS=fast_hot` at commit c5df805, which lets a probe that the simulator
+stopped past its onset still place the staircase. The two commits run the
+same decks wherever the probe finishes.
 
 | Corner | Bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Half bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Agree |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 0.6 | 3.50 | 1.46 | 630 | 0.3 | refused (12.75) | refused | 1273 | no |
-| fast_hot | 0.6 | refused | refused | 486 | 0.3 | not run | | | no |
+| typ | 0.6 | 3.06 | 2.43 | 670 | 0.3 | 3.04 | 2.44 | 1210 | yes |
+| slow_cold | 0.6 | 2.02 | 1.00 | 717 | 0.3 | 2.00 | 1.01 | 1240 | yes |
+| slow_hot | 0.6 | 1.49 | 0.65 | 667 | 0.3 | 1.46 | 0.67 | 1168 | yes |
+| fast_cold | 0.6 | 4.42 | 4.85 | 928 | 0.3 | 4.39 | 4.86 | 1281 | yes |
+| fast_hot | the chain gave no figures at its bound | | | 1199 | not run | | | | no |
 
-At typical the two bounds disagree on where the gain first falls 1 dB: at
-0.6 ps the dip near 3 dBm out reaches it, at 0.3 ps it stops just short and
-OP1dB comes at 12.75 dBm, where the half-bound staircase was then refused for
-a 1.66 dB step from 12.30 to 13.96 dBm out. At fast_hot the gain first expands
-by about 4 dB and then collapses; a step across the collapse rose 2.19 dB in
-output (13.21 to 15.40 dBm) and the staircase was refused, so no figure was
-printed. With steps of at most 1 dB in input (commit 49162e8,
-`signoff sim signoff/pa26.toml chain --corner fast_hot`, 737 s) a step after
-the flat stretch still rose 1.71 dB (13.24 to 14.96 dBm) and was refused
-again. The comparison at the other corners has not been run.
+The chain printed the figures below at its 0.6 ps bound in the same runs.
 
-Two more runs were made outside CI, on the schematic at the typical corner,
-with scratch decks that the project does not keep. A tone held 0.4 dB below
-the 1 dB step with the code fixed at 16 moved the gain by 0.014 dB between 30
-and 236 ns of tone (final blocks; the first-cut blocks lost 0.25 dB by
-100 ns). A trim run with vcc rising to 2.4 V over 1 ms, en already high, saw
-rdy rise once at vcc = 1.954 V and ended at code 16, the code of the fast ramp.
+| Corner | Code | Small-signal gain (dB) | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Boost at OP1dB (mV) | Tail rise at OP1dB (mV) | Driver compression (dB) | Steps |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 16 | 28.20 | 3.07 | 3.5 | 2.43 | 1.1 | 15.1 | -0.18 | 24 |
+| slow_cold | 24 | 29.32 | 2.03 | 3.1 | 1.00 | 0.9 | 8.7 | -0.12 | 23 |
+| slow_hot | 26 | 21.31 | 1.49 | 2.7 | 0.65 | 0.2 | 12.9 | 0.03 | 23 |
+| fast_cold | 7 | 35.04 | 4.42 | 4.2 | 4.85 | 1.8 | 16.7 | -0.38 | 25 |
+| fast_hot | 10 | 27.04 | refused | | | | | | 40 |
+
+The gain falls from the first steps at every corner, so OP1dB comes 12 to 17
+dB below the plan's 10.5 dBm, before the detector has lifted vbo by more than
+2 mV. At typical the gain is 28.2 dB at -14.9 dBm out, 27.7 dB at -1.0 dBm,
+27.2 dB at 3.3 dBm and 26.8 dB at 9.2 dBm, while the insertion phase rises
+by 0.9, 2.7 and 6.4 degrees. The figures are the circuit's, and the rows
+``op1db_typ``, ``op1db_corners`` and ``pae_typ`` fail on them.
+
+The staircase agrees with the half-bound run within 0.03 dB and 0.02 degrees
+wherever both printed, but the chain takes 670 to 930 s of CPU against
+300 s. The table below gives its three runs.
+
+| Corner | Search (s) | Probe (s) | Staircase (s) | Whole chain (s) |
+|---|---|---|---|---|
+| typ | 127.3 | 77.0 | 466.3 | 672 |
+| slow_cold | 176.8 | 83.7 | 456.3 | 719 |
+| slow_hot | 138.1 | 61.7 | 467.7 | 669 |
+| fast_cold | 202.7 | 134.8 | 590.6 | 931 |
+| fast_hot | 118.2 | 68.0, stopped | 1009.6 | 1199 |
+
+No change to the benches alone brings the chain within 300 s. The search in
+d_cosim takes 113 to 203 s and the probe 62 to 135 s, half of the budget or
+more before the first step. Each staircase step costs about 19 s at 0.6 ps.
+The agreement above, with an error that falls as the square of the step,
+leaves room for a 1.0 to 1.2 ps bound, which would take 40 to 50 % off the
+staircase (section 5.4.2). The rest needs a search by operating points in
+place of the d_cosim run, which the trim bench already covers with the
+logic, or a circuit whose gain holds until the detector acts, which would put
+the 1 dB steps 12 dB below a higher OP1dB and shorten the staircase.
+
+#### 5.4.1 Refused corner
+
+At fast_hot the probe stopped the simulator with "timestep too small" in the
+driver's xq1 at its step to -10 dBm available, past its onset, and the
+staircase ran 40 steps. The staircase script then refused the run, because
+step 32 (-13.36 dBm in) holds -37.2 dBc of output outside the harmonics of
+the drive against the -40 dBc limit. Its steps are given below, read from the
+run's waveforms with the script's own functions (0.6 ps, extracted core,
+phase relative to the first step).
+
+| Step | Pin (dBm) | Pout (dBm) | Gain (dB) | Phase (deg) | Spur (dBc) |
+|---|---|---|---|---|---|
+| 1 | -40.46 | -13.42 | 27.04 | 0.00 | -57.1 |
+| 5 | -35.66 | -8.68 | 26.98 | 0.16 | -77.6 |
+| 10 | -31.31 | -4.46 | 26.84 | 0.60 | -77.5 |
+| 15 | -26.83 | -0.25 | 26.58 | 1.81 | -77.1 |
+| 20 | -22.34 | 3.97 | 26.31 | 4.35 | -76.7 |
+| 22 | -20.63 | 5.67 | 26.29 | 5.49 | -77.0 |
+| 25 | -18.20 | 8.19 | 26.39 | 6.73 | -76.6 |
+| 27 | -16.65 | 9.89 | 26.54 | 7.05 | -76.4 |
+| 29 | -15.19 | 11.57 | 26.76 | 6.76 | -74.4 |
+| 30 | -14.47 | 12.44 | 26.92 | 5.95 | -69.2 |
+| 31 | -13.82 | 13.43 | 27.24 | 1.51 | -59.9 |
+| 32 | -13.36 | 13.96 | 27.32 | -6.80 | -37.2 |
+| 33 | -12.73 | 14.21 | 26.94 | -13.23 | -39.5 |
+| 34 | -11.73 | 14.42 | 26.15 | -19.94 | -41.6 |
+| 35 | -10.73 | 14.56 | 25.29 | -24.43 | -45.1 |
+| 36 | -9.74 | 14.67 | 24.40 | -27.95 | -48.1 |
+| 38 | -7.76 | 14.82 | 22.58 | -33.05 | -53.5 |
+| 40 | -5.78 | 14.68 | 20.46 | -33.60 | -48.3 |
+
+The gain sags 0.75 dB by 4 dBm out, the boost then lifts it 1 dB above its
+low, and the output saturates near 14.5 dBm within 1.5 dB of input. Across
+those steps the insertion phase swings by 40 degrees and the output is not
+periodic. Read from this curve, OP1dB lies near 14.4 dBm, and AM-PM over the
+10 dB below it is about 27 degrees against the specification's 6.
+
+### 5.5 Crossed corners
+
+CROSSED_TEXT
 
 ## 6. Design notes
 
