@@ -190,8 +190,8 @@ Each block counts only if vcc was in range and its output outside the band
 when en rose, and if it stayed in the band without drifting over the settled
 window. The rows ``startup_reference``, ``startup_cascode_bias`` and
 ``startup_ota_loop`` hold each one to 2000 ns, the budget of the whole
-start-up. casc_bias has no start-up loop of its own; its 5 ns is the charging
-of vcas through its feed resistor once the enable switch closes.
+start-up. casc_bias has no start-up loop of its own. Its 5 ns is vcas falling from
+vcc onto its diode stack once the enable switch closes.
 
 ### 5.3 CPU time
 
@@ -248,8 +248,8 @@ The chain printed the figures below at its 0.6 ps bound in the same runs.
 | fast_cold | 7 | 35.04 | 4.42 | 4.2 | 4.85 | 1.8 | 16.7 | -0.38 | 25 |
 | fast_hot | 10 | 27.04 | refused | | | | | | 40 |
 
-The gain falls from the first steps at every corner, so OP1dB comes 12 to 17
-dB below the plan's 10.5 dBm, before the detector has lifted vbo by more than
+The gain falls from the first steps at every corner, so OP1dB comes 6 to 9 dB
+below the plan's 10.5 dBm, before the detector has lifted vbo by more than
 2 mV. At typical the gain is 28.2 dB at -14.9 dBm out, 27.7 dB at -1.0 dBm,
 27.2 dB at 3.3 dBm and 26.8 dB at 9.2 dBm, while the insertion phase rises
 by 0.9, 2.7 and 6.4 degrees. The figures are the circuit's, and the rows
@@ -268,11 +268,11 @@ wherever both printed, but the chain takes 670 to 930 s of CPU against
 | fast_hot | 118.2 | 68.0, stopped | 1009.6 | 1199 |
 
 No change to the benches alone brings the chain within 300 s. The search in
-d_cosim takes 113 to 203 s and the probe 62 to 135 s, half of the budget or
+d_cosim takes 118 to 203 s and the probe 62 to 135 s, half of the budget or
 more before the first step. Each staircase step costs about 19 s at 0.6 ps.
 The agreement above, with an error that falls as the square of the step,
-leaves room for a 1.0 to 1.2 ps bound, which would take 40 to 50 % off the
-staircase (section 5.4.2). The rest needs a search by operating points in
+suggested room for a longer bound, but a 1.2 ps bound moved OP1dB by 0.2 dB
+(section 5.4.2). The rest needs a search by operating points in
 place of the d_cosim run, which the trim bench already covers with the
 logic, or a circuit whose gain holds until the detector acts, which would put
 the 1 dB steps 12 dB below a higher OP1dB and shorten the staircase.
@@ -313,6 +313,17 @@ low, and the output saturates near 14.5 dBm within 1.5 dB of input. Across
 those steps the insertion phase swings by 40 degrees and the output is not
 periodic. Read from this curve, OP1dB lies near 14.4 dBm, and AM-PM over the
 10 dB below it is about 27 degrees against the specification's 6.
+
+#### 5.4.2 Longer step bound
+
+The chain was run once at typical with twice the bound, by `signoff sim
+signoff/pa26.toml chain --corner typ --at t_bound=1.2e-12` at commit c5df805.
+Its staircase took 296 s against 466 s, and the whole chain 523 s. It read
+OP1dB 3.27 dBm against 3.07 dBm at 0.6 ps and AM-PM 2.44 against 2.43
+degrees. OP1dB is 0.2 dB off, twice the rule, because near OP1dB the gain at
+typical falls only about 0.13 dB per dB of output, so a gain error of
+0.03 dB moves the 1 dB point by about 0.2 dB. The bound stays at 0.6 ps. The other corners
+were not run at 1.2 ps.
 
 ### 5.5 Crossed corners
 
