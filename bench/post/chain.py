@@ -83,7 +83,9 @@ def simulate(name, text, folder, attempts=1):
                                     stderr=subprocess.STDOUT)
         used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         print(f"chain: {name} run took {used:.1f} s of CPU", file=sys.stderr)
-        with open(os.path.join(folder, name + ".log")) as log:
+        # ngspice 45 can echo freed text after its paused runs, which is not
+        # always valid UTF-8; the figures come from the waveforms anyway.
+        with open(os.path.join(folder, name + ".log"), errors="replace") as log:
             output = log.read()
         errors = [line for line in output.splitlines()
                   if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line]
