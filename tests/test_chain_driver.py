@@ -124,3 +124,23 @@ def test_probe_with_a_garbled_table_fails(monkeypatch, tmp_path):
 def test_compression_reaches_the_onset_from_the_first_step(gains, expected):
     rows = [(-40 + 3 * k, 1e-6, 1e-6 * 10 ** (gain / 10)) for k, gain in enumerate(gains)]
     assert chain.compressed(rows) == expected
+
+
+def test_log_with_undecodable_bytes_is_read(monkeypatch, tmp_path):
+    def run(command, cwd, stdout, stderr):
+        with open(tmp_path / "stair.log", "ab") as raw:
+            raw.write(b"stair_step 1 \xc0\xd2\xa2\n")
+        return type("Result", (), {"returncode": 0})()
+    monkeypatch.setattr(chain.subprocess, "run", run)
+    output = chain.simulate("stair", "deck\n", str(tmp_path))
+    assert "stair_step 1" in output
+
+
+def test_log_with_an_error_line_still_fails(monkeypatch, tmp_path):
+    def run(command, cwd, stdout, stderr):
+        with open(tmp_path / "stair.log", "ab") as raw:
+            raw.write(b"\xc0 garbage\nError: Transient op failed, timestep too small\n")
+        return type("Result", (), {"returncode": 0})()
+    monkeypatch.setattr(chain.subprocess, "run", run)
+    with pytest.raises(chain.BenchError, match="timestep too small"):
+        chain.simulate("stair", "deck\n", str(tmp_path))
