@@ -459,6 +459,22 @@ Figures name the bench and corner that produced them.
    degrees a step. No figure is printed for fast_hot; its curve is in the
    README. The fix belongs to the circuit.
 
+3.27 Garbled staircase log
+   At the crossing fast_hot_lv ngspice echoed freed text into the staircase
+   log after its pauses, and the chain stopped with a UnicodeDecodeError
+   instead of an error of its own. The chain now reads its logs with such
+   bytes replaced; its figures come from the waveforms, and an error line
+   still fails the run.
+
+3.28 Crossed corners
+   The one run of the crossed corners missed the loop margin at
+   slow_cold_hv (42.1 degrees), slow_fastrc_cold (3.4) and fast_slowrc_cold
+   (32.7) at code 31. At fast_slowrc_cold code 31 is short of the target, and
+   rdy never rose in trim and in the chain, so the search never ran. An
+   operating point of the sparam search at slow_cold_hv, and the probe's
+   operating point at fast_slowrc_hot, failed every homotopy. These belong
+   to the circuit and to the simulator's operating point, and are open.
+
 4. Failures in the layout
 -------------------------
 

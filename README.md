@@ -327,7 +327,62 @@ were not run at 1.2 ps.
 
 ### 5.5 Crossed corners
 
-CROSSED_TEXT
+The crossed corners are a configuration of their own, crossed/crossed.toml,
+of kind analog with the pa26 cells and the core drawn. Its rows hold the
+sparam, loop, trim and chain figures to the specification's limits at every
+crossing, with the trim rows on the nominal sample only. `make crossed` runs
+it with `signoff run`, outside CI. The corners are listed below.
+
+| Crossing | Process | vcc (V) | vddl (V) | Temperature (C) | Resistors and capacitors | HBT |
+|---|---|---|---|---|---|---|
+| typ | tt | 2.40 | 1.20 | 27 | typ | typ |
+| slow_cold_hv | ss | 2.52 | 1.32 | -40 | wcs | wcs |
+| fast_hot_lv | ff | 2.28 | 1.08 | 105 | bcs | bcs |
+| slow_fastrc_cold | ss | 2.28 | 1.08 | -40 | bcs | wcs |
+| slow_fastrc_hot | ss | 2.28 | 1.08 | 105 | bcs | wcs |
+| fast_slowrc_cold | ff | 2.52 | 1.32 | -40 | wcs | bcs |
+| fast_slowrc_hot | ff | 2.52 | 1.32 | 105 | wcs | bcs |
+
+The passive crossings keep the supply of their transistor corner, so only
+the passives are crossed there.
+
+The configuration was run once, by `signoff run crossed/crossed.toml -j 1`
+(what `make crossed` runs, on one core) in 6408 s of wall time, with the
+benches of commit c5df805 and the chain of commit 26e6866 from the
+slow_fastrc_cold crossing on. The two chains differ only in how they read an
+ngspice log. The run ended SIGNOFF FAIL. Because the configuration is of
+kind analog, each row also fails on its main item for the schematic blocks,
+which have no layout; the verdicts below are those of the rows' schematic
+items, with the core extracted. The table gives each figure with "met" or
+"missed" against its limit (gain at least 12 dB, mu at least 1, loop margin
+at least 50 degrees, Iq error within 5 %, start-up at most 2000 ns, OP1dB at
+least 7 dBm and 8 dBm at typ, AM-PM at most 6 degrees). PAE is judged at typ
+only.
+
+| Crossing | Gain (dB) | mu | Loop margin (deg) | Iq error (%) | Start-up (ns) | OP1dB (dBm) | PAE (%) | AM-PM (deg) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 27.87 met | 1.063 met | 51.6 met | 0.81 met | 1183 met | 3.07 missed | 3.5 missed | 2.43 met |
+| slow_cold_hv | none | none | 42.1 missed | -0.49 met | 1489 met | 1.98 missed | 2.8 | 1.04 met |
+| fast_hot_lv | 26.30 met | 1.063 met | 56.2 met | 0.99 met | 1141 met | none | none | none |
+| slow_fastrc_cold | 29.56 met | 1.063 met | 3.4 missed | -1.08 met | 1437 met | 2.24 missed | 3.1 | 1.97 met |
+| slow_fastrc_hot | 21.59 met | 1.063 met | 76.0 met | 2.96 met | 1161 met | 2.37 missed | 3.1 | 1.99 met |
+| fast_slowrc_cold | 36.01 met | 1.063 met | 32.7 missed | none | none | none | none | none |
+| fast_slowrc_hot | 25.50 met | 1.063 met | 83.3 met | -0.22 met | 1370 met | none | none | none |
+
+A "none" is a missing figure, which fails its row. At slow_cold_hv an
+operating point of the sparam search failed every homotopy and its transient
+operating point ran past the bench's 5 minutes. At fast_hot_lv the chain's
+probe stopped past its onset and the staircase ran 40 steps, but its step 30
+had not settled (its phase moved 0.31 degrees between the halves of its
+window) and the chain then crashed on an undecodable byte in the ngspice log,
+which commit 26e6866 mends; its curve is that of fast_hot (section 5.4.1),
+with the gain back up to 27.2 dB at 12.6 dBm out and saturation near 13.8
+dBm. At fast_slowrc_cold the sparam search kept every bit, so code 31 is
+still short of the target, and in trim and in the chain rdy never rose, so
+the search never started. At fast_slowrc_hot the chain's probe failed its
+operating point at code 24 ("timestep too small" in the transient operating
+point). S11 (a stretch row) misses at fast_hot_lv (-7.9 dB) and at both fast
+crossings with slow passives (-9.3 and -9.2 dB).
 
 ## 6. Design notes
 
