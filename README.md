@@ -349,7 +349,7 @@ the passives are crossed there.
 The configuration was run once, by `signoff run crossed/crossed.toml -j 1`
 (what `make crossed` runs, on one core) in 6408 s of wall time, with the
 benches of commit c5df805 and the chain of commit 26e6866 from the
-slow_fastrc_cold crossing on. The two chains differ only in how they read an
+slow_fastrc_hot crossing on. The two chains differ only in how they read an
 ngspice log. The run ended SIGNOFF FAIL. Because the configuration is of
 kind analog, each row also fails on its main item for the schematic blocks,
 which have no layout; the verdicts below are those of the rows' schematic
