@@ -539,6 +539,47 @@ Figures name the bench and corner that produced them.
    search at fast_hot finished at code 10 under such a folder, and the probe
    that followed stopped with a time step too small.
 
+3.25 Chain CPU on the extracted core
+   With the core extracted the chain took 670 s of CPU at typical and 717 s
+   at slow_cold against 300 s. The search run alone took 127 and 177 s, the
+   probe 77 and 84 s, and the staircase of 24 and 23 steps at 0.6 ps 466 and
+   456 s. At typical the gain falls slowly from the first steps (28.2 dB at
+   -15 dBm out, 27.2 dB at 3 dBm out), so the probe places the 1 dB steps
+   from -12.7 dBm out and they run 17 dB to past OP1dB.
+
+3.26 Probe stopped at fast_hot
+   At fast_hot the probe stopped with "timestep too small" in the driver's
+   xq1 at its step to -10 dBm available, and the chain gave up before the
+   staircase. The probe's steps up to the stop had already passed the point
+   where the gain falls 0.5 dB, which is all that places the staircase. The
+   chain now keeps the probe's whole steps up to a stop and goes on if they
+   reach that point, and fails otherwise. The staircase at 0.6 ps then ran
+   to -5.8 dBm in without a stop.
+
+3.27 Output not periodic at fast_hot
+   The staircase at fast_hot was refused at step 32 (-13.36 dBm in, 14.0 dBm
+   out), whose output holds -37.2 dBc outside the harmonics of the drive,
+   where the boost has just lifted the gain 1 dB and the phase turns by 8
+   degrees a step. No figure is printed for fast_hot; its curve is in the
+   README. The fix belongs to the circuit.
+
+3.28 Garbled staircase log
+   At the crossing fast_hot_lv ngspice echoed freed text into the staircase
+   log after its pauses, and the chain stopped with a UnicodeDecodeError
+   instead of an error of its own. The chain now reads its logs with such
+   bytes replaced; its figures come from the waveforms, and an error line
+   still fails the run.
+
+3.29 Crossed corners
+   The one run of the crossed corners (before the passive retune and the
+   OTA change of 3.23) missed the loop margin at
+   slow_cold_hv (42.1 degrees), slow_fastrc_cold (3.4) and fast_slowrc_cold
+   (32.7) at code 31. At fast_slowrc_cold code 31 is short of the target, and
+   rdy never rose in trim and in the chain, so the search never ran. An
+   operating point of the sparam search at slow_cold_hv, and the probe's
+   operating point at fast_slowrc_hot, failed every homotopy. These belong
+   to the circuit and to the simulator's operating point, and are open.
+
 4. Failures in the layout
 -------------------------
 

@@ -122,7 +122,7 @@ The project needs these tools, which the machine image provides:
 | IHP SG13G2 kit under PDK_ROOT | device models |
 | Python 3 with numpy and pytest | the staircase measurement and its tests |
 
-## 5. CPU time
+## 5. Benches on the redesigned circuit
 
 Each bench is held to a CPU budget for one run at one corner: sparam 30 s,
 loop 30 s, trim 60 s and chain 300 s, with CI within 30 minutes on 8 cores.
@@ -143,45 +143,202 @@ The chain and the trim bench are over their budgets, and the whole run was
 over the CI budget while the machine was shared; these are on the list of
 open items.
 
-The chain is three ngspice runs. The first powers the chain up, runs the
-search in d_cosim and holds the code, at its own long steps. The second is a
-coarse compression probe, eleven 3 dB steps from -40 dBm at a 2 ps bound,
-which places the 1 dB steps 12.5 dB of output below the point where the gain
-has fallen 0.5 dB. The third is the staircase, from the operating point at
-the searched code, checked against the state at the end of the first run;
-it takes one small-signal step about 2 dB below the 1 dB steps, then steps
-of about 0.85 dB of output until the gain has fallen 1 dB and the output has
-risen 1.3 dB past that point (or the input 6 dB, where the output saturates
-first), and one step 6.3 dB past the input 1 dB point. Each step ramps over four cycles and holds 0.8 ns, and is
-read over its last 10 cycles. The staircase is trapezoidal at a uniform
-0.6 ps step, so its cost is about 19 s of CPU for each nanosecond of tone.
-The chain exceeds its budget at typical because the gain there dips by about
-1 dB near 3 dBm out while the real compression comes near 13 dBm, so the
-probe places the 1 dB steps from -17 dBm out and they run to past the dip.
+The loop bench opens the OTA output at the bias follower's base. The
+stability bench opens the driver's bias loop between its replica's collector
+(ib) and its base and vbd filter (ibase), and the reference's core loop
+between the collector of xq1 (core) and the gate of xmfol (fol). The top
+level ties both pairs closed. Both benches place the blocks from
+bench/pa26_open.inc, which a test holds to the top netlist, and both take the
+loop gain by double injection. The detector sink loop closes inside the drawn
+core, so it is shown by the closed-loop impedance at vbo, through which it
+closes. An under-damped pole pair in any loop through vbo would show there as
+peaking and as a negative real part.
 
-The half-bound comparison of the chain is `make chain-halfstep`, which runs
-`bench/post/halfstep.py` over the corners in CORNERS, each at the bench's
-0.6 ps bound and at 0.3 ps. It was run on the first cut only, with the
-results below (schematic; the bench run at commit 99e179c, the half-bound
-runs at 87b0129 and 61c036a). It has not been run on the redesigned
-circuit, which is on the list of open items.
+trim times the start-up of the replica current and of the outputs of the
+self-biased blocks from the middle of the en edge, at the reset code, into a
+1 % band about each one's settled value. The rows
+``startup_reference``, ``startup_cascode_bias`` and ``startup_ota_loop``
+hold each block to 2000 ns.
+
+Every operating point of the whole chain with the extracted core takes about
+1000 Newton iterations of gmin stepping, so the benches that are made of
+operating points (sparam, loop, stability) sit at their budgets, and the
+transient benches (trim, chain) are two to three times over theirs.
+
+### 5.1 Chain
+
+The chain is three ngspice runs: the power-up and search in d_cosim, a
+coarse compression probe, and the staircase from the operating point at the
+searched code. The probe places the staircase's 1 dB steps 12.5 dB of output
+below the point where its gain has fallen 0.5 dB. The staircase is
+trapezoidal at a uniform 0.6 ps step. The pairs' current is read at the vcco
+pin, and the output cascodes' Vce at each of their 16 emitter nets.
+
+The half-bound comparison below was made with `make chain-halfstep
+CORNERS="typ slow_hot fast_hot"` and `make chain-halfstep CORNERS="slow_cold
+fast_cold"` at commit 4e23c6e, and with `make chain-halfstep
+CORNERS=fast_hot` at commit c5df805, which lets a probe that the simulator
+stopped past its onset still place the staircase. The two commits run the
+same decks wherever the probe finishes. Both commits come before the
+passive retune and the OTA change of section 3 (commits 46e6f07 and
+21e0cf5); the comparison has not been rerun on the circuit as it now
+stands.
 
 | Corner | Bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Half bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Agree |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 0.6 | 3.50 | 1.46 | 630 | 0.3 | refused (12.75) | refused | 1273 | no |
-| fast_hot | 0.6 | refused | refused | 486 | 0.3 | not run | | | no |
+| typ | 0.6 | 3.06 | 2.43 | 670 | 0.3 | 3.04 | 2.44 | 1210 | yes |
+| slow_cold | 0.6 | 2.02 | 1.00 | 717 | 0.3 | 2.00 | 1.01 | 1240 | yes |
+| slow_hot | 0.6 | 1.49 | 0.65 | 667 | 0.3 | 1.46 | 0.67 | 1168 | yes |
+| fast_cold | 0.6 | 4.42 | 4.85 | 928 | 0.3 | 4.39 | 4.86 | 1281 | yes |
+| fast_hot | the chain gave no figures at its bound | | | 1199 | not run | | | | no |
+
+The chain printed the figures below at its 0.6 ps bound in the same runs
+(commit 4e23c6e, before the passive retune).
+
+| Corner | Code | Small-signal gain (dB) | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Boost at OP1dB (mV) | Tail rise at OP1dB (mV) | Driver compression (dB) | Steps |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 16 | 28.20 | 3.07 | 3.5 | 2.43 | 1.1 | 15.1 | -0.18 | 24 |
+| slow_cold | 24 | 29.32 | 2.03 | 3.1 | 1.00 | 0.9 | 8.7 | -0.12 | 23 |
+| slow_hot | 26 | 21.31 | 1.49 | 2.7 | 0.65 | 0.2 | 12.9 | 0.03 | 23 |
+| fast_cold | 7 | 35.04 | 4.42 | 4.2 | 4.85 | 1.8 | 16.7 | -0.38 | 25 |
+| fast_hot | 10 | 27.04 | refused | | | | | | 40 |
+
+The gain falls from the first steps at every corner, so OP1dB comes 6 to 9 dB
+below the 10.5 dBm of the design's budget, before the detector has lifted vbo by more than
+2 mV. At typical the gain is 28.2 dB at -14.9 dBm out, 27.7 dB at -1.0 dBm,
+27.2 dB at 3.3 dBm and 26.8 dB at 9.2 dBm, while the insertion phase rises
+by 0.9, 2.7 and 6.4 degrees. The figures are the circuit's, and the rows
+``op1db_typ``, ``op1db_corners`` and ``pae_typ`` fail on them.
+
+The staircase agrees with the half-bound run within 0.03 dB and 0.02 degrees
+wherever both printed, but the chain takes 670 to 930 s of CPU against
+300 s. The table below gives its three runs.
+
+| Corner | Search (s) | Probe (s) | Staircase (s) | Whole chain (s) |
+|---|---|---|---|---|
+| typ | 127.3 | 77.0 | 466.3 | 672 |
+| slow_cold | 176.8 | 83.7 | 456.3 | 719 |
+| slow_hot | 138.1 | 61.7 | 467.7 | 669 |
+| fast_cold | 202.7 | 134.8 | 590.6 | 931 |
+| fast_hot | 118.2 | 68.0, stopped | 1009.6 | 1199 |
+
+No change to the benches alone brings the chain within 300 s. The search in
+d_cosim takes 118 to 203 s and the probe 62 to 135 s, half of the budget or
+more before the first step. Each staircase step costs about 19 s at 0.6 ps.
+The agreement above, with an error that falls as the square of the step,
+suggested room for a longer bound, but a 1.2 ps bound moved OP1dB by 0.2 dB
+(section 5.3). The rest needs a search by operating points in
+place of the d_cosim run, which the trim bench already covers with the
+logic, or a circuit whose gain holds until the detector acts, which would put
+the 1 dB steps 12 dB below a higher OP1dB and shorten the staircase.
+
+### 5.2 Refused corner
+
+At fast_hot the probe stopped the simulator with "timestep too small" in the
+driver's xq1 at its step to -10 dBm available, past its onset, and the
+staircase ran 40 steps. The staircase script then refused the run, because
+step 32 (-13.36 dBm in) holds -37.2 dBc of output outside the harmonics of
+the drive against the -40 dBc limit. Its steps are given below, read from the
+run's waveforms with the script's own functions (0.6 ps, extracted core,
+phase relative to the first step).
+
+| Step | Pin (dBm) | Pout (dBm) | Gain (dB) | Phase (deg) | Spur (dBc) |
+|---|---|---|---|---|---|
+| 1 | -40.46 | -13.42 | 27.04 | 0.00 | -57.1 |
+| 5 | -35.66 | -8.68 | 26.98 | 0.16 | -77.6 |
+| 10 | -31.31 | -4.46 | 26.84 | 0.60 | -77.5 |
+| 15 | -26.83 | -0.25 | 26.58 | 1.81 | -77.1 |
+| 20 | -22.34 | 3.97 | 26.31 | 4.35 | -76.7 |
+| 22 | -20.63 | 5.67 | 26.29 | 5.49 | -77.0 |
+| 25 | -18.20 | 8.19 | 26.39 | 6.73 | -76.6 |
+| 27 | -16.65 | 9.89 | 26.54 | 7.05 | -76.4 |
+| 29 | -15.19 | 11.57 | 26.76 | 6.76 | -74.4 |
+| 30 | -14.47 | 12.44 | 26.92 | 5.95 | -69.2 |
+| 31 | -13.82 | 13.43 | 27.24 | 1.51 | -59.9 |
+| 32 | -13.36 | 13.96 | 27.32 | -6.80 | -37.2 |
+| 33 | -12.73 | 14.21 | 26.94 | -13.23 | -39.5 |
+| 34 | -11.73 | 14.42 | 26.15 | -19.94 | -41.6 |
+| 35 | -10.73 | 14.56 | 25.29 | -24.43 | -45.1 |
+| 36 | -9.74 | 14.67 | 24.40 | -27.95 | -48.1 |
+| 38 | -7.76 | 14.82 | 22.58 | -33.05 | -53.5 |
+| 40 | -5.78 | 14.68 | 20.46 | -33.60 | -48.3 |
+
+The gain sags 0.75 dB by 4 dBm out, the boost then lifts it 1 dB above its
+low, and the output saturates near 14.5 dBm within 1.5 dB of input. Across
+those steps the insertion phase swings by 40 degrees and the output is not
+periodic. Read from this curve, OP1dB lies near 14.4 dBm, and AM-PM over the
+10 dB below it is about 27 degrees against the specification's 6.
+
+### 5.3 Longer step bound
+
+The chain was run once at typical with twice the bound, by `signoff sim
+signoff/pa26.toml chain --corner typ --at t_bound=1.2e-12` at commit c5df805.
+Its staircase took 296 s against 466 s, and the whole chain 523 s. It read
+OP1dB 3.27 dBm against 3.07 dBm at 0.6 ps and AM-PM 2.44 against 2.43
+degrees. OP1dB is 0.2 dB off, twice the rule, because near OP1dB the gain at
+typical falls only about 0.13 dB per dB of output, so a gain error of
+0.03 dB moves the 1 dB point by about 0.2 dB. The bound stays at 0.6 ps. The other corners
+were not run at 1.2 ps.
 
 ## 6. Crossed corners
 
-crossed/crossed.toml runs sparam, loop, trim and chain at the crossings
-that the ranges allow: slow and cold at high supply (ss, 2.52 V, -40 C,
-wcs passives), fast and hot at low supply (ff, 2.28 V, 105 C, bcs
-passives), and the passives against the transistors (ss with bcs resistors
-and capacitors, ff with wcs ones, each at -40 and 105 C, the HBT corner
-with the transistors). Its rows are the locked limits of those figures, and
-`make crossed` runs it outside CI. The run on this circuit has not finished,
-so its table is not recorded here; it is on the list of open items. The
-locked corners are unchanged.
+The crossed corners are a configuration of their own, crossed/crossed.toml,
+of kind analog with the pa26 cells and the core drawn. Its rows hold the
+sparam, loop, trim and chain figures to the specification's limits at every
+crossing, with the trim rows on the nominal sample only. `make crossed` runs
+it with `signoff run`, outside CI. The corners are listed below.
+
+| Crossing | Process | vcc (V) | vddl (V) | Temperature (C) | Resistors and capacitors | HBT |
+|---|---|---|---|---|---|---|
+| typ | tt | 2.40 | 1.20 | 27 | typ | typ |
+| slow_cold_hv | ss | 2.52 | 1.32 | -40 | wcs | wcs |
+| fast_hot_lv | ff | 2.28 | 1.08 | 105 | bcs | bcs |
+| slow_fastrc_cold | ss | 2.28 | 1.08 | -40 | bcs | wcs |
+| slow_fastrc_hot | ss | 2.28 | 1.08 | 105 | bcs | wcs |
+| fast_slowrc_cold | ff | 2.52 | 1.32 | -40 | wcs | bcs |
+| fast_slowrc_hot | ff | 2.52 | 1.32 | 105 | wcs | bcs |
+
+The passive crossings keep the supply of their transistor corner, so only
+the passives are crossed there.
+
+The configuration was run once on the circuit before the passive retune
+and the OTA change of section 3, by `signoff run crossed/crossed.toml -j 1`
+(what `make crossed` runs, on one core) in 6408 s of wall time, with the
+benches of commit c5df805 and the chain of commit 26e6866 from the
+slow_fastrc_hot crossing on. The two chains differ only in how they read an
+ngspice log. The run ended SIGNOFF FAIL. Because the configuration is of
+kind analog, each row also fails on its main item for the schematic blocks,
+which have no layout; the verdicts below are those of the rows' schematic
+items, with the core extracted. The table gives each figure with "met" or
+"missed" against its limit (gain at least 12 dB, mu at least 1, loop margin
+at least 50 degrees, Iq error within 5 %, start-up at most 2000 ns, OP1dB at
+least 7 dBm and 8 dBm at typ, AM-PM at most 6 degrees). PAE is judged at typ
+only.
+
+| Crossing | Gain (dB) | mu | Loop margin (deg) | Iq error (%) | Start-up (ns) | OP1dB (dBm) | PAE (%) | AM-PM (deg) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 27.87 met | 1.063 met | 51.6 met | 0.81 met | 1183 met | 3.07 missed | 3.5 missed | 2.43 met |
+| slow_cold_hv | none | none | 42.1 missed | -0.49 met | 1489 met | 1.98 missed | 2.8 | 1.04 met |
+| fast_hot_lv | 26.30 met | 1.063 met | 56.2 met | 0.99 met | 1141 met | none | none | none |
+| slow_fastrc_cold | 29.56 met | 1.063 met | 3.4 missed | -1.08 met | 1437 met | 2.24 missed | 3.1 | 1.97 met |
+| slow_fastrc_hot | 21.59 met | 1.063 met | 76.0 met | 2.96 met | 1161 met | 2.37 missed | 3.1 | 1.99 met |
+| fast_slowrc_cold | 36.01 met | 1.063 met | 32.7 missed | none | none | none | none | none |
+| fast_slowrc_hot | 25.50 met | 1.063 met | 83.3 met | -0.22 met | 1370 met | none | none | none |
+
+A "none" is a missing figure, which fails its row. At slow_cold_hv an
+operating point of the sparam search failed every homotopy and its transient
+operating point ran past the bench's 5 minutes. At fast_hot_lv the chain's
+probe stopped past its onset and the staircase ran 40 steps, but its step 30
+had not settled (its phase moved 0.31 degrees between the halves of its
+window) and the chain then crashed on an undecodable byte in the ngspice log,
+which commit 26e6866 mends; its curve is that of fast_hot (section 5.4.1),
+with the gain back up to 27.2 dB at 12.6 dBm out and saturation near 13.8
+dBm. At fast_slowrc_cold the sparam search kept every bit, so code 31 is
+still short of the target, and in trim and in the chain rdy never rose, so
+the search never started. At fast_slowrc_hot the chain's probe failed its
+operating point at code 24 ("timestep too small" in the transient operating
+point). S11 (a stretch row) misses at fast_hot_lv (-7.9 dB) and at both fast
+crossings with slow passives (-9.3 and -9.2 dB).
 
 ## 7. Quiescent-current error budget
 
