@@ -301,7 +301,26 @@ it with `signoff run`, outside CI. The corners are listed below.
 The passive crossings keep the supply of their transistor corner, so only
 the passives are crossed there.
 
-The configuration was run once on the circuit before the passive retune
+The sparam, loop and trim benches were run again on the circuit as it
+stands, by `signoff sim crossed/crossed.toml sparam loop trim -j 1` at commit
+24a78e1 (core extracted, the rest schematic). The table below gives their
+figures. Every figure meets its limit except at fast_slowrc_cold, where the
+search kept every bit (code 31 in sparam) and in trim rdy never rose, so the
+search never ran and trim printed no current, start-up or code.
+
+| Crossing | Code | Gain (dB) | mu | S11 (dB) | Loop margin (deg) | Iq error (%) | Iq error at reset code (%) | Start-up (ns) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 16 | 25.73 | 1.211 | -15.9 | 118.9 | +0.81 | +0.81 | 1061 |
+| slow_cold_hv | 22 | 27.73 | 1.194 | -18.6 | 130.5 | -0.49 | -13.5 | 1501 |
+| fast_hot_lv | 11 | 22.84 | 1.212 | -11.5 | 104.3 | +0.99 | +15.4 | 1151 |
+| slow_fastrc_cold | 9 | 27.40 | 1.214 | -13.5 | 75.3 | -1.08 | +19.7 | 831 |
+| slow_fastrc_hot | 11 (12 in trim) | 19.72 | 1.216 | -14.1 | 98.3 | +2.96 | +14.3 | 1161 |
+| fast_slowrc_cold | 31 | 33.63 | 1.192 | -15.3 | 121.4 | none | none | none |
+| fast_slowrc_hot | 24 | 22.99 | 1.192 | -15.5 | 101.8 | -0.22 | -16.8 | 1351 |
+
+The chain has not been run at the crossings on this circuit.
+
+The configuration was run once before, on the circuit before the passive retune
 and the OTA change of section 3, by `signoff run crossed/crossed.toml -j 1`
 (what `make crossed` runs, on one core) in 6408 s of wall time, with the
 benches of commit c5df805 and the chain of commit 26e6866 from the
