@@ -10,7 +10,7 @@ BUILD      := build
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all logic layout figures chain chain-halfstep iq-mismatch crossed test check clean
+.PHONY: all logic layout figures chain chain-halfstep iq-mismatch crossed outside test check clean
 
 all: logic layout
 
@@ -56,6 +56,11 @@ chain-halfstep: logic
 # Outside CI: the chain alone takes most of an hour at each crossing.
 crossed: logic layout
 	$(SIGNOFF) run crossed/crossed.toml -j 2
+
+# The 1 ms supply ramp and the held tone at typical, with their own rows.
+# Outside CI: the ramp alone takes about three hours.
+outside: logic layout
+	$(SIGNOFF) run outside/outside.toml -j 2
 
 # The trim bench over 50 fixed-seed mismatch samples at the corners in
 # IQ_CORNERS. Outside CI: each corner takes about 100 minutes of CPU.

@@ -2,14 +2,15 @@
 * chain_probe.inc  coarse compression probe that places the staircase
 * ==============================================================================
 
-* Twelve steps 3 dB apart from -40 dBm available, each ramped over four
-* cycles and held 0.45 ns, at a coarse bound (t_bound). A step to -4 dBm
-* stopped the simulator at fast_hot, in gear and in trapezoidal integration,
-* with "timestep too small" in the driver. The steps come from
-* one source whose level follows time, so the run is never paused: paused
-* and resumed probes in ngspice 45 died on a corrupted heap or read garbage
-* now and then. The probe only tells the staircase where to begin its 1 dB
-* steps; the figures of the chain come from the staircase run.
+* Steps 3 dB apart from probe_db0 dBm available, each ramped over four
+* cycles and held 0.45 ns, at a coarse bound (t_bound). The chain runs the
+* first eight steps, and the next four only where those have not reached the
+* onset, since ngspice stops in the driver with "timestep too small" under
+* hard drive. The steps come from one source whose level follows time, so
+* the run is never paused: paused and resumed probes in ngspice 45 died on a
+* corrupted heap or read garbage now and then. The probe only tells the
+* staircase where to begin its 1 dB steps; the figures of the chain come
+* from the staircase run.
 
 * The including deck sets probe_t0, probe_step, probe_db0 and probe_n.
 

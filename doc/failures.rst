@@ -579,6 +579,27 @@ Figures name the bench and corner that produced them.
    operating point of the sparam search at slow_cold_hv, and the probe's
    operating point at fast_slowrc_hot, failed every homotopy. These belong
    to the circuit and to the simulator's operating point, and are open.
+   Rerun on the circuit as it stands (commit 24a78e1), sparam and loop meet
+   their limits at every crossing, with 75.3 degrees or more of loop margin,
+   and the sparam search's operating points all converged. Code 31 is still
+   short at fast_slowrc_cold.
+
+3.30 Probe stopped in the driver under hard drive
+   At commit 24a78e1 the chain's probe stopped at typ with "timestep too
+   small" in the driver's xq1 at its last step (-7 dBm available, about
+   15 dB past the input 1 dB point), and signoff voids a run in which
+   ngspice stopped, so the chain printed nothing although the staircase
+   ran. Copies of the probe deck, run outside the bench, stopped at other
+   places with other settings: at 1 ps in place of 2 ps it ran through at
+   typ and fast_hot but stopped at slow_cold on its first time point, and
+   in gear it ran through at typ and fast_hot but stopped at slow_cold at
+   -10 dBm available. Self-heating switched off in the driver let the typ
+   probe run through but not the slow_cold one in gear. The model printed
+   "the temperature limiting function received NaN" at the start of every
+   run. The cause in the simulator is not found. The probe now runs its
+   first eight steps, to -19 dBm available, and its last four only where
+   those have not reached the onset, so it drives the chain hard only where
+   the compression comes late.
 
 4. Failures in the layout
 -------------------------

@@ -67,12 +67,14 @@ def test_chain_outside_signoff_fails(monkeypatch, capsys):
 GAIN_DB = 28.0
 
 
-def probe_table(path, last_step=None, onset_step=8):
-    """A probe.dat whose gain falls 0.3 dB a step from onset_step on, cut after last_step."""
-    steps = chain.PROBE_STEPS if last_step is None else last_step + 1
+def probe_table(path, first=0, count=None, last_step=None, onset_step=8):
+    """probe.dat of steps first to first + count - 1, whose gain falls 0.3 dB a
+    step from onset_step on, cut after step last_step."""
+    count = chain.PROBE_STEPS - first if count is None else count
+    steps = count if last_step is None else last_step - first + 1
     end = chain.PROBE_LEAD + steps * chain.probe_step()
     time = np.append(np.arange(0, end, 1e-12), end)
-    index = np.clip(np.floor((time - chain.PROBE_LEAD) / chain.probe_step()), 0, chain.PROBE_STEPS - 1)
+    index = np.clip(np.floor((time - chain.PROBE_LEAD) / chain.probe_step()), 0, count - 1) + first
     level = chain.PROBE_DB0 + 3 * index
     pin = 1e-3 * 10 ** (level / 10)
     gain = GAIN_DB - 0.3 * np.maximum(index - onset_step + 1, 0)
@@ -82,42 +84,70 @@ def probe_table(path, last_step=None, onset_step=8):
         np.savetxt(handle, np.column_stack([time, np.sqrt(pin), pin, pout]))
 
 
-def run_probe(monkeypatch, tmp_path, stops):
+def run_probe(monkeypatch, tmp_path, parts, stops_in=None):
+    """The probe with each part's table written by parts[k](path) as its run."""
+    calls = []
+
     def simulate(name, text, folder, attempts=1):
-        if stops:
+        part = len(calls)
+        calls.append(name)
+        parts[part](tmp_path / "probe.dat")
+        if part == stops_in:
             raise chain.BenchError("probe run failed: run simulation(s) aborted")
         return ""
     monkeypatch.setattr(chain, "simulate", simulate)
     monkeypatch.setattr(chain, "deck", lambda *args, **kwargs: "")
-    return chain.probe(str(ROOT), str(tmp_path), 16, 2e-12)
+    return chain.probe(str(ROOT), str(tmp_path), 16, 2e-12), calls
 
 
-def test_whole_probe_gives_every_step(monkeypatch, tmp_path):
-    probe_table(tmp_path / "probe.dat")
-    rows = run_probe(monkeypatch, tmp_path, stops=False)
-    assert len(rows) == chain.PROBE_STEPS
+FIRST, SECOND = chain.PROBE_PARTS
+
+
+def test_onset_in_the_first_part_runs_no_second(monkeypatch, tmp_path):
+    rows, calls = run_probe(monkeypatch, tmp_path, [
+        lambda path: probe_table(path, 0, FIRST, onset_step=5)])
+    assert calls == ["probe"]
+    assert len(rows) == FIRST
     assert [row[0] for row in rows[:2]] == [chain.PROBE_DB0, chain.PROBE_DB0 + 3]
     assert 10 * np.log10(rows[0][2] / rows[0][1]) == pytest.approx(GAIN_DB, abs=1e-3)
 
 
+def test_onset_in_the_second_part_gives_every_step(monkeypatch, tmp_path):
+    rows, calls = run_probe(monkeypatch, tmp_path, [
+        lambda path: probe_table(path, 0, FIRST, onset_step=9),
+        lambda path: probe_table(path, FIRST, SECOND, onset_step=9)])
+    assert calls == ["probe", "probe2"]
+    assert len(rows) == chain.PROBE_STEPS
+    assert [row[0] for row in rows[FIRST - 1:FIRST + 1]] == [
+        chain.PROBE_DB0 + 3 * (FIRST - 1), chain.PROBE_DB0 + 3 * FIRST]
+    assert chain.compressed(rows)
+    assert not chain.compressed(rows[:FIRST])
+
+
 def test_probe_stopped_past_the_onset_keeps_its_whole_steps(monkeypatch, tmp_path, capsys):
-    probe_table(tmp_path / "probe.dat", last_step=9)
-    rows = run_probe(monkeypatch, tmp_path, stops=True)
+    rows, calls = run_probe(monkeypatch, tmp_path, [
+        lambda path: probe_table(path, 0, FIRST, onset_step=8),
+        lambda path: probe_table(path, FIRST, SECOND, last_step=9, onset_step=8)], stops_in=1)
     assert len(rows) == 10
     assert chain.compressed(rows)
     assert "stopped after 10 steps" in capsys.readouterr().err
 
 
 def test_probe_stopped_short_of_the_onset_fails(monkeypatch, tmp_path):
-    probe_table(tmp_path / "probe.dat", last_step=8)
     with pytest.raises(chain.BenchError, match="before the gain had fallen"):
-        run_probe(monkeypatch, tmp_path, stops=True)
+        run_probe(monkeypatch, tmp_path, [
+            lambda path: probe_table(path, 0, FIRST, last_step=6, onset_step=8)], stops_in=0)
 
 
 def test_probe_with_a_garbled_table_fails(monkeypatch, tmp_path):
-    (tmp_path / "probe.dat").write_text("time env pin pout\n0 1 x 2\n")
     with pytest.raises(chain.BenchError, match="no readable"):
-        run_probe(monkeypatch, tmp_path, stops=True)
+        run_probe(monkeypatch, tmp_path, [
+            lambda path: path.write_text("time env pin pout\n0 1 x 2\n")], stops_in=0)
+
+
+def test_probe_without_its_table_fails(monkeypatch, tmp_path):
+    with pytest.raises(chain.BenchError, match="no readable"):
+        run_probe(monkeypatch, tmp_path, [lambda path: None])
 
 
 @pytest.mark.parametrize("gains, expected", [
@@ -145,3 +175,35 @@ def test_log_with_an_error_line_still_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(chain.subprocess, "run", run)
     with pytest.raises(chain.BenchError, match="timestep too small"):
         chain.simulate("stair", "deck\n", str(tmp_path))
+
+
+# ---- held tone ----
+
+def held_table(length_ns=100.0, gain_step_db=-0.3, phase_step_deg=2.0, at_ns=60.0, vbf_step=0.004):
+    """A held tone whose gain and phase step once at at_ns, and whose vbf steps with them."""
+    f0 = chain.staircase.FREQUENCY_HZ
+    start = 0.3e-9 + 4 / f0
+    time = np.arange(0, start + length_ns * 1e-9, 1e-12)
+    late = time > at_ns * 1e-9
+    gain = 10 ** ((20 + gain_step_db * late) / 20)
+    phase = np.radians(10 + phase_step_deg * late)
+    vin = 0.05 * np.sin(2 * np.pi * f0 * time)
+    return {"time": time, "env": np.full_like(time, 0.1), "vin": vin,
+            "vout": 0.05 * gain * np.sin(2 * np.pi * f0 * time + phase),
+            "vbo": np.full_like(time, 0.9), "vbf": 0.95 + vbf_step * late}
+
+
+@pytest.mark.parametrize("gain_step, phase_step, vbf_step", [(-0.3, 2.0, 0.004), (0.2, -1.5, -0.002)])
+def test_held_tone_drift_has_its_size_and_sign(gain_step, phase_step, vbf_step):
+    drift = chain.held_drift(held_table(gain_step_db=gain_step, phase_step_deg=phase_step,
+                                        vbf_step=vbf_step), 100e-9)
+    assert drift["hold_gain_drift_db"] == pytest.approx(gain_step, abs=0.005)
+    assert drift["hold_phase_drift_deg"] == pytest.approx(phase_step, abs=0.02)
+    assert drift["hold_vbf_drift_mv"] == pytest.approx(1e3 * vbf_step, abs=0.01)
+    assert drift["hold_vbo_drift_mv"] == pytest.approx(0, abs=1e-6)
+    assert drift["hold_ns"] == pytest.approx(100, abs=0.01)
+
+
+def test_held_tone_stopped_short_fails():
+    with pytest.raises(chain.BenchError, match="short of"):
+        chain.held_drift(held_table(length_ns=50.0), 100e-9)

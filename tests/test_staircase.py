@@ -147,6 +147,12 @@ def test_compression_point(figures):
     assert figures["steps"] == len(STEPS_DB)
 
 
+def test_available_power_at_compression(figures):
+    # The synthetic env is the port voltage into a matched 50 ohm input, a
+    # quarter of the available power of a source of that open-circuit amplitude.
+    assert figures["pavail_op1db_dbm"] == pytest.approx(IP1DB_DBM - 10 * np.log10(4), abs=0.03)
+
+
 def test_gain_of_every_step(figures):
     for index, level in enumerate(STEPS_DB):
         amplitude = A_1DB * 10 ** (level / 20)

@@ -23,12 +23,25 @@ T_PROBE = 2e-12
 
 # Probe steps: 3 dB apart from PROBE_DB0 dBm available, each ramped over
 # four cycles and held PROBE_HOLD, read over their last PROBE_CYCLES cycles.
+# The steps run in two parts, and the second, which drives the chain hard,
+# only where the first has not reached the onset: ngspice 45 has stopped
+# with a time step too small in the driver at 13 to 15 dB past the input
+# 1 dB point, in trapezoidal and in gear integration alike.
 PROBE_DB0 = -40.0
 PROBE_STEPS = 12
+PROBE_PARTS = (8, 4)
 PROBE_HOLD = 0.45e-9
 PROBE_LEAD = 0.3e-9
 PROBE_CYCLES = 8
 PROBE_ONSET_DB = 0.5
+
+# Held tone, outside CI: with SIGNOFF_HOLD_NS set (signoff's --at hold_ns=N),
+# the chain also holds a tone at the staircase's input 1 dB point for N ns and
+# prints how far the gain, phase and bias moved between HOLD_EARLY_NS and the
+# end. The bias loops settle within tens of ns, and a time step at the probe's
+# bound keeps a long hold within a CPU hour; only the drift is read from it.
+HOLD_EARLY_NS = 20.0
+HOLD_CYCLES = 10
 
 # The tone runs start from an operating point, which must be the state that
 # the powered-up chain settled in.
@@ -130,16 +143,16 @@ def probe_step():
     return 4 / staircase.FREQUENCY_HZ + PROBE_HOLD
 
 
-def probe_rows(data):
+def probe_rows(data, first=0, count=PROBE_STEPS):
     """(available dBm, absorbed W, delivered W) of each probe step that the data covers."""
     rows = []
     step = probe_step()
-    for index in range(PROBE_STEPS):
+    for index in range(count):
         end = PROBE_LEAD + (index + 1) * step
         if end > data["time"][-1] + 0.1e-12:
             break
         start = end - PROBE_CYCLES / staircase.FREQUENCY_HZ
-        rows.append((PROBE_DB0 + 3 * index,
+        rows.append((PROBE_DB0 + 3 * (first + index),
                      staircase.mean(data["time"], data["pin"], start, end),
                      staircase.mean(data["time"], data["pout"], start, end)))
     return rows
@@ -151,17 +164,20 @@ def compressed(rows, onset_db=PROBE_ONSET_DB):
     return len(gain) > 1 and gain[0] - min(gain[1:]) >= onset_db
 
 
-def probe(root, folder, code, bound):
+def probe_part(root, folder, code, bound, name, first, count):
+    """Rows of one part of the probe, and the simulator's stop if it stopped."""
     params = (f" probe_t0={PROBE_LEAD:.3e} probe_step={probe_step():.6e}"
-              f" probe_db0={PROBE_DB0:g} probe_n={PROBE_STEPS}")
+              f" probe_db0={PROBE_DB0 + 3 * first:g} probe_n={count}")
     text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
                 before=tone_params(code, bound) + params)
+    path = os.path.join(folder, "probe.dat")
+    if os.path.exists(path):
+        os.remove(path)
     try:
-        simulate("probe", text, folder)
+        simulate(name, text, folder)
         stopped = None
     except BenchError as error:
         stopped = error
-    path = os.path.join(folder, "probe.dat")
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -172,13 +188,27 @@ def probe(root, folder, code, bound):
         raise BenchError(f"{stopped or 'the probe'}: no readable {path} ({error})")
     if not len(data["time"]):
         raise BenchError(f"{stopped or 'the probe'}: {path} holds no time points")
-    rows = probe_rows(data)
-    if stopped:
-        # The staircase needs only the steps up to the onset, so a probe that
-        # the simulator stopped later still places it.
-        if not compressed(rows):
-            raise BenchError(f"{stopped}, before the gain had fallen {PROBE_ONSET_DB} dB")
-        print(f"chain: note: the probe stopped after {len(rows)} steps, past the onset", file=sys.stderr)
+    os.replace(path, os.path.join(folder, name + ".dat"))
+    return probe_rows(data, first, count), stopped
+
+
+def probe(root, folder, code, bound):
+    rows = []
+    first = 0
+    for part, count in enumerate(PROBE_PARTS):
+        name = "probe" if part == 0 else f"probe{part + 1}"
+        found, stopped = probe_part(root, folder, code, bound, name, first, count)
+        rows += found
+        first += count
+        if stopped:
+            # The staircase needs only the steps up to the onset, so a probe
+            # that the simulator stopped later still places it.
+            if not compressed(rows):
+                raise BenchError(f"{stopped}, before the gain had fallen {PROBE_ONSET_DB} dB")
+            print(f"chain: note: the probe stopped after {len(rows)} steps, past the onset", file=sys.stderr)
+            return rows
+        if compressed(rows):
+            return rows
     return rows
 
 
@@ -190,6 +220,44 @@ def stair(root, folder, code, first, start, bound):
     # run is made once more.
     simulate("stair", text, folder, attempts=2)
     return os.path.join(folder, staircase.DATA_FILE)
+
+
+def hold(root, folder, code, available_dbm, length, bound):
+    amplitude = np.sqrt(0.4 * 10 ** (available_dbm / 10))
+    text = deck(root, "chain held tone", ["bench/chain_tone.inc", "bench/chain_hold.inc"],
+                before=tone_params(code, bound) + f" a_hold={amplitude:.6e} t_hold={length:.4e}")
+    simulate("hold", text, folder)
+    data = staircase.load(os.path.join(folder, "hold.dat"),
+                          ("time", "env", "vin", "vout", "vbo", "vbf"))
+    return held_drift(data, length)
+
+
+def held_drift(data, length):
+    """Gain, phase and bias moves of a held tone from HOLD_EARLY_NS to its end."""
+    time = data["time"]
+    window = HOLD_CYCLES / staircase.FREQUENCY_HZ
+    start = 0.3e-9 + 4 / staircase.FREQUENCY_HZ
+    early = start + HOLD_EARLY_NS * 1e-9
+    late = time[-1] - window
+    if late < early + window or time[-1] < start + 0.99 * length:
+        raise BenchError(f"the held tone ran to {time[-1] * 1e9:.1f} ns, short of "
+                         f"{(start + length) * 1e9:.1f} ns")
+
+    def figures(at):
+        vin = staircase.phasor(time, data["vin"], at, at + window)
+        vout = staircase.phasor(time, data["vout"], at, at + window)
+        return (vout / vin, staircase.mean(time, data["vbo"], at, at + window),
+                staircase.mean(time, data["vbf"], at, at + window))
+
+    gain_1, vbo_1, vbf_1 = figures(early)
+    gain_2, vbo_2, vbf_2 = figures(late)
+    return {
+        "hold_ns":              (time[-1] - start) * 1e9,
+        "hold_gain_drift_db":   20 * np.log10(abs(gain_2 / gain_1)),
+        "hold_phase_drift_deg": np.degrees(np.angle(gain_2 / gain_1)),
+        "hold_vbo_drift_mv":    1e3 * (vbo_2 - vbo_1),
+        "hold_vbf_drift_mv":    1e3 * (vbf_2 - vbf_1),
+    }
 
 
 def check_quiescent(searched, quiescent):
@@ -222,6 +290,11 @@ def run(root, folder, bound):
     result["probe_steps"] = len(rows)
     result["t_bound_ps"] = bound * 1e12
     result.update(figures)
+
+    length = os.environ.get("SIGNOFF_HOLD_NS")
+    if length:
+        result.update(hold(root, folder, code, figures["pavail_op1db_dbm"], float(length) * 1e-9,
+                           T_PROBE))
     return result
 
 

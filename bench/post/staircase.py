@@ -49,7 +49,7 @@ class StaircaseError(Exception):
 
 # ---- reading ----
 
-def load(path):
+def load(path, columns=COLUMNS):
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -59,7 +59,7 @@ def load(path):
     except ValueError as error:
         raise StaircaseError(f"{path} is not a table of numbers ({error})")
 
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise StaircaseError(f"{path} lacks columns {', '.join(missing)}")
     if rows.shape[1] != len(header):
@@ -75,7 +75,7 @@ def load(path):
     if np.any(step < 0):
         raise StaircaseError(f"{path} has time that runs backwards")
     keep = np.append(step > 0, True)
-    return {name: rows[keep, header.index(name)] for name in COLUMNS}
+    return {name: rows[keep, header.index(name)] for name in columns}
 
 
 # ---- step detection ----
@@ -206,7 +206,7 @@ def measure_steps(data):
                  for name in ("vbo", "vtail", "vbf", "ivcc", "ivddl", "ipairs", "idrv")}
 
     rows = []
-    for start, end, _ in tones:
+    for start, end, level in tones:
         a, b = settled_window(start, end)
         vin, vout, pin, pout = port_figures(data, a, b)
         if pin <= 0 or pout <= 0:
@@ -248,6 +248,7 @@ def measure_steps(data):
             "halves_deg":  halves_deg,
             "spur_dbc":    spur_dbc(time, data["vout"], a, b),
             "start_ns":    start * 1e9,
+            "pavail_dbm":  10 * np.log10(level ** 2 / 0.4),
         })
 
     steps = {name: np.array([row[name] for row in rows]) for name in rows[0]}
@@ -405,6 +406,7 @@ def analyse(data):
     figures = {
         "op1db_dbm":        op1db,
         "pin_op1db_dbm":    pin_1db,
+        "pavail_op1db_dbm": point["pavail_dbm"],
         "gain_ss_db":       steps["gain_db"][0],
         "pae_pct":          point["pae_pct"],
         "boost_mv":         1e3 * (point["vbo"] - quiescent["vbo"]),
