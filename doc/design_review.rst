@@ -115,8 +115,8 @@ cut, and each is kept as a row of the project's own configuration.
        is above the level where the reference has settled (1.95 V at typical),
        through an hv PMOS pass device. The search ends at code 16 with the 1 ms
        ramp, as with a fast one.
-     - own row ``slow_vcc`` (trim with a 50 us ramp, three corners); one
-       recorded 1 ms run
+     - own row ``slow_vcc`` (trim with a 50 us ramp, three corners); row
+       ``slow_vcc_1ms`` of ``make outside`` (1 ms ramp at typical)
    * - 11
      - Drive well above OP1dB: the detector could out-pull the follower's
        pull-down, cut the follower off and let the output bias run away.
@@ -135,7 +135,7 @@ cut, and each is kept as a row of the project's own configuration.
        equal to R_iso, takes what the detector returns, so the follower and
        the OTA output stay put. The gain now moves 0.014 dB over 236 ns.
      - own row ``boost_kept`` (loop bench, settled loop against vbref held);
-       one recorded held-tone run
+       row ``held_tone`` of ``make outside`` (150 ns at typical)
 
 3. Review of the first cut
 --------------------------

@@ -78,16 +78,19 @@ and sample that it names; the rows not met are on the list of open items.
 | Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.6 | 79.8 | 79.6 | 80.1 | met |
 | Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.39 | 0.71 | 0.40 | 0.43 | 0.32 | met |
 | Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 5, 1091 | 153, 7, 1542 | 170, 8, 1158 | 92, 4, 1002 | 107, 4, 794 | met |
-| Output P1dB (dBm) | at least 7, 8 at typ | not measured | 1.57 | 1.60 | 3.28 | not measured | open |
-| PAE at OP1dB (%) | at least 15 at typ | not measured | 2.85 | 2.79 | 3.57 | not measured | open |
-| AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | not measured | 1.31 | 1.64 | 3.29 | not measured | open |
-| Output cascodes' peak Vcb (V, own row) | at most 5.1 | not measured | 1.31 | 1.62 | 1.68 | not measured | open |
-| vbf shift at the overdrive step (mV, own row) | within +/-50 | not measured | 0.04 | 0.05 | 0.07 | not measured | open |
+| Output P1dB (dBm) | at least 7, 8 at typ | 2.88 (a) | 1.57 | 1.60 | 3.28 | not measured | open |
+| PAE at OP1dB (%) | at least 15 at typ | 3.47 (a) | 2.85 | 2.79 | 3.57 | not measured | open |
+| AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | 2.72 (a) | 1.31 | 1.64 | 3.29 | not measured | open |
+| Output cascodes' peak Vcb (V, own row) | at most 5.1 | 1.69 (a) | 1.31 | 1.62 | 1.68 | not measured | open |
+| vbf shift at the overdrive step (mV, own row) | within +/-50 | 0.05 (a) | 0.04 | 0.05 | 0.07 | not measured | open |
 
-At typ the chain's coarse probe stopped with a time step too small in the
-driver's xq1 at 7.44 ns, and at fast_hot its staircase did not finish
-within the bench's 30 minutes while the machine was shared, so neither
-printed its figures. At the three other corners OP1dB lies in the gain dip
+(a) At typ the chain's probe of that run stopped with a time step too small in
+the driver's xq1 at its last step, so signoff voided the chain there. The typ
+figures come from `signoff sim signoff/pa26.toml chain --corner typ` at commit
+9d69dca, whose probe drives the chain hard only where the compression comes
+late (failures, 3.30); same circuit. At fast_hot the staircase did not finish
+within the bench's 30 minutes while the machine was shared, so it printed no
+figures. At the three other corners OP1dB lies in the gain dip
 from the class-A to class-AB transition, 1 dB below the small-signal gain
 at 1.6 to 3.3 dBm, with the boost under 1 mV and the tails up 7 to 13 mV
 there (chain, same run). The core's own rows (signoff/core.toml, core
@@ -104,6 +107,7 @@ The make targets below cover the work.
 | `make chain` | builds the search logic and runs the chain bench at the typical corner, printing its figures |
 | `make chain-halfstep` | runs the chain at its time step bound and at half of it at every corner (or those in CORNERS) and tabulates OP1dB, AM-PM and CPU; outside CI |
 | `make crossed` | runs crossed/crossed.toml, the shortest benches at the crossed corners of process, supply and passives; outside CI |
+| `make outside` | runs outside/outside.toml at typ: the trim bench with vcc rising last over 1 ms (row slow_vcc_1ms) and the chain with a tone held 150 ns at its input 1 dB point (row held_tone); outside CI |
 | `make iq-mismatch` | runs the trim bench over 50 mismatch samples at the corners in IQ_CORNERS (fast_hot and slow_hot unless set); outside CI |
 | `make check` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/; this is the test command of CI |
 
