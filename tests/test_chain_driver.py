@@ -157,22 +157,23 @@ def test_compression_reaches_the_onset_from_the_first_step(gains, expected):
     assert chain.compressed(rows) == expected
 
 
-def test_log_with_undecodable_bytes_is_read(monkeypatch, tmp_path):
+def log_run(monkeypatch, tmp_path, content):
+    """ngspice in place, writing content into the stair log and exiting 0."""
     def run(command, cwd, stdout, stderr):
         with open(tmp_path / "stair.log", "ab") as raw:
-            raw.write(b"stair_step 1 \xc0\xd2\xa2\n")
+            raw.write(content)
         return type("Result", (), {"returncode": 0})()
     monkeypatch.setattr(chain.subprocess, "run", run)
+
+
+def test_log_with_undecodable_bytes_is_read(monkeypatch, tmp_path):
+    log_run(monkeypatch, tmp_path, b"stair_step 1 \xc0\xd2\xa2\n")
     output = chain.simulate("stair", "deck\n", str(tmp_path))
     assert "stair_step 1" in output
 
 
 def test_log_with_an_error_line_still_fails(monkeypatch, tmp_path):
-    def run(command, cwd, stdout, stderr):
-        with open(tmp_path / "stair.log", "ab") as raw:
-            raw.write(b"\xc0 garbage\nError: Transient op failed, timestep too small\n")
-        return type("Result", (), {"returncode": 0})()
-    monkeypatch.setattr(chain.subprocess, "run", run)
+    log_run(monkeypatch, tmp_path, b"\xc0 garbage\nError: Transient op failed, timestep too small\n")
     with pytest.raises(chain.BenchError, match="timestep too small"):
         chain.simulate("stair", "deck\n", str(tmp_path))
 
