@@ -284,6 +284,17 @@ typical falls only about 0.13 dB per dB of output, so a gain error of
 0.03 dB moves the 1 dB point by about 0.2 dB. The bound stays at 0.6 ps. The other corners
 were not run at 1.2 ps.
 
+### 5.4 Runs outside CI
+
+`make outside` runs outside/outside.toml at typ, with the core extracted and
+the rest schematic. The held tone holds the staircase's input 1 dB point for
+150 ns at the probe's 2 ps bound, after the chain's own staircase. At commit
+9d69dca it moved the gain by +0.0001 dB and the phase by -0.0006 degrees
+between 20 ns and 150 ns of tone, with vbo and vbf within 0.011 mV (row
+held_tone, limit +/-0.2 dB). The boost at that point is only 0.8 mV, so the
+run shows little of the loop's hold on a large boost; the boost_kept row
+covers that at every corner. The chain with the hold took 1899 s of CPU.
+
 ## 6. Crossed corners
 
 The crossed corners are a configuration of their own, crossed/crossed.toml,
