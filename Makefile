@@ -58,7 +58,7 @@ crossed: logic layout
 	$(SIGNOFF) run crossed/crossed.toml -j 2
 
 # The 1 ms supply ramp and the held tone at typical, with their own rows.
-# Outside CI: the ramp alone takes about three hours.
+# Outside CI: the ramp alone takes about 95 minutes.
 outside: logic layout
 	$(SIGNOFF) run outside/outside.toml -j 2
 

@@ -107,7 +107,7 @@ The make targets below cover the work.
 | `make chain` | builds the search logic and runs the chain bench at the typical corner, printing its figures |
 | `make chain-halfstep` | runs the chain at its time step bound and at half of it at every corner (or those in CORNERS) and tabulates OP1dB, AM-PM and CPU; outside CI |
 | `make crossed` | runs crossed/crossed.toml, the shortest benches at the crossed corners of process, supply and passives; outside CI |
-| `make outside` | runs outside/outside.toml at typ: the trim bench with vcc rising last over 1 ms (row slow_vcc_1ms) and the chain with a tone held 150 ns at its input 1 dB point (row held_tone); outside CI |
+| `make outside` | runs outside/outside.toml at typ: the trim bench with vcc rising last over 1 ms (row slow_vcc_1ms) and the chain with a tone held 150 ns at its input 1 dB point (row held_tone); outside CI, about 95 minutes |
 | `make iq-mismatch` | runs the trim bench over 50 mismatch samples at the corners in IQ_CORNERS (fast_hot and slow_hot unless set); outside CI |
 | `make check` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/; this is the test command of CI |
 
@@ -294,6 +294,15 @@ between 20 ns and 150 ns of tone, with vbo and vbf within 0.011 mV (row
 held_tone, limit +/-0.2 dB). The boost at that point is only 0.8 mV, so the
 run shows little of the loop's hold on a large boost; the boost_kept row
 covers that at every corner. The chain with the hold took 1899 s of CPU.
+
+The slow supply run holds en and vddl high and raises vcc to 2.4 V over
+1 ms. In the same run (commit 9d69dca, 95 minutes of wall time on the shared
+machine) rdy rose once, at vcc = 1.964 V, the search ended at code 16, the
+code of the fast ramp, and the quiescent current was +0.81 % from target
+(row slow_vcc_1ms, limit +/-5 %). The configuration's verdict is SIGNOFF
+FAIL, because a configuration of kind analog also judges every row on the
+schematic blocks, which have no layout; both rows are met on the schematic
+with the core extracted.
 
 ## 6. Crossed corners
 
