@@ -15,7 +15,16 @@ xrcas   gate  in    gnd         rppd  w=2u   l=17u                  ; 2.25 k, 0.
 * gate current, but they keep about 50 pF of gate off the node that the
 * comparator copy follows during the search.
 xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm, 40 ns with the gate
-xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=9600u l=2.4u  ng=800 ; 4 mA replica current, k = 20
+* The replica and comparator outputs are split into separate devices, whose length
+* errors then average as those of separate fingers do.
+xmrep1  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100 ; 4 mA replica current in eight groups, k = 20
+xmrep2  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
+xmrep3  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
+xmrep4  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
+xmrep5  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
+xmrep6  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
+xmrep7  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
+xmrep8  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
 xcrep   rep   in    srep  vcc   sg13_hv_pmos w=3200u l=1u    ng=800 ; keeps repc off the ratio
 xcrp    rep   gnd               cap_cmim w=115u l=115u              ; 20 pF, slows the replica node for the loop
 xmdet   det   grep  vcc   vcc   sg13_hv_pmos w=60u   l=2.4u  ng=5   ; 25 uA, detector bias diode
@@ -24,7 +33,14 @@ xmdrv   sdrv  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100 ; 500 uA, dr
 xcdrv   drv   in    sdrv  vcc   sg13_hv_pmos w=400u  l=1u    ng=100
 
 * ---- comparator output ----
-xmcmp   scmp  gate  vcc   vcc   sg13_hv_pmos w=96u   l=2.4u  ng=8   ; 230 um2 copy, 40 uA at target
+xmcmp1  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1   ; eight single fingers, 40 uA at target
+xmcmp2  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
+xmcmp3  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
+xmcmp4  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
+xmcmp5  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
+xmcmp6  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
+xmcmp7  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
+xmcmp8  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
 xccmp   dcmp  in    scmp  vcc   sg13_hv_pmos w=32u   l=1u    ng=8   ; comparator cascode
 xmpass  cmp   hokb  dcmp  vcc   sg13_hv_pmos w=4u    l=0.5u  ng=1   ; passes the copy only with headroom
 
