@@ -15,16 +15,7 @@ xrcas   gate  in    gnd         rppd  w=2u   l=17u                  ; 2.25 k, 0.
 * gate current, but they keep about 50 pF of gate off the node that the
 * comparator copy follows during the search.
 xrgate  gate  grep  gnd         rppd  w=2u   l=6u                   ; 800 ohm, 40 ns with the gate
-* The replica and comparator outputs are split into separate devices, whose length
-* errors then average as those of separate fingers do.
-xmrep1  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100 ; 4 mA replica current in eight groups, k = 20
-xmrep2  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
-xmrep3  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
-xmrep4  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
-xmrep5  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
-xmrep6  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
-xmrep7  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
-xmrep8  srep  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100
+xmrep   srep  grep  vcc   vcc   sg13_hv_pmos w=9600u l=2.4u  ng=800 ; 4 mA replica current, k = 20
 xcrep   rep   in    srep  vcc   sg13_hv_pmos w=3200u l=1u    ng=800 ; keeps repc off the ratio
 xcrp    rep   gnd               cap_cmim w=115u l=115u              ; 20 pF, slows the replica node for the loop
 xmdet   det   grep  vcc   vcc   sg13_hv_pmos w=60u   l=2.4u  ng=5   ; 25 uA, detector bias diode
@@ -33,14 +24,7 @@ xmdrv   sdrv  grep  vcc   vcc   sg13_hv_pmos w=1200u l=2.4u  ng=100 ; 500 uA, dr
 xcdrv   drv   in    sdrv  vcc   sg13_hv_pmos w=400u  l=1u    ng=100
 
 * ---- comparator output ----
-xmcmp1  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1   ; eight single fingers, 40 uA at target
-xmcmp2  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
-xmcmp3  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
-xmcmp4  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
-xmcmp5  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
-xmcmp6  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
-xmcmp7  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
-xmcmp8  scmp  gate  vcc   vcc   sg13_hv_pmos w=12u   l=2.4u  ng=1
+xmcmp   scmp  gate  vcc   vcc   sg13_hv_pmos w=96u   l=2.4u  ng=8   ; 230 um2 copy, 40 uA at target
 xccmp   dcmp  in    scmp  vcc   sg13_hv_pmos w=32u   l=1u    ng=8   ; comparator cascode
 xmpass  cmp   hokb  dcmp  vcc   sg13_hv_pmos w=4u    l=0.5u  ng=1   ; passes the copy only with headroom
 
@@ -55,21 +39,14 @@ xmh1n   hb    hraw  gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 * ---- supply canary ----
 * The loop can regulate from about 1.7 V, where the reference has not reached its final
 * current yet. The canary stacks the reference core's PMOS diode and Vbe over a margin
-* resistor and passes its current only about 0.15 V above the supply at which the
-* reference settles. Its sinks copy the DAC current and its margin resistor is split
-* like the reference's, so the margin drop is a fixed share of a Vbe at every corner.
-* Sinks gated by en alone moved the threshold from 1.5 to 2.7 V with the MOS corner,
-* vddl and rhigh.
-xmkr    kr    gate  vcc   vcc   sg13_hv_pmos w=4.8u  l=2.4u  ng=1   ; 2 uA at code 16
-xmkd    kr    kr    gnd   gnd   sg13_hv_nmos w=1u    l=4u    ng=1
+* resistor and passes its current only above about 1.95 V (2.14 V at slow_cold, 1.69 V
+* at fast_hot), each about 0.15 V above the supply at which the reference settles.
 xmkp    k1    k1    vcc   vcc   sg13_hv_pmos w=4u    l=3u    ng=1   ; reference diode stand-in
 xqk     k1    k1    k2    gnd   npn13G2 Nx=1                        ; reference Vbe stand-in
-xrkp    k2    km    gnd         rppd  w=1u   l=122u                 ; 32 k margin
-xrkh    km    k3    gnd         rhigh w=1u   l=24.4u                ; 33 k margin
-xmks1   k3    kr    gnd   gnd   sg13_hv_nmos w=2u    l=4u    ng=2   ; 4 uA stack sink
+xrkm    k2    k3    gnd         rhigh w=0.5u l=92u                  ; 250 k margin
+xmks1   k3    en    gnd   gnd   sg13_hv_nmos w=1u    l=8u    ng=1   ; 2 uA sink while enabled
 xmkc    k4    k1    vcc   vcc   sg13_hv_pmos w=4u    l=3u    ng=1   ; copies the stack current
-xmks2   k4    kr    gnd   gnd   sg13_hv_nmos w=1u    l=4u    ng=1   ; half the stack sink
-xmkl    k4    en    gnd   gnd   sg13_hv_nmos w=0.5u  l=40u   ng=1   ; holds k4 low before the DAC conducts
+xmks2   k4    en    gnd   gnd   sg13_hv_nmos w=0.5u  l=8u    ng=1   ; half the stack current
 xmk1p   kb    k4    vcc   vcc   sg13_hv_pmos w=1u    l=0.5u  ng=1
 xmk1n   kb    k4    gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 
@@ -99,8 +76,6 @@ xcw14   k2    gnd   cparasitic c=3f                              ; short local n
 xcw15   k3    gnd   cparasitic c=3f                              ; short local net
 xcw16   k4    gnd   cparasitic c=3f                              ; short local net
 xcw17   kb    gnd   cparasitic c=2f                              ; short local net
-xcw24   kr    gnd   cparasitic c=3f                              ; short local net
-xcw25   km    gnd   cparasitic c=3f                              ; short local net
 xcw18   nrm   gnd   cparasitic c=2f                              ; short local net
 xcw19   hokb  gnd   cparasitic c=3f                              ; short local net
 xcw20   det   gnd   cparasitic c=40f                             ; route to the core
