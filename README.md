@@ -342,11 +342,12 @@ search never ran and trim printed no current, start-up or code.
 | fast_slowrc_cold | 31 | 33.63 | 1.192 | -15.3 | 121.4 | none | none | none |
 | fast_slowrc_hot | 24 | 22.99 | 1.192 | -15.5 | 101.8 | -0.22 | -16.8 | 1351 |
 
-After that run the mirror's supply canary was mended (failures, 2.15), and
-the trim bench at fast_slowrc_cold (`signoff sim crossed/crossed.toml trim
---corner fast_slowrc_cold` at commit 43d7654) ended at code 22 with +0.23 %.
-The other crossings were not rerun with the canary and comparator as they
-now stand. The chain has not been run at the crossings on this circuit.
+A supply canary whose sinks copy the DAC current let the trim bench at
+fast_slowrc_cold end at code 22 with +0.23 % (`signoff sim
+crossed/crossed.toml trim --corner fast_slowrc_cold` on a branch, failures
+2.15). It came with a comparator change under which the trim bench read
+-5.46 % at fast_cold, sample 9, so neither change is in the circuit as it
+stands, and fast_slowrc_cold still trims nothing. The chain has not been run at the crossings on this circuit.
 
 The configuration was run once before, on the circuit before the passive retune
 and the OTA change of section 3, by `signoff run crossed/crossed.toml -j 1`
