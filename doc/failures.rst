@@ -345,6 +345,98 @@ Figures name the bench and corner that produced them.
    extracted). The OTA loop's start-up at slow_cold fell from 1542 to
    1169 ns with it.
 
+2.14 Time step too small at the output stage's turn-on
+   Samples 27 and 34 of the trim bench over 50 samples at fast_hot
+   (``signoff sim signoff/pa26.toml trim --corner fast_hot --samples 50
+   -j 2``, commit 80848b6, core extracted) stopped at 2.886 us with
+   "timestep too small" in the driver's xq1. The statement that those
+   netlists differ from the present ones only in the OTA's zero resistor
+   does not hold: the balun, driver, interstage, combiner and reference
+   changed too, and the balun's new resistor shifts every later mismatch
+   draw. The present netlists with the 8 k zero resistor ran both seeds to
+   the end. The 80848b6 netlists, rebuilt in a scratch folder from that
+   commit's blocks and the present extracted core, reproduced both stops.
+   The driver is not the cause. With self-heating off in the driver's six
+   input devices the run stopped at the same time, and with it off in the
+   whole driver it stopped at the same time in xq7. ngspice names the
+   first device of its convergence check, not the one that fails. At
+   2.886 us the output stage turns on. While en is low, casc_bias leaves
+   vcas at vcc, so the output cascodes' emitters charge to about 2.2 V, and
+   the units' current first has to pull them down to 0.78 V. All 16
+   cascodes then switch on within about a nanosecond, their self-heating
+   power stepping from zero at 1.7 V of Vce, while the bench's ``xtrtol=7``
+   allows 0.7 ns steps. With self-heating off in the 16 output cascodes,
+   with the bench at ``xtrtol=1``, or with the cascode stack always enabled,
+   sample 27 ran past the turn-on (scratch runs, 80848b6 netlists). The fix
+   belongs in rf/casc_bias.sp: an en level shift, a PMOS switch between vcc
+   and xrs1, and an NMOS that holds vcas low while en is low. Scratch runs
+   of samples 27 and 34 with that change finished, at codes 9 and 10 with
+   -1.46 and +2.32 %, and the cascode bias started in 18 ns. The change is
+   proposed to the block's owner and is not made here.
+
+2.15 Supply canary that blocked the copy at fast_slowrc_cold
+   In the one crossed run, code 31 looked short of the target at
+   fast_slowrc_cold and rdy never rose. The code range was not the cause.
+   An operating point at code 31 (scratch, extracted core) read +19.8 %,
+   and the reference and DAC alone put the code that meets the target
+   between 7.8 and 25.6 at every locked corner and crossing. The mirror's
+   supply canary kept the comparator copy blocked. Its sinks were gated by
+   en alone, so their current rose with the MOS corner and vddl, while the
+   rhigh margin resistor rose with the resistor corner and the cold. At ff
+   MOS, wcs resistors, 1.32 V and -40 C the canary needed 2.65 V, above the
+   2.52 V supply, and it passed anywhere from 1.53 to 2.65 V over the
+   crossings. The canary's sinks now copy the DAC current, and its margin
+   resistor is split into rppd and rhigh halves as the reference's is, so
+   the margin drop is a fixed share of a Vbe. It passes 0.12 to 0.26 V above
+   the supply at which the reference current settles, and 0.12 V or more
+   below the lowest supply, at the reset code and at the target current
+   (mirror alone, scratch). The trim bench at fast_slowrc_cold
+   (``signoff sim crossed/crossed.toml trim --corner fast_slowrc_cold``,
+   commit 43d7654) then ended at code 22 with +0.23 %. The change was backed
+   out with that of 2.16 (see 2.18).
+
+2.16 Comparator trip that moved with the headroom
+   The comparator alone tripped 1.19 % above four times iref at fast_hot
+   and 2.46 % above at slow_hot, against the 1.25 % of its 81st finger.
+   At 1.08 V the stacked cascode diodes (1.14 V at slow_hot) left both
+   copies' cascodes in triode, and the reference mirror (12/40 um) and the
+   quarter copy (4.5/14 um) lost different shares of their current. A
+   first stage whose NMOS sink was a narrow copy of the reference diode
+   held the decision node 10 to 17 mV off zref. Both mirrors are now made
+   of one 4.5/14 um unit at 10 uA, without cascodes, and both copies drain
+   into nodes held at the PMOS diode's voltage, so their errors cancel. The
+   input copy takes all four units (40 uA) against 324 of 320 reference
+   fingers, and a PMOS pair with 10 um loads compares the decision node
+   with zref. The trip now lies between 1.16 and 1.34 % at every locked
+   corner and crossing (comparator alone, scratch), and a half-LSB decision
+   after a 30 % step takes 64 to 141 ns, against 105 to 155 ns before.
+   Attempts on the way: a 600 k hold resistor cut the first stage's share
+   of the spread but not the corner offset; a single four-finger diode
+   against single-finger copies left 0.3 % between the two mirrors; 20 um
+   pair loads or four times the unit area made the decision 230 to 350 ns
+   slow. The change was backed out (2.18).
+
+2.17 Mismatch of the comparator and the comparator copy
+   Over 30 seeds at fast_hot (blocks alone, scratch) the comparator's
+   trip spread 0.54 % before and 0.41 % after the change of 2.16, with
+   0.24 % from the reference diode and its copies, 0.15 % from the input
+   units, 0.10 % from the PMOS mirror and 0.09 % from the first stage. The
+   kit draws one length error for each device, so the 800-finger replica
+   output and the 8-finger comparator copy each carried a 0.13 % error
+   that did not average over their fingers. Both are now separate devices
+   (eight groups of 100 fingers and eight single fingers), and the copy's
+   spread against the replica output fell from 0.27 to 0.22 %. The split
+   was backed out with 2.16 (2.18).
+
+2.18 Comparator and canary changes backed out
+   With the changes of 2.15 to 2.17 the trim bench at fast_cold over its
+   mismatch set (``signoff sim signoff/pa26.toml trim --corner fast_cold``,
+   commit 2e58c11, core extracted) read -5.46 % at sample 9 and -3.61 % at
+   sample 7, against -3.51 % at worst on the earlier circuit, so the
+   changes were backed out before the closing run. The cause of the fast_cold
+   miss has not been found. The canary of 2.15 is still needed at
+   fast_slowrc_cold.
+
 3. Failures in the benches and the search
 -----------------------------------------
 
