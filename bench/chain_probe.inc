@@ -2,22 +2,25 @@
 * chain_probe.inc  coarse compression probe that places the staircase
 * ==============================================================================
 
-* Steps 3 dB apart from probe_db0 dBm available, each ramped over four
-* cycles and held 0.45 ns, at a coarse bound (t_bound). The chain runs the
-* first eight steps, and the next four only where those have not reached the
-* onset, since ngspice stops in the driver with "timestep too small" under
-* hard drive. The steps come from one source whose level follows time, so
-* the run is never paused: paused and resumed probes in ngspice 45 died on a
-* corrupted heap or read garbage now and then. The probe only tells the
-* staircase where to begin its 1 dB steps; the figures of the chain come
-* from the staircase run.
+* A step at probe_db0 dBm available, then steps 3 dB apart from probe_skip dB
+* above it, each ramped over four cycles and held briefly, at a coarse bound
+* (t_bound). The chain runs the first six steps, and the next four only where
+* those have not reached the onset, since ngspice stops in the driver with
+* "timestep too small" under hard drive. The steps come from one source whose
+* level follows time, so the run is never paused: paused and resumed probes
+* in ngspice 45 died on a corrupted heap or read garbage now and then. The
+* probe only tells the staircase where to begin its 1 dB steps; the figures
+* of the chain come from the staircase run.
 
-* The including deck sets probe_t0, probe_step, probe_db0 and probe_n.
+* The including deck sets probe_t0, probe_step, probe_db0, probe_skip and
+* probe_n.
 
 bprobe  env_hi  0  v = (time < {probe_t0}) ? 0 :
-+   sqrt(0.4*pwr(10, ({probe_db0} + 3*min(floor((time - {probe_t0})/{probe_step}), {probe_n} - 1))/10))
++   sqrt(0.4*pwr(10, ({probe_db0} + 3*min(floor((time - {probe_t0})/{probe_step}), {probe_n} - 1)
++   + ({probe_skip} - 3)*min(floor((time - {probe_t0})/{probe_step}), 1))/10))
 bprobe0 env_lo  0  v = (time < {probe_t0} + {probe_step}) ? 0 :
-+   sqrt(0.4*pwr(10, ({probe_db0} + 3*min(floor((time - {probe_t0})/{probe_step}) - 1, {probe_n} - 2))/10))
++   sqrt(0.4*pwr(10, ({probe_db0} + 3*min(floor((time - {probe_t0})/{probe_step}) - 1, {probe_n} - 2)
++   + ({probe_skip} - 3)*min(floor((time - {probe_t0})/{probe_step}) - 1, 1))/10))
 bprobet env_t0  0  v = (time < {probe_t0}) ? 1 :
 +   {probe_t0} + {probe_step}*min(floor((time - {probe_t0})/{probe_step}), {probe_n} - 1)
 
@@ -29,6 +32,7 @@ bprobet env_t0  0  v = (time < {probe_t0}) ? 1 :
 set wr_singlescale
 set wr_vecnames
 run
+rusage accept rejected traniter
 let pin  = v(pin_w)
 let pout = v(pout_w)
 wrdata probe.dat env pin pout

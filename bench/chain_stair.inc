@@ -2,15 +2,15 @@
 * chain_stair.inc  staircase run, waveforms for the staircase script
 * ==============================================================================
 
-* The including deck sets p_start, the available input power (dBm) where the
-* 1 dB steps begin, 12.5 dB of output below the probe's first sign of
-* compression, and p_small, that of one small-signal step below it. The
-* staircase takes the small-signal step, then steps of about 0.85 dB of output, each sized from the slope of the
-* last two, until the gain has fallen 1 dB and the output has risen 1.3 dB past
-* that point, or the input 6 dB past it where the output saturates first,
-* then one step 6.3 dB past the input 1 dB point. The staircase
-* script rereads every step from the waveforms and refuses a staircase that
-* breaks the spacing rule.
+* The including deck sets p_small, the available input power (dBm) of the
+* small-signal step, p_start, where the 1 dB steps begin, and p_gaps, the
+* number of equal steps from the first to the second. From p_start on, each
+* step is sized from the slope of the last two for about 0.93 dB of output,
+* until the gain has fallen 1 dB and the output has risen 1.2 dB past that
+* point, or the input 6 dB past it where the output saturates first. One step
+* 6.3 dB past the input 1 dB point ends the run. The staircase script
+* rereads every step from the waveforms and refuses a staircase that breaks
+* the spacing rule or reads a step that has not settled.
 
 * ---- envelope, moved between steps ----
 vstep_lo  env_lo  0  0
@@ -35,6 +35,8 @@ vstep_t0  env_t0  0  1
 .tran 50n 200n 0 {t_bound}
 .csparam p_first = {p_small}
 .csparam p_dense = {p_start}
+.csparam n_gaps  = {p_gaps}
+.csparam t_step  = {t_bound}
 
 .control
 set wr_singlescale
@@ -42,9 +44,11 @@ set wr_vecnames
 
 let f0     = 26.5e9
 let t_ramp = 4/f0
-let t_hold = 0.8n
-let t_meas = 10/f0
+let t_meas = 6/f0
 let p_db   = $&p_first
+let p_low  = $&p_first
+let p_high = $&p_dense
+let gaps   = $&n_gaps
 let a_prev = 0
 let g_ss   = 0
 let k      = 0
@@ -56,10 +60,23 @@ let o_last = 0
 let p_last = 0
 let s_last = 1
 
-stop when time = 0.3n
+* Each step holds 10 cycles after its ramp, and the figures come from the
+* last 6. The steps settle within 3 to 5 cycles at typ and within 11 at
+* slow_hot, to 5 mdB and 0.05 degrees. The first step, from rest, and the
+* overdrive step, 6 dB in one go, settle more slowly and hold 16 cycles.
+let t_hold = 10/f0
+let t_long = 16/f0
+
+* Each step ends after a count of time points, not at a time. A stop at a
+* time is a breakpoint, and a step that reached it a few femtoseconds short
+* failed to converge (failures, 3.31). The bound sets every step, so the
+* count gives the step's length.
+let t_bound = $&t_step
+
+stop when time = 0.1n
 run
 
-* ---- steps up to 1.3 dB of output past the 1 dB point ----
+* ---- steps up to 1.2 dB of output past the 1 dB point ----
 dowhile k lt 40
   let n_now  = length(time)
   let t_now  = time[n_now-1]
@@ -67,9 +84,10 @@ dowhile k lt 40
   alter vstep_lo dc = $&a_prev
   alter vstep_hi dc = $&a_next
   alter vstep_t0 dc = $&t_now
-  let t_next = t_now + t_ramp + t_hold
+  let t_plat = t_hold + (k eq 0)*(t_long - t_hold)
+  let n_next = n_now + ceil((t_ramp + t_plat)/t_bound)
   delete all
-  stop when time = $&t_next
+  stop after $&n_next
   resume
 
   let n_now  = length(time)
@@ -85,13 +103,12 @@ dowhile k lt 40
   if k eq 0
     let g_ss   = 10*log10(stair_po/stair_pi)
     let c_now  = 0
-    let p_next = $&p_dense
   else
     if (found eq 0) & (c_now ge 1)
       let found = 1
       let frac  = (1 - c_last)/(c_now - c_last)
       let p_1db = p_last + frac*(p_db - p_last)
-      let top   = o_last + frac*(o_now - o_last) + 1.3
+      let top   = o_last + frac*(o_now - o_last) + 1.2
     end
     if (found eq 1) & ((o_now ge top) | (p_db ge p_1db + 6))
       break
@@ -100,7 +117,7 @@ dowhile k lt 40
     * keeps the steps short through gain expansion. Where the output fell,
     * as it can right after an expansion, the next step assumes a slope of 1.
     let slope  = (o_now - o_last)/(p_db - p_last)
-    let rising = (slope gt s_last)*(k gt 1)
+    let rising = (slope gt s_last)*(k gt gaps)
     let ahead  = slope + rising*(slope - s_last)
     let s_last = slope
     let ahead  = (slope gt 0)*ahead + (slope le 0)*1
@@ -108,8 +125,13 @@ dowhile k lt 40
     let ahead  = (ahead lt 3)*ahead + (ahead ge 3)*3
     * No step goes up more than 1 dB in input, since a flat stretch can be
     * followed by a steep one where the boost takes hold.
-    let p_next = p_db + 0.85/ahead
+    let p_next = p_db + 0.93/ahead
     let p_next = (p_next lt p_db + 1)*p_next + (p_next ge p_db + 1)*(p_db + 1)
+  end
+
+  * ---- equal steps from the small-signal step to the 1 dB steps ----
+  if k lt gaps
+    let p_next = p_low + (k + 1)*(p_high - p_low)/gaps
   end
   let c_last = c_now
   let o_last = o_now
@@ -128,9 +150,9 @@ if (found eq 1) & (p_db lt p_1db + 6)
   alter vstep_lo dc = $&a_prev
   alter vstep_hi dc = $&a_next
   alter vstep_t0 dc = $&t_now
-  let t_next = t_now + t_ramp + t_hold
+  let n_next = n_now + ceil((t_ramp + t_long)/t_bound)
   delete all
-  stop when time = $&t_next
+  stop after $&n_next
   resume
   echo "stair_step overdrive $&p_db"
 end
@@ -176,6 +198,7 @@ let vcb_an = v(xdut.oan) - v(xdut.vcas)
 let vcb_bp = v(xdut.obp) - v(xdut.vcas)
 let vcb_bn = v(xdut.obn) - v(xdut.vcas)
 
+rusage accept rejected traniter
 wrdata chain.dat env vin iin vout iout vcc ivcc vddl ivddl vbo vtail vbf vdp vdn ipairs idrv vce_map1 vce_map2 vce_map3 vce_map4 vce_man1 vce_man2 vce_man3 vce_man4 vce_mbp1 vce_mbp2 vce_mbp3 vce_mbp4 vce_mbn1 vce_mbn2 vce_mbn3 vce_mbn4 vcb_ap vcb_an vcb_bp vcb_bn
 quit
 .endc

@@ -693,6 +693,21 @@ Figures name the bench and corner that produced them.
    those have not reached the onset, so it drives the chain hard only where
    the compression comes late.
 
+3.31 Staircase step that stopped short of its end
+   With steps of 10 cycles the staircase at typ stopped in its second step
+   with "timestep too small" in the driver's xq1, at a time step of
+   7.5e-25 s. Each step ended at a stop time, which is a breakpoint. After
+   the pause the simulator restarts from a tenth of the bound and doubles
+   its step, and the uniform steps that followed fell 3 fs short of the
+   stop, where the trapezoidal solution did not converge. The old 0.8 ns
+   holds left 0.24 ps by chance. Each step now ends after a count of time
+   points, which sets no breakpoint.
+
+3.32 KLU in the search run
+   The search run with KLU had used 250 s of CPU at typ, twice the run with
+   the default solver, when it was stopped. The search keeps the default
+   solver.
+
 4. Failures in the layout
 -------------------------
 

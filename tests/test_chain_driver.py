@@ -62,6 +62,55 @@ def test_chain_outside_signoff_fails(monkeypatch, capsys):
     assert "run by signoff" in capsys.readouterr().err
 
 
+# ---- CPU and time points of each phase ----
+
+RUSAGE = """Accepted timepoints = 3894
+
+Rejected timepoints = 529
+
+Transient iterations = 15235
+"""
+
+
+def test_time_points_read_from_the_rusage_lines():
+    assert chain.time_points("noise\n" + RUSAGE) == (3894, 529, 15235)
+
+
+def test_time_points_take_the_last_rusage_of_a_repeated_run():
+    later = RUSAGE.replace("3894", "4100").replace("529", "12").replace("15235", "9000")
+    assert chain.time_points(RUSAGE + later) == (4100, 12, 9000)
+
+
+@pytest.mark.parametrize("output", [
+    RUSAGE.replace("Rejected timepoints = 529", ""),
+    RUSAGE.replace("= 3894", "= 3.9e3"),
+    "",
+])
+def test_time_points_missing_or_garbled_fail(output):
+    with pytest.raises(chain.BenchError, match="printed no"):
+        chain.time_points(output)
+
+
+def test_cost_adds_the_probe_parts_and_keeps_the_phases_apart(monkeypatch):
+    monkeypatch.setattr(chain, "CPU", {"search": 80.0, "probe": 20.0, "probe2": 5.5, "stair": 190.0})
+    monkeypatch.setattr(chain, "POINTS", {"search": (3000, 400, 12000), "probe": (1800, 0, 0),
+                                          "stair": (16000, 3, 47000)})
+    figures = chain.cost()
+    assert figures["search_cpu_s"] == 80.0
+    assert figures["probe_cpu_s"] == 25.5
+    assert figures["stair_cpu_s"] == 190.0
+    assert (figures["search_points"], figures["search_rejected"], figures["search_iterations"]) == (3000, 400, 12000)
+    assert (figures["stair_points"], figures["stair_rejected"], figures["stair_iterations"]) == (16000, 3, 47000)
+    assert figures["probe_points"] == 1800
+
+
+def test_cost_without_a_phase_fails(monkeypatch):
+    monkeypatch.setattr(chain, "CPU", {"search": 80.0})
+    monkeypatch.setattr(chain, "POINTS", {"search": (3000, 400, 12000)})
+    with pytest.raises(chain.BenchError, match="for the probe"):
+        chain.cost()
+
+
 # ---- probe stopped by the simulator ----
 
 GAIN_DB = 28.0
@@ -75,7 +124,7 @@ def probe_table(path, first=0, count=None, last_step=None, onset_step=8):
     end = chain.PROBE_LEAD + steps * chain.probe_step()
     time = np.append(np.arange(0, end, 1e-12), end)
     index = np.clip(np.floor((time - chain.PROBE_LEAD) / chain.probe_step()), 0, count - 1) + first
-    level = chain.PROBE_DB0 + 3 * index
+    level = chain.probe_level(index)
     pin = 1e-3 * 10 ** (level / 10)
     gain = GAIN_DB - 0.3 * np.maximum(index - onset_step + 1, 0)
     pout = pin * 10 ** (gain / 10)
@@ -103,40 +152,47 @@ def run_probe(monkeypatch, tmp_path, parts, stops_in=None):
 FIRST, SECOND = chain.PROBE_PARTS
 
 
+def test_probe_levels_skip_to_the_second_step_then_rise_3_db():
+    assert [chain.probe_level(index) for index in range(4)] == [-40.0, -31.0, -28.0, -25.0]
+    assert [chain.probe_level(index) for index in (FIRST - 1, FIRST, chain.PROBE_STEPS - 1)] == [
+        -19.0, -16.0, -7.0]
+
+
 def test_onset_in_the_first_part_runs_no_second(monkeypatch, tmp_path):
     rows, calls = run_probe(monkeypatch, tmp_path, [
-        lambda path: probe_table(path, 0, FIRST, onset_step=5)])
+        lambda path: probe_table(path, 0, FIRST, onset_step=FIRST - 2)])
     assert calls == ["probe"]
     assert len(rows) == FIRST
-    assert [row[0] for row in rows[:2]] == [chain.PROBE_DB0, chain.PROBE_DB0 + 3]
+    assert [row[0] for row in rows[:2]] == [-40.0, -31.0]
     assert 10 * np.log10(rows[0][2] / rows[0][1]) == pytest.approx(GAIN_DB, abs=1e-3)
+    assert 10 * np.log10(rows[-1][2] / rows[-1][1]) == pytest.approx(GAIN_DB - 0.6, abs=1e-3)
 
 
 def test_onset_in_the_second_part_gives_every_step(monkeypatch, tmp_path):
     rows, calls = run_probe(monkeypatch, tmp_path, [
-        lambda path: probe_table(path, 0, FIRST, onset_step=9),
-        lambda path: probe_table(path, FIRST, SECOND, onset_step=9)])
+        lambda path: probe_table(path, 0, FIRST, onset_step=FIRST + 1),
+        lambda path: probe_table(path, FIRST, SECOND, onset_step=FIRST + 1)])
     assert calls == ["probe", "probe2"]
     assert len(rows) == chain.PROBE_STEPS
-    assert [row[0] for row in rows[FIRST - 1:FIRST + 1]] == [
-        chain.PROBE_DB0 + 3 * (FIRST - 1), chain.PROBE_DB0 + 3 * FIRST]
+    assert [row[0] for row in rows[FIRST - 1:FIRST + 1]] == [-19.0, -16.0]
     assert chain.compressed(rows)
     assert not chain.compressed(rows[:FIRST])
 
 
 def test_probe_stopped_past_the_onset_keeps_its_whole_steps(monkeypatch, tmp_path, capsys):
     rows, calls = run_probe(monkeypatch, tmp_path, [
-        lambda path: probe_table(path, 0, FIRST, onset_step=8),
-        lambda path: probe_table(path, FIRST, SECOND, last_step=9, onset_step=8)], stops_in=1)
-    assert len(rows) == 10
+        lambda path: probe_table(path, 0, FIRST, onset_step=FIRST + 1),
+        lambda path: probe_table(path, FIRST, SECOND, last_step=FIRST + 2, onset_step=FIRST + 1)],
+        stops_in=1)
+    assert len(rows) == FIRST + 3
     assert chain.compressed(rows)
-    assert "stopped after 10 steps" in capsys.readouterr().err
+    assert f"stopped after {FIRST + 3} steps" in capsys.readouterr().err
 
 
 def test_probe_stopped_short_of_the_onset_fails(monkeypatch, tmp_path):
     with pytest.raises(chain.BenchError, match="before the gain had fallen"):
         run_probe(monkeypatch, tmp_path, [
-            lambda path: probe_table(path, 0, FIRST, last_step=6, onset_step=8)], stops_in=0)
+            lambda path: probe_table(path, 0, FIRST, last_step=FIRST - 2, onset_step=FIRST)], stops_in=0)
 
 
 def test_probe_with_a_garbled_table_fails(monkeypatch, tmp_path):
@@ -208,3 +264,29 @@ def test_held_tone_drift_has_its_size_and_sign(gain_step, phase_step, vbf_step):
 def test_held_tone_stopped_short_fails():
     with pytest.raises(chain.BenchError, match="short of"):
         chain.held_drift(held_table(length_ns=50.0), 100e-9)
+
+
+# ---- probe envelope in ngspice ----
+
+def probe_case_rows(tmp_path, first, count):
+    from ngspice_case import run_case
+    params = {"probe_t0": f"{chain.PROBE_LEAD:.3e}", "probe_step": f"{chain.probe_step():.6e}",
+              "probe_db0": f"{chain.probe_level(first):g}",
+              "probe_skip": f"{3 if first else chain.PROBE_SKIP_DB:g}", "probe_n": count}
+    run_case("probe_case.sp", tmp_path, params)
+    with open(tmp_path / "probe.dat") as handle:
+        header = handle.readline().split()
+        table = np.loadtxt(handle, ndmin=2)
+    keep = np.append(np.diff(table[:, header.index("time")]) > 0, True)
+    data = {name: table[keep, header.index(name)] for name in ("time", "pin", "pout")}
+    return chain.probe_rows(data, first, count)
+
+
+@pytest.mark.parametrize("first, count", [(0, FIRST), (FIRST, SECOND)])
+def test_probe_deck_steps_at_the_levels_that_are_read(tmp_path, first, count):
+    rows = probe_case_rows(tmp_path, first, count)
+    assert len(rows) == count
+    for index, (level, absorbed, delivered) in enumerate(rows):
+        assert level == chain.probe_level(first + index)
+        assert 10 * np.log10(absorbed / 1e-3) == pytest.approx(level, abs=0.01)
+        assert 10 * np.log10(delivered / absorbed) == pytest.approx(10, abs=0.01)

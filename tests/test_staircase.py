@@ -69,10 +69,10 @@ def envelope(steps_db, one_db, quiet_ns=3.0, ramp_cycles=4, hold_ns=1.2):
 
 
 def synthetic(steps_db=STEPS_DB, phase_slope=0.3, gain=GAIN, saturation=SATURATION,
-              ivddl=2e-4, swing=None, unit_swing=None, one_db=None, seed=7):
+              ivddl=2e-4, swing=None, unit_swing=None, one_db=None, seed=7, hold_ns=1.2):
     one_db = one_db or one_db_amplitude(gain, saturation)
     op1db = 10 * np.log10((gain * one_db * 10 ** (-1 / 20)) ** 2 / 100 / 1e-3)
-    corners_t, corners_v = envelope(steps_db, one_db)
+    corners_t, corners_v = envelope(steps_db, one_db, hold_ns=hold_ns)
     rng = np.random.default_rng(seed)
     increments = rng.uniform(0.6e-12, 1.4e-12, int(corners_t[-1] / 0.6e-12) + 10)
     time = np.cumsum(np.concatenate(([0.0], increments)))
@@ -389,6 +389,31 @@ def test_step_still_moving_prints_no_figure(tmp_path, capsys):
     assert "has not settled" in capsys.readouterr().err
 
 
+def drifting(gain_db, phase_deg):
+    """The synthetic staircase with step 9 drifting linearly across its window,
+    so that its halves differ by gain_db and phase_deg."""
+    data = synthetic()
+    start, end, _ = [p for p in staircase.find_steps(data["time"], data["env"]) if p[2] != 0][8]
+    a, b = staircase.settled_window(start, end)
+    inside = (data["time"] >= a) & (data["time"] <= b)
+    ramp = inside * ((data["time"] - a) / (b - a) - 0.5)
+    shift = ramp * np.radians(2 * phase_deg) / OMEGA
+    vout = np.interp(data["time"] - shift, data["time"], data["vout"])
+    data["vout"] = vout * (1 + ramp * 2 * (10 ** (gain_db / 20) - 1))
+    data["iout"] = data["vout"] / 50
+    return data
+
+
+@pytest.mark.parametrize("gain_db, phase_deg, settled", [
+    (0.005, 0.0, True), (0.015, 0.0, False), (-0.015, 0.0, False),
+    (0.0, 0.05, True), (0.0, 0.15, False), (0.0, -0.15, False),
+])
+def test_settling_limits_of_the_halves(tmp_path, capsys, gain_db, phase_deg, settled):
+    path = write(tmp_path / "chain.dat", drifting(gain_db, phase_deg))
+    assert (staircase.main(["staircase.py", str(path)]) == 0) == settled
+    assert ("has not settled" in capsys.readouterr().err) != settled
+
+
 # ---- start of the staircase ----
 
 def probe_rows(gain=GAIN, saturation=SATURATION, onset_db=0.6):
@@ -416,36 +441,83 @@ def onset_output_dbm(compression_db=0.5):
 
 
 def test_start_lies_below_the_window():
-    first, start, estimate = staircase.plan(probe_rows())
-    assert start - first == pytest.approx(2.2, abs=0.05)
+    first, start, gaps, estimate = staircase.plan(probe_rows())
     assert estimate["probe_onset_dbm"] == pytest.approx(onset_output_dbm(), abs=0.3)
     start_output = start + 20
     assert start_output <= OP1DB_DBM - 12
     assert start_output >= OP1DB_DBM - 15
+    assert 2.0 <= start - first <= gaps * staircase.BRIDGE_DB
 
 
-def test_probe_short_of_the_onset_starts_below_its_highest_output():
-    rows = [(-40.0, 1e-9, 1e-7), (-28.0, 1.6e-8, 1.6e-6), (-25.0, 3.2e-8, 3.2e-6)]
-    first, start, estimate = staircase.plan(rows)
-    assert estimate["probe_onset_dbm"] == pytest.approx(10 * np.log10(3.2e-6 / 1e-3))
-    # The output power equals the available input level at every probe step.
-    assert start == pytest.approx(10 * np.log10(3.2e-6 / 1e-3) - 12.5, abs=0.01)
+def slow_knee(op1db=3.0, levels=np.arange(-40.0, -16.0, 3.0), gain_db=25.0):
+    """Probe rows of a gain that falls in proportion to output power, 1 dB at
+    op1db and 0.5 dB 3 dB of output below it."""
+    rows = []
+    for level in levels:
+        pout = level + gain_db
+        for _ in range(50):
+            pout = level + gain_db - 10 ** ((pout - op1db) / 10)
+        rows.append((level, 1e-3 * 10 ** (level / 10), 1e-3 * 10 ** (pout / 10)))
+    return rows
 
 
-def staircase_from(first, start):
-    """Levels as the staircase run takes them: first, start, then 0.85 dB of output a step."""
-    levels = [first, start]
+def test_slow_knee_places_the_steps_from_the_half_db_point():
+    # The probe's last step short of 1 dB lies 0.1 dB of output under OP1dB,
+    # so the 0.5 dB point, 3 dB under it, gives the lower start.
+    rows = slow_knee(levels=[-40.0, -31.0, -28.0, -25.0, -21.12, -18.12])
+    pout = [10 * np.log10(row[2] / 1e-3) for row in rows]
+    first, start, gaps, estimate = staircase.plan(rows)
+    assert pout[4] == pytest.approx(2.9, abs=0.02)
+    assert estimate["probe_onset_dbm"] == pytest.approx(0.0, abs=0.15)
+    assert estimate["probe_onset_dbm"] - 10.5 < pout[4] - 12.5
+    assert start + 25 == pytest.approx(estimate["probe_onset_dbm"] - 10.5, abs=0.1)
+    assert first + 25 == pytest.approx(estimate["probe_onset_dbm"] - 14.7, abs=0.1)
+    assert gaps == 2
+
+
+def test_sharp_knee_places_the_steps_from_the_last_step_short_of_1_db():
+    # The Rapp amplifier's gain falls from 0.5 to 1 dB within 1.3 dB of
+    # output, so the 0.5 dB point alone would start the steps above OP1dB - 12.
+    rows = probe_rows(onset_db=1.2)
+    pout = np.array([10 * np.log10(row[2] / 1e-3) for row in rows])
+    gain = np.array([10 * np.log10(row[2] / row[1]) for row in rows])
+    last = np.max(pout[gain[0] - gain < 1.0])
+    first, start, gaps, estimate = staircase.plan(rows)
+    assert estimate["probe_onset_dbm"] - 10.5 > OP1DB_DBM - 12
+    assert start + 20 == pytest.approx(last - 12.5, abs=0.02)
+    assert start + 20 <= OP1DB_DBM - 12
+
+
+def test_small_signal_step_and_equal_gaps_below_the_start():
+    # Output equals the available level at every probe step, so no step
+    # compresses and the probe's highest output is its onset.
+    rows = [(-40.0, 1e-9, 1e-7), (-31.0, 7.9e-9, 7.9e-7), (-28.0, 1.6e-8, 1.6e-6), (-25.0, 3.2e-8, 3.2e-6)]
+    first, start, gaps, estimate = staircase.plan(rows)
+    top = 10 * np.log10(3.2e-6 / 1e-3)
+    assert estimate["probe_onset_dbm"] == pytest.approx(top)
+    assert start == pytest.approx(top - 12.5, abs=0.01)
+    assert first == pytest.approx(top - 14.7, abs=0.01)
+    assert gaps == 1
+    _, start, gaps, _ = staircase.plan(slow_knee())
+    first = start - 5.5
+    assert int(np.ceil((start - first) / staircase.BRIDGE_DB)) == 3
+
+
+def staircase_from(first, start, gaps):
+    """Levels as the staircase run takes them: first, equal gaps up to start,
+    then 0.93 dB of output a step."""
+    levels = [first + (start - first) * k / gaps for k in range(gaps + 1)]
     output = lambda level: 10 * np.log10(rapp(np.sqrt(0.1 * 10 ** (level / 10))) ** 2 / 100 / 1e-3)
-    while output(levels[-1]) < OP1DB_DBM + 1.3:
+    while output(levels[-1]) < OP1DB_DBM + 1.2:
         slope = (output(levels[-1]) - output(levels[-2])) / (levels[-1] - levels[-2])
-        levels.append(levels[-1] + 0.85 / min(max(slope, 0.3), 3))
+        levels.append(levels[-1] + min(0.93 / min(max(slope, 0.3), 3), 1.0))
     levels.append(IP1DB_DBM + 6.3)
     return [level - IP1DB_DBM for level in levels]
 
 
 def test_staircase_from_the_planned_start_keeps_the_rule(tmp_path):
-    first, start, _ = staircase.plan(probe_rows())
-    data = synthetic(steps_db=staircase_from(first, start))
+    first, start, gaps, _ = staircase.plan(probe_rows())
+    data = synthetic(steps_db=staircase_from(first, start, gaps))
     figures, _ = staircase.analyse(staircase.load(write(tmp_path / "chain.dat", data)))
     assert figures["op1db_dbm"] == pytest.approx(OP1DB_DBM, abs=0.1)
     assert 5.5 <= figures["overdrive_db"] <= 6.5

@@ -21,18 +21,21 @@ import staircase  # noqa: E402
 T_BOUND = 0.6e-12
 T_PROBE = 2e-12
 
-# Probe steps: 3 dB apart from PROBE_DB0 dBm available, each ramped over
-# four cycles and held PROBE_HOLD, read over their last PROBE_CYCLES cycles.
+# Probe steps: a small-signal step at PROBE_DB0 dBm available, then steps
+# 3 dB apart from PROBE_SKIP_DB above it, each ramped over four cycles and
+# held PROBE_HOLD, read over their last PROBE_CYCLES cycles. No corner
+# compresses below -31 dBm available, so the steps between are left out.
 # The steps run in two parts, and the second, which drives the chain hard,
 # only where the first has not reached the onset: ngspice 45 has stopped
 # with a time step too small in the driver at 13 to 15 dB past the input
 # 1 dB point, in trapezoidal and in gear integration alike.
 PROBE_DB0 = -40.0
-PROBE_STEPS = 12
-PROBE_PARTS = (8, 4)
-PROBE_HOLD = 0.45e-9
-PROBE_LEAD = 0.3e-9
-PROBE_CYCLES = 8
+PROBE_SKIP_DB = 9.0
+PROBE_STEPS = 10
+PROBE_PARTS = (6, 4)
+PROBE_HOLD = 0.3e-9
+PROBE_LEAD = 0.1e-9
+PROBE_CYCLES = 4
 PROBE_ONSET_DB = 0.5
 
 # Held tone, outside CI: with SIGNOFF_HOLD_NS set (signoff's --at hold_ns=N),
@@ -50,6 +53,11 @@ QUIESCENT_MV = 3.0
 
 
 LOGIC = "build/logic/trim_sar.vvp"
+
+# CPU seconds of each run by the name of its deck, and accepted time points,
+# rejected time points and Newton iterations of each phase.
+CPU = {}
+POINTS = {}
 
 
 class BenchError(Exception):
@@ -100,6 +108,7 @@ def simulate(name, text, folder, attempts=1):
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT)
         used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        CPU[name] = CPU.get(name, 0.0) + used
         print(f"chain: {name} run took {used:.1f} s of CPU", file=sys.stderr)
         # ngspice 45 can echo freed text after its paused runs, which is not
         # always valid UTF-8; the figures come from the waveforms anyway.
@@ -112,6 +121,17 @@ def simulate(name, text, folder, attempts=1):
         reason = errors[0].strip() if errors else f"exit status {result.returncode}"
         print(f"chain: {name} run failed, attempt {attempt + 1}: {reason}", file=sys.stderr)
     raise BenchError(f"{name} run failed: {reason} (see {name}.log)")
+
+
+def time_points(output):
+    """Accepted and rejected time points and Newton iterations of a transient run's rusage."""
+    counts = []
+    for label in ("Accepted timepoints", "Rejected timepoints", "Transient iterations"):
+        found = re.findall(rf"^{label} = (\d+)\s*$", output, flags=re.MULTILINE)
+        if not found:
+            raise BenchError(f"the run printed no '{label}'")
+        counts.append(int(found[-1]))
+    return tuple(counts)
 
 
 def printed(output, names):
@@ -131,6 +151,7 @@ def search(root, folder):
     values = printed(output, names)
     if "code" not in values:
         raise BenchError("the search did not finish and hold its code (see search.log)")
+    POINTS["search"] = time_points(output)
     return values
 
 
@@ -143,6 +164,11 @@ def probe_step():
     return 4 / staircase.FREQUENCY_HZ + PROBE_HOLD
 
 
+def probe_level(index):
+    """Available power (dBm) of probe step index."""
+    return PROBE_DB0 + 3 * index + (PROBE_SKIP_DB - 3) * (index > 0)
+
+
 def probe_rows(data, first=0, count=PROBE_STEPS):
     """(available dBm, absorbed W, delivered W) of each probe step that the data covers."""
     rows = []
@@ -152,7 +178,7 @@ def probe_rows(data, first=0, count=PROBE_STEPS):
         if end > data["time"][-1] + 0.1e-12:
             break
         start = end - PROBE_CYCLES / staircase.FREQUENCY_HZ
-        rows.append((PROBE_DB0 + 3 * (first + index),
+        rows.append((probe_level(first + index),
                      staircase.mean(data["time"], data["pin"], start, end),
                      staircase.mean(data["time"], data["pout"], start, end)))
     return rows
@@ -167,7 +193,8 @@ def compressed(rows, onset_db=PROBE_ONSET_DB):
 def probe_part(root, folder, code, bound, name, first, count):
     """Rows of one part of the probe, and the simulator's stop if it stopped."""
     params = (f" probe_t0={PROBE_LEAD:.3e} probe_step={probe_step():.6e}"
-              f" probe_db0={PROBE_DB0 + 3 * first:g} probe_n={count}")
+              f" probe_db0={probe_level(first):g} probe_skip={3 if first else PROBE_SKIP_DB:g}"
+              f" probe_n={count}")
     text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
                 before=tone_params(code, bound) + params)
     path = os.path.join(folder, "probe.dat")
@@ -184,6 +211,8 @@ def probe_part(root, folder, code, bound, name, first, count):
             table = np.loadtxt(handle, ndmin=2)
         keep = np.append(np.diff(table[:, header.index("time")]) > 0, True)
         data = {name: table[keep, header.index(name)] for name in ("time", "pin", "pout")}
+        accepted, rejected, iterations = POINTS.get("probe", (0, 0, 0))
+        POINTS["probe"] = (accepted + len(table), rejected, iterations)
     except (OSError, ValueError, IndexError) as error:
         raise BenchError(f"{stopped or 'the probe'}: no readable {path} ({error})")
     if not len(data["time"]):
@@ -212,14 +241,31 @@ def probe(root, folder, code, bound):
     return rows
 
 
-def stair(root, folder, code, first, start, bound):
+def stair(root, folder, code, first, start, gaps, bound):
     text = deck(root, "chain staircase", ["bench/chain_tone.inc", "bench/chain_stair.inc"],
-                before=tone_params(code, bound) + f" p_small={first:.4f} p_start={start:.4f}")
+                before=tone_params(code, bound) + f" p_small={first:.4f} p_start={start:.4f} p_gaps={gaps}")
     # The staircase pauses the transient at every step, and ngspice 45 has
     # died on a corrupted heap after such pauses now and then, so a failed
     # run is made once more.
-    simulate("stair", text, folder, attempts=2)
+    output = simulate("stair", text, folder, attempts=2)
+    POINTS["stair"] = time_points(output)
     return os.path.join(folder, staircase.DATA_FILE)
+
+
+def cost():
+    """CPU seconds and time points of each phase, as figures."""
+    phases = {"search": ("search",), "probe": ("probe", "probe2"), "stair": ("stair",)}
+    figures = {}
+    for phase, names in phases.items():
+        if phase not in POINTS:
+            raise BenchError(f"no time points were read for the {phase}")
+        figures[f"{phase}_cpu_s"] = sum(CPU.get(name, 0.0) for name in names)
+        accepted, rejected, iterations = POINTS[phase]
+        figures[f"{phase}_points"] = accepted
+        if phase != "probe":
+            figures[f"{phase}_rejected"] = rejected
+            figures[f"{phase}_iterations"] = iterations
+    return figures
 
 
 def hold(root, folder, code, available_dbm, length, bound):
@@ -280,8 +326,8 @@ def run(root, folder, bound):
     searched = search(root, folder)
     code = searched["code"]
     rows = probe(root, folder, code, T_PROBE)
-    first, start, estimate = staircase.plan(rows, onset_db=PROBE_ONSET_DB)
-    path = stair(root, folder, code, first, start, bound)
+    first, start, gaps, estimate = staircase.plan(rows, onset_db=PROBE_ONSET_DB)
+    path = stair(root, folder, code, first, start, gaps, bound)
     figures, quiescent = staircase.analyse(staircase.load(path))
     check_quiescent(searched, quiescent)
 
@@ -289,6 +335,7 @@ def run(root, folder, bound):
     result.update(estimate)
     result["probe_steps"] = len(rows)
     result["t_bound_ps"] = bound * 1e12
+    result.update(cost())
     result.update(figures)
 
     length = os.environ.get("SIGNOFF_HOLD_NS")

@@ -10,7 +10,6 @@ import numpy as np
 
 FREQUENCY_HZ = 26.5e9
 MIN_STEPS = 6
-MIN_CYCLES = 10
 SAMPLES_PER_CYCLE = 64
 QUIESCENT_NS = 2.0
 OVERDRIVE_DB = 6.0
@@ -26,10 +25,25 @@ WINDOW_BELOW_DB = 12.0
 WINDOW_ABOVE_DB = 1.0
 SPACING_TOLERANCE_DB = 0.05
 
-# A step is settled when the two halves of its window agree this closely and
-# its output holds no tone but the harmonics of the drive above SPUR_DBC.
-SETTLED_GAIN_DB = 0.02
-SETTLED_PHASE_DEG = 0.2
+# Each step is read over its last WINDOW_CYCLES whole cycles, after at least
+# SETTLE_CYCLES. A step is settled when the two halves of its window agree
+# this closely and its output holds no tone but the harmonics of the drive
+# above SPUR_DBC. The halves lie 3 cycles apart, so these limits allow the
+# same drift a cycle as 0.02 dB and 0.2 degrees did across 5 cycles.
+WINDOW_CYCLES = 6
+SETTLE_CYCLES = 4
+SETTLED_GAIN_DB = 0.01
+SETTLED_PHASE_DEG = 0.1
+
+# Placement of the 1 dB steps from the probe, in output power: at most
+# DENSE_BELOW_ONSET_DB under the probe's 0.5 dB point and DENSE_BELOW_LAST_DB
+# under its highest step short of 1 dB, the small-signal step
+# SMALL_BELOW_ONSET_DB under that point, and equal steps of at most BRIDGE_DB
+# of input between the two.
+DENSE_BELOW_ONSET_DB = 10.5
+DENSE_BELOW_LAST_DB = 12.5
+SMALL_BELOW_ONSET_DB = 14.7
+BRIDGE_DB = 2.7
 SPUR_DBC = -40.0
 HARMONICS = 7
 
@@ -165,11 +179,15 @@ def spur_dbc(time, signal, start, end, frequency=FREQUENCY_HZ):
 
 
 def settled_window(start, end, frequency=FREQUENCY_HZ):
-    cycles = int(np.floor(0.5 * (end - start) * frequency))
-    if cycles < MIN_CYCLES:
+    """The last WINDOW_CYCLES whole cycles of a step that held SETTLE_CYCLES before them."""
+    # The run ends each step on a time point, a few picoseconds either side
+    # of a whole cycle.
+    needed = SETTLE_CYCLES + WINDOW_CYCLES
+    if (end - start) * frequency < needed - 0.1:
         raise StaircaseError(
-            f"step at {start * 1e9:.3f} ns is too short for {MIN_CYCLES} settled cycles")
-    return end - cycles / frequency, end
+            f"step at {start * 1e9:.3f} ns holds {(end - start) * frequency:.1f} cycles, "
+            f"{needed} are needed to settle and read it")
+    return end - WINDOW_CYCLES / frequency, end
 
 
 # ---- per-step figures ----
@@ -344,13 +362,13 @@ def ampm(pout_dbm, phase_deg, op1db_dbm, span_db=10.0):
 
 # ---- start of the staircase from the probe ----
 
-def plan(probe, onset_db=0.5, below_db=WINDOW_BELOW_DB + 0.5):
-    """Available input levels (dBm) of the small-signal step and of the first 1 dB step.
+def plan(probe, onset_db=0.5):
+    """Available input levels (dBm) of the small-signal step and of the first
+    1 dB step, and the number of equal steps between them.
 
     probe holds rows (available dBm, absorbed W, delivered W): a small-signal
     step first, then rising steps up to the first one compressed onset_db or
-    more. The steps begin below_db of output under the point where the gain
-    has fallen onset_db, which lies below OP1dB.
+    more.
     """
     probe = np.asarray(probe, dtype=float)
     if probe.ndim != 2 or probe.shape[1] != 3 or len(probe) < 2:
@@ -379,12 +397,17 @@ def plan(probe, onset_db=0.5, below_db=WINDOW_BELOW_DB + 0.5):
             return level[0] + (output - pout[0])
         return float(np.interp(output, np.maximum.accumulate(pout[:k + 1]), level[:k + 1]))
 
-    # The small-signal step lies 2 dB of input and at least 2.2 dB of output
-    # below the start, which keeps it within the 3 dB rule where the gain is
-    # already expanding.
-    start = level_for(onset - below_db)
-    first = min(level_for(onset - below_db - 2.2), start - 2.0)
-    return first, start, {"probe_onset_dbm": onset}
+    # Where the gain falls as slowly as in this chain, OP1dB lies 2.7 to 3.2 dB
+    # of output past the probe's 0.5 dB point. A sharper knee brings it closer,
+    # and the probe's highest step short of 1 dB then places the steps. That
+    # step can lie just past OP1dB, since the probe reads up to 0.1 dB less
+    # compression than the staircase.
+    short = np.nonzero(compression >= 1.0)[0]
+    last = np.max(pout[:short[0]]) if short.size else np.max(pout)
+    start = level_for(min(onset - DENSE_BELOW_ONSET_DB, last - DENSE_BELOW_LAST_DB))
+    first = min(level_for(onset - SMALL_BELOW_ONSET_DB), start - 2.0)
+    gaps = int(np.ceil((start - first) / BRIDGE_DB - 1e-9))
+    return first, start, gaps, {"probe_onset_dbm": onset}
 
 
 # ---- figures ----
@@ -463,7 +486,7 @@ def analyse(data):
 def report(figures):
     lines = []
     for name, value in figures.items():
-        lines.append(f"{name} = {value}" if name == "steps" else f"{name} = {value:.4g}")
+        lines.append(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4g}")
     return "\n".join(lines)
 
 
