@@ -69,6 +69,7 @@ if search_ok eq 1
   let q_vbf     = mean(v(xdut.xcore.vbf)*w_hold)/mean(w_hold)
   let q_vtail   = 0.5*mean((v(xdut.xcore.ta) + v(xdut.xcore.tb))*w_hold)/mean(w_hold)
   print q_icc_ma q_iddl_ma q_vbo q_vbf q_vtail
+  wrnodev search.ic
 end
 .endc
 

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * A step at probe_db0 dBm available, then steps 3 dB apart from probe_skip dB
-* above it, each ramped over four cycles and held briefly, at a coarse bound
+* above it, each ramped as the staircase's steps and held briefly, at a coarse bound
 * (t_bound). The chain runs the first six steps, and the next four only where
 * those have not reached the onset, since ngspice stops in the driver with
 * "timestep too small" under hard drive. The steps come from one source whose

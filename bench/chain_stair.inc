@@ -37,13 +37,14 @@ vstep_t0  env_t0  0  1
 .csparam p_dense = {p_start}
 .csparam n_gaps  = {p_gaps}
 .csparam t_step  = {t_bound}
+.csparam n_ramp  = {ramp_cycles}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 let f0     = 26.5e9
-let t_ramp = 4/f0
+let t_ramp = $&n_ramp/f0
 let t_meas = 6/f0
 let p_db   = $&p_first
 let p_low  = $&p_first
@@ -61,9 +62,10 @@ let p_last = 0
 let s_last = 1
 
 * Each step holds 10 cycles after its ramp, and the figures come from the
-* last 6. The steps settle within 3 to 5 cycles at typ and within 11 at
-* slow_hot, to 5 mdB and 0.05 degrees. The first step, from rest, and the
-* overdrive step, 6 dB in one go, settle more slowly and hold 16 cycles.
+* last 6. After a ramp of 2 or 4 cycles the steps settle within 4 to 5
+* cycles at typ, and after 4 cycles within 11 at slow_hot, to 5 mdB and
+* 0.05 degrees. The first step, from rest, and the overdrive step, 6 dB in
+* one go, settle more slowly and hold 16 cycles.
 let t_hold = 10/f0
 let t_long = 16/f0
 

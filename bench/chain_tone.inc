@@ -31,10 +31,10 @@ rd0     d0_s    d0      2k
 
 * ---- tone ----
 * The tone is a bench instrument behind the 50 ohm source resistance. Its
-* open-circuit amplitude env ramps from env_lo to env_hi over four cycles
-* from env_t0, three nodes that the including deck drives.
+* open-circuit amplitude env ramps from env_lo to env_hi over ramp_cycles
+* cycles from env_t0, three nodes that the including deck drives.
 .param f_tone = 26.5e9
-benv    env     0       v = v(env_lo) + (v(env_hi) - v(env_lo))*min(max((time - v(env_t0))*f_tone/4, 0), 1)
+benv    env     0       v = v(env_lo) + (v(env_hi) - v(env_lo))*min(max((time - v(env_t0))*f_tone/{ramp_cycles}, 0), 1)
 btone   src     0       v = v(env)*sin(2*pi*f_tone*time)
 rsrc    src     src_r   50
 vin_i   src_r   rf_in   0

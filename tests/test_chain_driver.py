@@ -239,7 +239,7 @@ def test_log_with_an_error_line_still_fails(monkeypatch, tmp_path):
 def held_table(length_ns=100.0, gain_step_db=-0.3, phase_step_deg=2.0, at_ns=60.0, vbf_step=0.004):
     """A held tone whose gain and phase step once at at_ns, and whose vbf steps with them."""
     f0 = chain.staircase.FREQUENCY_HZ
-    start = 0.3e-9 + 4 / f0
+    start = 0.3e-9 + chain.RAMP_CYCLES / f0
     time = np.arange(0, start + length_ns * 1e-9, 1e-12)
     late = time > at_ns * 1e-9
     gain = 10 ** ((20 + gain_step_db * late) / 20)
@@ -272,7 +272,8 @@ def probe_case_rows(tmp_path, first, count):
     from ngspice_case import run_case
     params = {"probe_t0": f"{chain.PROBE_LEAD:.3e}", "probe_step": f"{chain.probe_step():.6e}",
               "probe_db0": f"{chain.probe_level(first):g}",
-              "probe_skip": f"{3 if first else chain.PROBE_SKIP_DB:g}", "probe_n": count}
+              "probe_skip": f"{3 if first else chain.PROBE_SKIP_DB:g}", "probe_n": count,
+              "ramp_cycles": chain.RAMP_CYCLES}
     run_case("probe_case.sp", tmp_path, params)
     with open(tmp_path / "probe.dat") as handle:
         header = handle.readline().split()
@@ -290,3 +291,50 @@ def test_probe_deck_steps_at_the_levels_that_are_read(tmp_path, first, count):
         assert level == chain.probe_level(first + index)
         assert 10 * np.log10(absorbed / 1e-3) == pytest.approx(level, abs=0.01)
         assert 10 * np.log10(delivered / absorbed) == pytest.approx(10, abs=0.01)
+
+
+# ---- node voltages from the search ----
+
+SEARCH_IC = """* Intermediate Transient Solution
+* Circuit: chain search
+* Recorded at simulation time: 8.5e-06
+.ic v(vcc) = 2.4
+.ic v(clk) = 0
+.ic v(iref) = 0.993646
+.ic v(d4) = 1.2
+.ic v(d3_drv) = 0
+.ic v(xdut.vbo) = 0.836631
+.ic v(xdut.xcore.ta) = 3.9e-02
+"""
+
+
+def test_nodesets_keep_the_device_nodes_and_its_pins_behind_a_resistor(tmp_path):
+    path = tmp_path / "search.ic"
+    path.write_text(SEARCH_IC)
+    assert chain.nodesets(str(path)).splitlines() == [
+        ".nodeset v(iref)=0.993646", ".nodeset v(d4)=1.2",
+        ".nodeset v(xdut.vbo)=0.836631", ".nodeset v(xdut.xcore.ta)=0.039"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (SEARCH_IC.replace("= 0.836631", "= 0.83x"), "unread voltage"),
+    (SEARCH_IC + "garbage\n", "unread line"),
+    ("* Intermediate Transient Solution\n.ic v(vcc) = 2.4\n", "no node of the device"),
+])
+def test_nodesets_from_a_garbled_file_fail(tmp_path, text, message):
+    path = tmp_path / "search.ic"
+    path.write_text(text)
+    with pytest.raises(chain.BenchError, match=message):
+        chain.nodesets(str(path))
+
+
+def test_nodesets_without_a_file_fail(tmp_path):
+    with pytest.raises(chain.BenchError, match="no node voltages"):
+        chain.nodesets(str(tmp_path / "search.ic"))
+
+
+def test_tone_decks_start_from_the_search_state():
+    text = chain.tone_params(21, 6e-13)
+    assert text.startswith(f".include {chain.NODESET_FILE}\n.param ")
+    assert "b0=1 b1=0 b2=1 b3=0 b4=1" in text
+    assert "t_bound=6.000e-13" in text

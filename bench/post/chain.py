@@ -21,9 +21,13 @@ import staircase  # noqa: E402
 T_BOUND = 0.6e-12
 T_PROBE = 2e-12
 
+# Tone steps ramp over RAMP_CYCLES cycles. The output settles 4 to 5 cycles
+# after the ramp ends whether it takes 2 or 4 cycles.
+RAMP_CYCLES = 2
+
 # Probe steps: a small-signal step at PROBE_DB0 dBm available, then steps
-# 3 dB apart from PROBE_SKIP_DB above it, each ramped over four cycles and
-# held PROBE_HOLD, read over their last PROBE_CYCLES cycles. No corner
+# 3 dB apart from PROBE_SKIP_DB above it, each ramped and held PROBE_HOLD,
+# read over their last PROBE_CYCLES cycles. No corner
 # compresses below -31 dBm available, so the steps between are left out.
 # The steps run in two parts, and the second, which drives the chain hard,
 # only where the first has not reached the onset: ngspice 45 has stopped
@@ -53,6 +57,7 @@ QUIESCENT_MV = 3.0
 
 
 LOGIC = "build/logic/trim_sar.vvp"
+NODESET_FILE = "search.nodeset"
 
 # CPU seconds of each run by the name of its deck, and accepted time points,
 # rejected time points and Newton iterations of each phase.
@@ -134,6 +139,37 @@ def time_points(output):
     return tuple(counts)
 
 
+def nodesets(path):
+    """.nodeset lines for the tone runs from the node voltages that ended the search run.
+
+    Only the device's own nodes and its pins behind a resistor are kept: the
+    logic and supply nodes are not those of the tone runs.
+    """
+    kept = {"en", "iref", "cmp", "rdy", "d0", "d1", "d2", "d3", "d4"}
+    lines = []
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"no node voltages from the search ({error})")
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"unread line in {os.path.basename(path)}: {line.strip()}")
+        node, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"unread voltage in {os.path.basename(path)}: {line.strip()}")
+        if node.startswith("xdut.") or node in kept:
+            lines.append(f".nodeset v({node})={volts:.9g}")
+    if not lines:
+        raise BenchError(f"{os.path.basename(path)} holds no node of the device")
+    return "\n".join(lines) + "\n"
+
+
 def printed(output, names):
     values = {}
     for name in names:
@@ -152,16 +188,22 @@ def search(root, folder):
     if "code" not in values:
         raise BenchError("the search did not finish and hold its code (see search.log)")
     POINTS["search"] = time_points(output)
+    with open(os.path.join(folder, NODESET_FILE), "w") as handle:
+        handle.write(nodesets(os.path.join(folder, "search.ic")))
     return values
 
 
 def tone_params(code, bound):
+    # The operating point of a tone run starts from the node voltages that
+    # ended the search run, and takes about 15 Newton iterations in place of
+    # 1500 of gmin stepping.
     bits = [(int(code) >> bit) & 1 for bit in range(5)]
-    return ".param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits)) + f" t_bound={bound:.3e}"
+    return (f".include {NODESET_FILE}\n.param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits))
+            + f" t_bound={bound:.3e} ramp_cycles={RAMP_CYCLES}")
 
 
 def probe_step():
-    return 4 / staircase.FREQUENCY_HZ + PROBE_HOLD
+    return RAMP_CYCLES / staircase.FREQUENCY_HZ + PROBE_HOLD
 
 
 def probe_level(index):
@@ -282,7 +324,7 @@ def held_drift(data, length):
     """Gain, phase and bias moves of a held tone from HOLD_EARLY_NS to its end."""
     time = data["time"]
     window = HOLD_CYCLES / staircase.FREQUENCY_HZ
-    start = 0.3e-9 + 4 / staircase.FREQUENCY_HZ
+    start = 0.3e-9 + RAMP_CYCLES / staircase.FREQUENCY_HZ
     early = start + HOLD_EARLY_NS * 1e-9
     late = time[-1] - window
     if late < early + window or time[-1] < start + 0.99 * length:
