@@ -5,7 +5,7 @@
 * The including deck sets p_small, the available input power (dBm) of the
 * small-signal step, p_start, where the 1 dB steps begin, and p_gaps, the
 * number of equal steps from the first to the second. From p_start on, each
-* step is sized from the slope of the last two for about 0.93 dB of output,
+* step is sized from the slope of the last two for about 0.95 dB of output,
 * until the gain has fallen 1 dB and the output has risen 1.2 dB past that
 * point, or the input 6 dB past it where the output saturates first. One step
 * 6.3 dB past the input 1 dB point ends the run. The staircase script
@@ -127,7 +127,7 @@ dowhile k lt 40
     let ahead  = (ahead lt 3)*ahead + (ahead ge 3)*3
     * No step goes up more than 1 dB in input, since a flat stretch can be
     * followed by a steep one where the boost takes hold.
-    let p_next = p_db + 0.93/ahead
+    let p_next = p_db + 0.95/ahead
     let p_next = (p_next lt p_db + 1)*p_next + (p_next ge p_db + 1)*(p_db + 1)
   end
 

@@ -121,9 +121,10 @@ def probe_table(path, first=0, count=None, last_step=None, onset_step=8):
     step from onset_step on, cut after step last_step."""
     count = chain.PROBE_STEPS - first if count is None else count
     steps = count if last_step is None else last_step - first + 1
-    end = chain.PROBE_LEAD + steps * chain.probe_step()
+    end = chain.probe_end(steps - 1)
     time = np.append(np.arange(0, end, 1e-12), end)
-    index = np.clip(np.floor((time - chain.PROBE_LEAD) / chain.probe_step()), 0, count - 1) + first
+    index = np.searchsorted([chain.probe_end(k) for k in range(count)], time, side="left")
+    index = np.clip(index, 0, count - 1) + first
     level = chain.probe_level(index)
     pin = 1e-3 * 10 ** (level / 10)
     gain = GAIN_DB - 0.3 * np.maximum(index - onset_step + 1, 0)
@@ -270,7 +271,8 @@ def test_held_tone_stopped_short_fails():
 
 def probe_case_rows(tmp_path, first, count):
     from ngspice_case import run_case
-    params = {"probe_t0": f"{chain.PROBE_LEAD:.3e}", "probe_step": f"{chain.probe_step():.6e}",
+    params = {"probe_t0": f"{chain.PROBE_LEAD:.3e}", "probe_first": f"{chain.probe_first():.6e}",
+              "probe_step": f"{chain.probe_step():.6e}",
               "probe_db0": f"{chain.probe_level(first):g}",
               "probe_skip": f"{3 if first else chain.PROBE_SKIP_DB:g}", "probe_n": count,
               "ramp_cycles": chain.RAMP_CYCLES}

@@ -505,12 +505,12 @@ def test_small_signal_step_and_equal_gaps_below_the_start():
 
 def staircase_from(first, start, gaps):
     """Levels as the staircase run takes them: first, equal gaps up to start,
-    then 0.93 dB of output a step."""
+    then 0.95 dB of output a step."""
     levels = [first + (start - first) * k / gaps for k in range(gaps + 1)]
     output = lambda level: 10 * np.log10(rapp(np.sqrt(0.1 * 10 ** (level / 10))) ** 2 / 100 / 1e-3)
     while output(levels[-1]) < OP1DB_DBM + 1.2:
         slope = (output(levels[-1]) - output(levels[-2])) / (levels[-1] - levels[-2])
-        levels.append(levels[-1] + min(0.93 / min(max(slope, 0.3), 3), 1.0))
+        levels.append(levels[-1] + min(0.95 / min(max(slope, 0.3), 3), 1.0))
     levels.append(IP1DB_DBM + 6.3)
     return [level - IP1DB_DBM for level in levels]
 

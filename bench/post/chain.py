@@ -27,7 +27,10 @@ RAMP_CYCLES = 2
 
 # Probe steps: a small-signal step at PROBE_DB0 dBm available, then steps
 # 3 dB apart from PROBE_SKIP_DB above it, each ramped and held PROBE_HOLD,
-# read over their last PROBE_CYCLES cycles. No corner
+# read over their last PROBE_CYCLES cycles. The first step rises from rest
+# and gives the reference gain, so it holds PROBE_FIRST_HOLD: read after
+# 0.3 ns, its gain was 0.02 to 0.04 dB low, which moved the onset 0.1 to
+# 0.3 dB up. No corner
 # compresses below -31 dBm available, so the steps between are left out.
 # The steps run in two parts, and the second, which drives the chain hard,
 # only where the first has not reached the onset: ngspice 45 has stopped
@@ -38,6 +41,7 @@ PROBE_SKIP_DB = 9.0
 PROBE_STEPS = 10
 PROBE_PARTS = (6, 4)
 PROBE_HOLD = 0.3e-9
+PROBE_FIRST_HOLD = 0.45e-9
 PROBE_LEAD = 0.1e-9
 PROBE_CYCLES = 4
 PROBE_ONSET_DB = 0.5
@@ -206,6 +210,15 @@ def probe_step():
     return RAMP_CYCLES / staircase.FREQUENCY_HZ + PROBE_HOLD
 
 
+def probe_first():
+    return RAMP_CYCLES / staircase.FREQUENCY_HZ + PROBE_FIRST_HOLD
+
+
+def probe_end(index):
+    """End time of probe step index of a part."""
+    return PROBE_LEAD + probe_first() + index * probe_step()
+
+
 def probe_level(index):
     """Available power (dBm) of probe step index."""
     return PROBE_DB0 + 3 * index + (PROBE_SKIP_DB - 3) * (index > 0)
@@ -214,9 +227,8 @@ def probe_level(index):
 def probe_rows(data, first=0, count=PROBE_STEPS):
     """(available dBm, absorbed W, delivered W) of each probe step that the data covers."""
     rows = []
-    step = probe_step()
     for index in range(count):
-        end = PROBE_LEAD + (index + 1) * step
+        end = probe_end(index)
         if end > data["time"][-1] + 0.1e-12:
             break
         start = end - PROBE_CYCLES / staircase.FREQUENCY_HZ
@@ -234,7 +246,7 @@ def compressed(rows, onset_db=PROBE_ONSET_DB):
 
 def probe_part(root, folder, code, bound, name, first, count):
     """Rows of one part of the probe, and the simulator's stop if it stopped."""
-    params = (f" probe_t0={PROBE_LEAD:.3e} probe_step={probe_step():.6e}"
+    params = (f" probe_t0={PROBE_LEAD:.3e} probe_first={probe_first():.6e} probe_step={probe_step():.6e}"
               f" probe_db0={probe_level(first):g} probe_skip={3 if first else PROBE_SKIP_DB:g}"
               f" probe_n={count}")
     text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
