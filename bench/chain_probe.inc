@@ -4,14 +4,14 @@
 
 * A step at probe_db0 dBm available, then steps 3 dB apart from probe_skip dB
 * above it, each ramped as the staircase's steps and held briefly, the first
-* longer, at a coarse bound
-* (t_bound). The chain runs the first six steps, and the next four only where
-* those have not reached the onset, since ngspice stops in the driver with
-* "timestep too small" under hard drive. The steps come from one source whose
-* level follows time, so the run is never paused: paused and resumed probes
-* in ngspice 45 died on a corrupted heap or read garbage now and then. The
-* probe only tells the staircase where to begin its 1 dB steps; the figures
-* of the chain come from the staircase run.
+* longer, at a coarse bound (t_bound). The chain runs the first six steps,
+* and the next four only where those have not reached the onset, since
+* ngspice stops in the driver with "timestep too small" under hard drive.
+* The steps come from one source whose level follows time, so the run is
+* never paused: paused and resumed probes in ngspice 45 died on a corrupted
+* heap or read garbage now and then. The probe only tells the staircase
+* where to begin its 1 dB steps; the figures of the chain come from the
+* staircase run.
 
 * The including deck sets probe_t0, probe_first (the first step's length),
 * probe_step, probe_db0, probe_skip and probe_n.

@@ -708,6 +708,71 @@ Figures name the bench and corner that produced them.
    the default solver, when it was stopped. The search keeps the default
    solver.
 
+3.33 Probe reference gain read before it settled
+   The probe, shortened to 0.3 ns a step, read its first step, which rises
+   from rest and gives the reference gain, 0.02 to 0.04 dB low. Its 0.5 dB
+   point moved 0.28 dB up at typ and 0.13 dB at slow_cold, and the 1 dB
+   steps moved with it, which left 1.0 dB between the first of them and
+   OP1dB - 12 dB at slow_cold. The first step now holds 0.45 ns, and the
+   0.5 dB point lies within 0.04 dB of the one that the 0.45 ns steps of
+   the old probe gave (chain, typ and slow_cold).
+
+3.34 Settling check that read one time step too many
+   The staircase run first compared the halves of each step's window with
+   meas, over ends computed from the end of the step. meas integrates up to
+   the first time point at or past its end, so the first half ran one time
+   step long, and a settled step read a move of 0.011 dB and 0.06 degrees
+   and was held to the limit (copy of the staircase deck, typ). Both halves
+   now run over the same count of time points, with every end a tenth of a
+   step early.
+
+3.35 Chain CPU by phase
+   At 6bfd165 the staircase took 77 % of the chain's CPU at typ (558.8 of
+   711.2 s): 24 steps of 0.95 ns at 0.6 ps, 38617 time points, about three
+   Newton iterations each. The 1 dB steps began 15.7 dB under OP1dB, held
+   0.8 ns against a settling of 3 to 5 cycles, and each tone run spent
+   about 1500 iterations of gmin stepping on its operating point. The
+   search run took 3894 time points, half of them within a few ns of the
+   edges of the logic clock, which ran from the start of the run. The
+   staircase now places its 1 dB steps from the probe's 0.5 dB point and
+   its last step short of 1 dB, holds each step 10 cycles after a 2-cycle
+   ramp (longer only where it has not settled), and ends each step on a
+   count of time points. Both tone runs start from the search run's final
+   node voltages. The probe has six steps of 0.3 ns. The search run starts
+   the clock at the reset release, with 5 ns edges, and ends 1.5 us
+   sooner. The search codes, t_ready less the 0.7 us of the earlier
+   power-up, and the quiescent state are unchanged at every corner (at
+   slow_hot and fast_cold from the search run alone). CPU in seconds and figures before and after are below (chain,
+   core extracted, rest schematic, on this machine while it was shared).
+
+   ========= ====== ====== ===== ========= ====== =========== ===========
+   Corner    Bench  Search Probe Staircase Whole  OP1dB (dBm) AM-PM (deg)
+   ========= ====== ====== ===== ========= ====== =========== ===========
+   typ       before 104.2  45.7  558.8     711.2  2.879       2.719
+   typ       after  77.4   21.6  236.0     336.5  2.886       2.727
+   slow_cold before 123.2  57.9  545.4     728.6  1.563       1.303
+   slow_cold after  94.5   26.6  221.9     344.4  1.566       1.311
+   fast_hot  before 132.6  46.7  1255.6    1441.6 refused     refused
+   fast_hot  after  88.2   19.8  580.5     691.2  15.53       19.35
+   ========= ====== ====== ===== ========= ====== =========== ===========
+
+   The chain is still over its 300 s at every corner, by about 40 s at typ
+   and slow_cold and 390 s at fast_hot. The staircase's uniform 0.6 ps step
+   sets its cost, about 750 time points a step, and the search run's cost
+   is set by the logic clock and the start-up of the bias loops.
+
+3.36 Staircase at fast_hot
+   At fast_hot the gain sags 0.9 dB to 6.5 dBm out, the boost lifts it
+   1 dB again by 14.9 dBm, and it then falls 1 dB below its small-signal
+   value within 0.7 dB of output. The steps from 9 to 16 dBm out settle
+   slowly, and with steps of 0.8 ns the staircase was refused at step 34,
+   whose phase moved 0.21 degrees between the halves of its window (chain,
+   fast_hot, 6bfd165). With fixed steps of 10 cycles it was refused at step
+   25, which moved 0.012 dB. Held longer until they settle, 13 of 38 steps
+   took more than 10 cycles and four the full 22, and the staircase gave
+   OP1dB 15.53 dBm and AM-PM 19.35 degrees. The old bench gave no figure to
+   compare with there.
+
 4. Failures in the layout
 -------------------------
 

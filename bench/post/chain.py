@@ -27,11 +27,11 @@ RAMP_CYCLES = 2
 
 # Probe steps: a small-signal step at PROBE_DB0 dBm available, then steps
 # 3 dB apart from PROBE_SKIP_DB above it, each ramped and held PROBE_HOLD,
-# read over their last PROBE_CYCLES cycles. The first step rises from rest
-# and gives the reference gain, so it holds PROBE_FIRST_HOLD: read after
-# 0.3 ns, its gain was 0.02 to 0.04 dB low, which moved the onset 0.1 to
-# 0.3 dB up. No corner
-# compresses below -31 dBm available, so the steps between are left out.
+# read over their last PROBE_CYCLES cycles. No corner reaches its 0.5 dB
+# point below -31 dBm available, so the steps between are left out. The
+# first step rises from rest and gives the reference gain, so it holds
+# PROBE_FIRST_HOLD: read after 0.3 ns, its gain was 0.02 to 0.04 dB low,
+# which moved the onset 0.1 to 0.3 dB up.
 # The steps run in two parts, and the second, which drives the chain hard,
 # only where the first has not reached the onset: ngspice 45 has stopped
 # with a time step too small in the driver at 13 to 15 dB past the input
