@@ -46,7 +46,8 @@ chain: logic
 	$(SIGNOFF) sim signoff/pa26.toml chain --corner typ
 
 # The chain at its time step bound and at half of it, at every corner or at
-# those named in CORNERS. Outside CI: each corner takes 20 to 30 minutes.
+# those named in CORNERS. Outside CI: each corner takes about 15 minutes of
+# CPU.
 CORNERS ?= typ slow_cold slow_hot fast_cold fast_hot
 
 chain-halfstep: logic

@@ -17,14 +17,7 @@ vstep_lo  env_lo  0  0
 vstep_hi  env_hi  0  0
 vstep_t0  env_t0  0  1
 
-* ---- tone at the ports in phase and in quadrature, for the settling check ----
-bin_c     in_c    0  v = v(rf_in)*cos(2*pi*f_tone*time)
-bin_s     in_s    0  v = v(rf_in)*sin(2*pi*f_tone*time)
-bout_c    out_c   0  v = v(rf_out)*cos(2*pi*f_tone*time)
-bout_s    out_s   0  v = v(rf_out)*sin(2*pi*f_tone*time)
-
 .save v(env) v(rf_in) i(vin_i) v(rf_out) i(vout_i) v(vcc) i(vvcc) i(vvcco) v(vddl) i(vvddl) v(pin_w) v(pout_w)
-.save v(in_c) v(in_s) v(out_c) v(out_s)
 .save v(xdut.vbo) v(xdut.xcore.ta) v(xdut.xcore.tb) v(xdut.xcore.vbf) v(xdut.dp) v(xdut.dn)
 .save v(xdut.oap) v(xdut.oan) v(xdut.obp) v(xdut.obn) v(xdut.vcas)
 .save v(xdut.xcore.ma_p1) v(xdut.xcore.ma_p2) v(xdut.xcore.ma_p3) v(xdut.xcore.ma_p4)
@@ -81,7 +74,6 @@ let t_long = 16/f0
 * failed to converge (failures, 3.31). The bound sets every step, so the
 * count gives the step's length.
 let t_bound = $&t_step
-let n_half  = floor(t_meas/2/t_bound + 0.5)
 
 stop when time = 0.1n
 run
@@ -99,60 +91,6 @@ dowhile k lt 40
   delete all
   stop after $&n_next
   resume
-
-  * ---- longer hold where the step is still moving ----
-  * The halves of the window are compared as the staircase script compares
-  * them, a little tighter, and the step is held 3 cycles more at a time,
-  * at most 12, until they agree. Each half runs over the same count of
-  * time points. meas integrates up to the first time point at or past its
-  * end, which a rounded end can miss by one, and one step more in one half
-  * moved its power by 0.01 dB, so every end is given a tenth of a step
-  * early.
-  let more = 0
-  dowhile more lt 4
-    let n_now  = length(time)
-    let t_end  = time[n_now-1]
-    let t_mid  = time[n_now-1-n_half]
-    let t_beg  = time[n_now-1-2*n_half]
-    let t_from1 = t_beg - 0.1*t_bound
-    let t_from2 = t_mid - 0.1*t_bound
-    let t_to1   = t_mid - 0.1*t_bound
-    let t_to2   = t_end - 0.1*t_bound
-    let half_pi = 0
-    let half_po = 0
-    let half_ic = 0
-    let half_is = 0
-    let half_oc = 0
-    let half_os = 0
-    meas tran half_pi avg v(pin_w) from=$&t_from1 to=$&t_to1
-    meas tran half_po avg v(pout_w) from=$&t_from1 to=$&t_to1
-    meas tran half_ic avg v(in_c) from=$&t_from1 to=$&t_to1
-    meas tran half_is avg v(in_s) from=$&t_from1 to=$&t_to1
-    meas tran half_oc avg v(out_c) from=$&t_from1 to=$&t_to1
-    meas tran half_os avg v(out_s) from=$&t_from1 to=$&t_to1
-    let g_first = half_po/half_pi
-    let re_first = half_oc*half_ic + half_os*half_is
-    let im_first = half_oc*half_is - half_os*half_ic
-    meas tran half_pi avg v(pin_w) from=$&t_from2 to=$&t_to2
-    meas tran half_po avg v(pout_w) from=$&t_from2 to=$&t_to2
-    meas tran half_ic avg v(in_c) from=$&t_from2 to=$&t_to2
-    meas tran half_is avg v(in_s) from=$&t_from2 to=$&t_to2
-    meas tran half_oc avg v(out_c) from=$&t_from2 to=$&t_to2
-    meas tran half_os avg v(out_s) from=$&t_from2 to=$&t_to2
-    let g_moved = 10*log10((half_po/half_pi)/g_first)
-    let re_last = half_oc*half_ic + half_os*half_is
-    let im_last = half_oc*half_is - half_os*half_ic
-    let p_moved = atan((im_last*re_first - re_last*im_first)/(re_last*re_first + im_last*im_first))*180/pi
-    if (abs(g_moved) le 0.008) & (abs(p_moved) le 0.08)
-      break
-    end
-    echo "stair_hold $&k $&g_moved $&p_moved"
-    let n_next = n_now + n_half
-    delete all
-    stop after $&n_next
-    resume
-    let more = more + 1
-  end
 
   let n_now  = length(time)
   let t_end  = time[n_now-1]

@@ -718,13 +718,15 @@ Figures name the bench and corner that produced them.
    the old probe gave (chain, typ and slow_cold).
 
 3.34 Settling check that read one time step too many
-   The staircase run first compared the halves of each step's window with
-   meas, over ends computed from the end of the step. meas integrates up to
-   the first time point at or past its end, so the first half ran one time
-   step long, and a settled step read a move of 0.011 dB and 0.06 degrees
-   and was held to the limit (copy of the staircase deck, typ). Both halves
-   now run over the same count of time points, with every end a tenth of a
-   step early.
+   A staircase that held each step longer until the halves of its window
+   agreed compared the halves with meas, over ends computed from the end of
+   the step. meas integrates up to the first time point at or past its end,
+   so the first half ran one time step long, and a settled step read a move
+   of 0.011 dB and 0.06 degrees and was held to the limit (copy of the
+   staircase deck, typ). With both halves over the same count of time
+   points and every end a tenth of a step early, it read 0.0053 and
+   0.0050 dB where the staircase script read 0.0052 and 0.0048 dB. The
+   longer holds were later taken out again (3.36).
 
 3.35 Chain CPU by phase
    At 6bfd165 the staircase took 77 % of the chain's CPU at typ (558.8 of
@@ -736,28 +738,33 @@ Figures name the bench and corner that produced them.
    edges of the logic clock, which ran from the start of the run. The
    staircase now places its 1 dB steps from the probe's 0.5 dB point and
    its last step short of 1 dB, holds each step 10 cycles after a 2-cycle
-   ramp (longer only where it has not settled), and ends each step on a
-   count of time points. Both tone runs start from the search run's final
-   node voltages. The probe has six steps of 0.3 ns. The search run starts
-   the clock at the reset release, with 5 ns edges, and ends 1.5 us
-   sooner. The search codes, t_ready less the 0.7 us of the earlier
-   power-up, and the quiescent state are unchanged at every corner (at
-   slow_hot and fast_cold from the search run alone). CPU in seconds and figures before and after are below (chain,
-   core extracted, rest schematic, on this machine while it was shared).
+   ramp, and ends each step on a count of time points. Both tone runs start
+   from the search run's final node voltages. The probe has six steps of
+   0.3 ns. The search run starts the clock at the reset release, with 5 ns
+   edges, and ends 1.5 us sooner. The search codes, t_ready less the 0.7 us
+   of the earlier power-up, and the quiescent state are unchanged at every
+   corner (at slow_hot and fast_cold from the search run alone).
+
+   CPU in seconds and figures before (6bfd165) and after (24405ee) are
+   below (chain, core extracted, rest schematic, on this machine while it
+   was shared). The same runs repeated later used 336.5 s at typ and
+   344.4 s at slow_cold, with the same time points and iterations. The
+   fast_hot row after is from 13935ca, whose probe held its first step
+   0.3 ns and whose steps aimed at 0.93 dB.
 
    ========= ====== ====== ===== ========= ====== =========== ===========
    Corner    Bench  Search Probe Staircase Whole  OP1dB (dBm) AM-PM (deg)
    ========= ====== ====== ===== ========= ====== =========== ===========
    typ       before 104.2  45.7  558.8     711.2  2.879       2.719
-   typ       after  77.4   21.6  236.0     336.5  2.886       2.727
+   typ       after  75.0   21.7  228.1     326.0  2.886       2.727
    slow_cold before 123.2  57.9  545.4     728.6  1.563       1.303
-   slow_cold after  94.5   26.6  221.9     344.4  1.566       1.311
+   slow_cold after  104.5  26.4  237.7     369.9  1.566       1.311
    fast_hot  before 132.6  46.7  1255.6    1441.6 refused     refused
-   fast_hot  after  88.2   19.8  580.5     691.2  15.53       19.35
+   fast_hot  after  84.4   17.5  454.2     558.0  refused     refused
    ========= ====== ====== ===== ========= ====== =========== ===========
 
-   The chain is still over its 300 s at every corner, by about 40 s at typ
-   and slow_cold and 390 s at fast_hot. The staircase's uniform 0.6 ps step
+   The chain is still over its 300 s at every corner, by 26 to 70 s at typ
+   and slow_cold and 260 s at fast_hot. The staircase's uniform 0.6 ps step
    sets its cost, about 750 time points a step, and the search run's cost
    is set by the logic clock and the start-up of the bias loops.
 
@@ -765,13 +772,16 @@ Figures name the bench and corner that produced them.
    At fast_hot the gain sags 0.9 dB to 6.5 dBm out, the boost lifts it
    1 dB again by 14.9 dBm, and it then falls 1 dB below its small-signal
    value within 0.7 dB of output. The steps from 9 to 16 dBm out settle
-   slowly, and with steps of 0.8 ns the staircase was refused at step 34,
-   whose phase moved 0.21 degrees between the halves of its window (chain,
-   fast_hot, 6bfd165). With fixed steps of 10 cycles it was refused at step
-   25, which moved 0.012 dB. Held longer until they settle, 13 of 38 steps
-   took more than 10 cycles and four the full 22, and the staircase gave
-   OP1dB 15.53 dBm and AM-PM 19.35 degrees. The old bench gave no figure to
-   compare with there.
+   slowly. With steps of 0.8 ns the staircase was refused at step 34, whose
+   phase moved 0.21 degrees between the halves of its window (chain,
+   fast_hot, 6bfd165), and with steps of 10 cycles at step 25, which moved
+   0.012 dB (13935ca). With each step held up to 12 cycles longer until its
+   halves agreed, 13 of 38 steps were held longer and the staircase gave
+   OP1dB 15.53 dBm and AM-PM 19.35 degrees (eab943d), but at half the bound
+   15.32 dBm and 14.40 degrees, 0.21 dB and 4.95 degrees apart against the
+   0.1 dB and 0.5 degrees of the rule. The longer holds were taken out, so
+   fast_hot prints no figure, as before. The fix belongs to the circuit
+   (3.27).
 
 4. Failures in the layout
 -------------------------
