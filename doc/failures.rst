@@ -693,6 +693,96 @@ Figures name the bench and corner that produced them.
    those have not reached the onset, so it drives the chain hard only where
    the compression comes late.
 
+3.31 Staircase step that stopped short of its end
+   With steps of 10 cycles the staircase at typ stopped in its second step
+   with "timestep too small" in the driver's xq1, at a time step of
+   7.5e-25 s. Each step ended at a stop time, which is a breakpoint. After
+   the pause the simulator restarts from a tenth of the bound and doubles
+   its step, and the uniform steps that followed fell 3 fs short of the
+   stop, where the trapezoidal solution did not converge. The old 0.8 ns
+   holds left 0.24 ps by chance. Each step now ends after a count of time
+   points, which sets no breakpoint.
+
+3.32 KLU in the search run
+   The search run with KLU had used 250 s of CPU at typ, twice the run with
+   the default solver, when it was stopped. The search keeps the default
+   solver.
+
+3.33 Probe reference gain read before it settled
+   The probe, shortened to 0.3 ns a step, read its first step, which rises
+   from rest and gives the reference gain, 0.02 to 0.04 dB low. Its 0.5 dB
+   point moved 0.28 dB up at typ and 0.13 dB at slow_cold, and the 1 dB
+   steps moved with it, which left 1.0 dB between the first of them and
+   OP1dB - 12 dB at slow_cold. The first step now holds 0.45 ns, and the
+   0.5 dB point lies within 0.04 dB of the one that the 0.45 ns steps of
+   the old probe gave (chain, typ and slow_cold).
+
+3.34 Settling check that read one time step too many
+   A staircase that held each step longer until the halves of its window
+   agreed compared the halves with meas, over ends computed from the end of
+   the step. meas integrates up to the first time point at or past its end,
+   so the first half ran one time step long, and a settled step read a move
+   of 0.011 dB and 0.06 degrees and was held to the limit (copy of the
+   staircase deck, typ). With both halves over the same count of time
+   points and every end a tenth of a step early, it read 0.0053 and
+   0.0050 dB where the staircase script read 0.0052 and 0.0048 dB. The
+   longer holds were later taken out again (3.36).
+
+3.35 Chain CPU by phase
+   At 6bfd165 the staircase took 77 % of the chain's CPU at typ (558.8 of
+   711.2 s): 24 steps of 0.95 ns at 0.6 ps, 38617 time points, about three
+   Newton iterations each. The 1 dB steps began 15.7 dB under OP1dB, held
+   0.8 ns against a settling of 3 to 5 cycles, and each tone run spent
+   about 1500 iterations of gmin stepping on its operating point. The
+   search run took 3894 time points, half of them within a few ns of the
+   edges of the logic clock, which ran from the start of the run. The
+   staircase now places its 1 dB steps from the probe's 0.5 dB point and
+   its last step short of 1 dB, holds each step 10 cycles after a 2-cycle
+   ramp, and ends each step on a count of time points. Both tone runs start
+   from the search run's final node voltages. The probe has six steps of
+   0.3 ns. The search run starts the clock at the reset release, with 5 ns
+   edges, and ends 1.5 us sooner. The search codes, t_ready less the 0.7 us
+   of the earlier power-up, and the quiescent state are unchanged at every
+   corner (at slow_hot and fast_cold from the search run alone).
+
+   CPU in seconds and figures before (6bfd165) and after (24405ee) are
+   below (chain, core extracted, rest schematic, on this machine while it
+   was shared). The same runs repeated later used 336.5 s at typ and
+   344.4 s at slow_cold, with the same time points and iterations. The
+   fast_hot row after is from 13935ca, whose probe held its first step
+   0.3 ns and whose steps aimed at 0.93 dB.
+
+   ========= ====== ====== ===== ========= ====== =========== ===========
+   Corner    Bench  Search Probe Staircase Whole  OP1dB (dBm) AM-PM (deg)
+   ========= ====== ====== ===== ========= ====== =========== ===========
+   typ       before 104.2  45.7  558.8     711.2  2.879       2.719
+   typ       after  75.0   21.7  228.1     326.0  2.886       2.727
+   slow_cold before 123.2  57.9  545.4     728.6  1.563       1.303
+   slow_cold after  104.5  26.4  237.7     369.9  1.566       1.311
+   fast_hot  before 132.6  46.7  1255.6    1441.6 refused     refused
+   fast_hot  after  84.4   17.5  454.2     558.0  refused     refused
+   ========= ====== ====== ===== ========= ====== =========== ===========
+
+   The chain is still over its 300 s at every corner, by 26 to 70 s at typ
+   and slow_cold and 260 s at fast_hot. The staircase's uniform 0.6 ps step
+   sets its cost, about 750 time points a step, and the search run's cost
+   is set by the logic clock and the start-up of the bias loops.
+
+3.36 Staircase at fast_hot
+   At fast_hot the gain sags 0.9 dB to 6.5 dBm out, the boost lifts it
+   1 dB again by 14.9 dBm, and it then falls 1 dB below its small-signal
+   value within 0.7 dB of output. The steps from 9 to 16 dBm out settle
+   slowly. With steps of 0.8 ns the staircase was refused at step 34, whose
+   phase moved 0.21 degrees between the halves of its window (chain,
+   fast_hot, 6bfd165), and with steps of 10 cycles at step 25, which moved
+   0.012 dB (13935ca). With each step held up to 12 cycles longer until its
+   halves agreed, 13 of 38 steps were held longer and the staircase gave
+   OP1dB 15.53 dBm and AM-PM 19.35 degrees (eab943d), but at half the bound
+   15.32 dBm and 14.40 degrees, 0.21 dB and 4.95 degrees apart against the
+   0.1 dB and 0.5 degrees of the rule. The longer holds were taken out, so
+   fast_hot prints no figure, as before. The fix belongs to the circuit
+   (3.27).
+
 4. Failures in the layout
 -------------------------
 

@@ -21,18 +21,29 @@ import staircase  # noqa: E402
 T_BOUND = 0.6e-12
 T_PROBE = 2e-12
 
-# Probe steps: 3 dB apart from PROBE_DB0 dBm available, each ramped over
-# four cycles and held PROBE_HOLD, read over their last PROBE_CYCLES cycles.
+# Tone steps ramp over RAMP_CYCLES cycles. The output settles 4 to 5 cycles
+# after the ramp ends whether it takes 2 or 4 cycles.
+RAMP_CYCLES = 2
+
+# Probe steps: a small-signal step at PROBE_DB0 dBm available, then steps
+# 3 dB apart from PROBE_SKIP_DB above it, each ramped and held PROBE_HOLD,
+# read over their last PROBE_CYCLES cycles. No corner reaches its 0.5 dB
+# point below -31 dBm available, so the steps between are left out. The
+# first step rises from rest and gives the reference gain, so it holds
+# PROBE_FIRST_HOLD: read after 0.3 ns, its gain was 0.02 to 0.04 dB low,
+# which moved the onset 0.1 to 0.3 dB up.
 # The steps run in two parts, and the second, which drives the chain hard,
 # only where the first has not reached the onset: ngspice 45 has stopped
 # with a time step too small in the driver at 13 to 15 dB past the input
 # 1 dB point, in trapezoidal and in gear integration alike.
 PROBE_DB0 = -40.0
-PROBE_STEPS = 12
-PROBE_PARTS = (8, 4)
-PROBE_HOLD = 0.45e-9
-PROBE_LEAD = 0.3e-9
-PROBE_CYCLES = 8
+PROBE_SKIP_DB = 9.0
+PROBE_STEPS = 10
+PROBE_PARTS = (6, 4)
+PROBE_HOLD = 0.3e-9
+PROBE_FIRST_HOLD = 0.45e-9
+PROBE_LEAD = 0.1e-9
+PROBE_CYCLES = 4
 PROBE_ONSET_DB = 0.5
 
 # Held tone, outside CI: with SIGNOFF_HOLD_NS set (signoff's --at hold_ns=N),
@@ -50,6 +61,12 @@ QUIESCENT_MV = 3.0
 
 
 LOGIC = "build/logic/trim_sar.vvp"
+NODESET_FILE = "search.nodeset"
+
+# CPU seconds of each run by the name of its deck, and accepted time points,
+# rejected time points and Newton iterations of each phase.
+CPU = {}
+POINTS = {}
 
 
 class BenchError(Exception):
@@ -100,6 +117,7 @@ def simulate(name, text, folder, attempts=1):
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT)
         used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        CPU[name] = CPU.get(name, 0.0) + used
         print(f"chain: {name} run took {used:.1f} s of CPU", file=sys.stderr)
         # ngspice 45 can echo freed text after its paused runs, which is not
         # always valid UTF-8; the figures come from the waveforms anyway.
@@ -112,6 +130,48 @@ def simulate(name, text, folder, attempts=1):
         reason = errors[0].strip() if errors else f"exit status {result.returncode}"
         print(f"chain: {name} run failed, attempt {attempt + 1}: {reason}", file=sys.stderr)
     raise BenchError(f"{name} run failed: {reason} (see {name}.log)")
+
+
+def time_points(output):
+    """Accepted and rejected time points and Newton iterations of a transient run's rusage."""
+    counts = []
+    for label in ("Accepted timepoints", "Rejected timepoints", "Transient iterations"):
+        found = re.findall(rf"^{label} = (\d+)\s*$", output, flags=re.MULTILINE)
+        if not found:
+            raise BenchError(f"the run printed no '{label}'")
+        counts.append(int(found[-1]))
+    return tuple(counts)
+
+
+def nodesets(path):
+    """.nodeset lines for the tone runs from the node voltages that ended the search run.
+
+    Only the device's own nodes and its pins behind a resistor are kept: the
+    logic and supply nodes are not those of the tone runs.
+    """
+    kept = {"en", "iref", "cmp", "rdy", "d0", "d1", "d2", "d3", "d4"}
+    lines = []
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"no node voltages from the search ({error})")
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"unread line in {os.path.basename(path)}: {line.strip()}")
+        node, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"unread voltage in {os.path.basename(path)}: {line.strip()}")
+        if node.startswith("xdut.") or node in kept:
+            lines.append(f".nodeset v({node})={volts:.9g}")
+    if not lines:
+        raise BenchError(f"{os.path.basename(path)} holds no node of the device")
+    return "\n".join(lines) + "\n"
 
 
 def printed(output, names):
@@ -131,28 +191,48 @@ def search(root, folder):
     values = printed(output, names)
     if "code" not in values:
         raise BenchError("the search did not finish and hold its code (see search.log)")
+    POINTS["search"] = time_points(output)
+    with open(os.path.join(folder, NODESET_FILE), "w") as handle:
+        handle.write(nodesets(os.path.join(folder, "search.ic")))
     return values
 
 
 def tone_params(code, bound):
+    # The operating point of a tone run starts from the node voltages that
+    # ended the search run, and takes about 15 Newton iterations in place of
+    # 1500 of gmin stepping.
     bits = [(int(code) >> bit) & 1 for bit in range(5)]
-    return ".param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits)) + f" t_bound={bound:.3e}"
+    return (f".include {NODESET_FILE}\n.param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits))
+            + f" t_bound={bound:.3e} ramp_cycles={RAMP_CYCLES}")
 
 
 def probe_step():
-    return 4 / staircase.FREQUENCY_HZ + PROBE_HOLD
+    return RAMP_CYCLES / staircase.FREQUENCY_HZ + PROBE_HOLD
+
+
+def probe_first():
+    return RAMP_CYCLES / staircase.FREQUENCY_HZ + PROBE_FIRST_HOLD
+
+
+def probe_end(index):
+    """End time of probe step index of a part."""
+    return PROBE_LEAD + probe_first() + index * probe_step()
+
+
+def probe_level(index):
+    """Available power (dBm) of probe step index."""
+    return PROBE_DB0 + 3 * index + (PROBE_SKIP_DB - 3) * (index > 0)
 
 
 def probe_rows(data, first=0, count=PROBE_STEPS):
     """(available dBm, absorbed W, delivered W) of each probe step that the data covers."""
     rows = []
-    step = probe_step()
     for index in range(count):
-        end = PROBE_LEAD + (index + 1) * step
+        end = probe_end(index)
         if end > data["time"][-1] + 0.1e-12:
             break
         start = end - PROBE_CYCLES / staircase.FREQUENCY_HZ
-        rows.append((PROBE_DB0 + 3 * (first + index),
+        rows.append((probe_level(first + index),
                      staircase.mean(data["time"], data["pin"], start, end),
                      staircase.mean(data["time"], data["pout"], start, end)))
     return rows
@@ -166,8 +246,9 @@ def compressed(rows, onset_db=PROBE_ONSET_DB):
 
 def probe_part(root, folder, code, bound, name, first, count):
     """Rows of one part of the probe, and the simulator's stop if it stopped."""
-    params = (f" probe_t0={PROBE_LEAD:.3e} probe_step={probe_step():.6e}"
-              f" probe_db0={PROBE_DB0 + 3 * first:g} probe_n={count}")
+    params = (f" probe_t0={PROBE_LEAD:.3e} probe_first={probe_first():.6e} probe_step={probe_step():.6e}"
+              f" probe_db0={probe_level(first):g} probe_skip={3 if first else PROBE_SKIP_DB:g}"
+              f" probe_n={count}")
     text = deck(root, "chain probe", ["bench/chain_tone.inc", "bench/chain_probe.inc"],
                 before=tone_params(code, bound) + params)
     path = os.path.join(folder, "probe.dat")
@@ -184,6 +265,8 @@ def probe_part(root, folder, code, bound, name, first, count):
             table = np.loadtxt(handle, ndmin=2)
         keep = np.append(np.diff(table[:, header.index("time")]) > 0, True)
         data = {name: table[keep, header.index(name)] for name in ("time", "pin", "pout")}
+        accepted, rejected, iterations = POINTS.get("probe", (0, 0, 0))
+        POINTS["probe"] = (accepted + len(table), rejected, iterations)
     except (OSError, ValueError, IndexError) as error:
         raise BenchError(f"{stopped or 'the probe'}: no readable {path} ({error})")
     if not len(data["time"]):
@@ -212,14 +295,31 @@ def probe(root, folder, code, bound):
     return rows
 
 
-def stair(root, folder, code, first, start, bound):
+def stair(root, folder, code, first, start, gaps, bound):
     text = deck(root, "chain staircase", ["bench/chain_tone.inc", "bench/chain_stair.inc"],
-                before=tone_params(code, bound) + f" p_small={first:.4f} p_start={start:.4f}")
+                before=tone_params(code, bound) + f" p_small={first:.4f} p_start={start:.4f} p_gaps={gaps}")
     # The staircase pauses the transient at every step, and ngspice 45 has
     # died on a corrupted heap after such pauses now and then, so a failed
     # run is made once more.
-    simulate("stair", text, folder, attempts=2)
+    output = simulate("stair", text, folder, attempts=2)
+    POINTS["stair"] = time_points(output)
     return os.path.join(folder, staircase.DATA_FILE)
+
+
+def cost():
+    """CPU seconds and time points of each phase, as figures."""
+    phases = {"search": ("search",), "probe": ("probe", "probe2"), "stair": ("stair",)}
+    figures = {}
+    for phase, names in phases.items():
+        if phase not in POINTS:
+            raise BenchError(f"no time points were read for the {phase}")
+        figures[f"{phase}_cpu_s"] = sum(CPU.get(name, 0.0) for name in names)
+        accepted, rejected, iterations = POINTS[phase]
+        figures[f"{phase}_points"] = accepted
+        if phase != "probe":
+            figures[f"{phase}_rejected"] = rejected
+            figures[f"{phase}_iterations"] = iterations
+    return figures
 
 
 def hold(root, folder, code, available_dbm, length, bound):
@@ -236,7 +336,7 @@ def held_drift(data, length):
     """Gain, phase and bias moves of a held tone from HOLD_EARLY_NS to its end."""
     time = data["time"]
     window = HOLD_CYCLES / staircase.FREQUENCY_HZ
-    start = 0.3e-9 + 4 / staircase.FREQUENCY_HZ
+    start = 0.3e-9 + RAMP_CYCLES / staircase.FREQUENCY_HZ
     early = start + HOLD_EARLY_NS * 1e-9
     late = time[-1] - window
     if late < early + window or time[-1] < start + 0.99 * length:
@@ -280,8 +380,8 @@ def run(root, folder, bound):
     searched = search(root, folder)
     code = searched["code"]
     rows = probe(root, folder, code, T_PROBE)
-    first, start, estimate = staircase.plan(rows, onset_db=PROBE_ONSET_DB)
-    path = stair(root, folder, code, first, start, bound)
+    first, start, gaps, estimate = staircase.plan(rows, onset_db=PROBE_ONSET_DB)
+    path = stair(root, folder, code, first, start, gaps, bound)
     figures, quiescent = staircase.analyse(staircase.load(path))
     check_quiescent(searched, quiescent)
 
@@ -289,6 +389,7 @@ def run(root, folder, bound):
     result.update(estimate)
     result["probe_steps"] = len(rows)
     result["t_bound_ps"] = bound * 1e12
+    result.update(cost())
     result.update(figures)
 
     length = os.environ.get("SIGNOFF_HOLD_NS")
