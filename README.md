@@ -136,16 +136,15 @@ rest schematic).
 
 | Bench | Corner | CPU time | Budget | Run |
 |---|---|---|---|---|
-| chain | slow_cold | 773 s | 300 s | full run at 46e6f07 (cpu_s of the bench) |
-| chain | slow_hot | 700 s | 300 s | same run |
-| chain | fast_cold | 867 s | 300 s | same run |
+| chain | typ | 345 s | 300 s | `make chain-halfstep CORNERS=typ` at ae90d58, bench run (cpu_s) |
+| chain | slow_cold | 357 s | 300 s | same target, CORNERS=slow_cold |
+| chain | slow_hot | 362 s | 300 s | same target, CORNERS=slow_hot |
+| chain | fast_cold | 371 s | 300 s | same target, CORNERS=fast_cold |
 | trim | fast_hot | about 123 s a run | 60 s | 51 runs in 104.5 minutes of user CPU, 50-sample run at 80848b6 |
 | core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
-| whole `signoff run signoff/pa26.toml` | all | 222 minutes, 48 minutes wall | 30 minutes wall for CI | full run at 46e6f07, with two other workers on the machine |
 
-The chain and the trim bench are over their budgets, and the whole run was
-over the CI budget while the machine was shared; these are on the list of
-open items.
+The chain and the trim bench are over their budgets; both are on the list of
+open items. The CPU of the whole CI run is given in section 3.
 
 The loop bench opens the OTA output at the bias follower's base. The
 stability bench opens the driver's bias loop between its replica's collector
@@ -164,77 +163,61 @@ self-biased blocks from the middle of the en edge, at the reset code, into a
 ``startup_reference``, ``startup_cascode_bias`` and ``startup_ota_loop``
 hold each block to 2000 ns.
 
-Every operating point of the whole chain with the extracted core takes about
-1000 Newton iterations of gmin stepping, so the benches that are made of
-operating points (sparam, loop, stability) sit at their budgets, and the
-transient benches (trim, chain) are two to three times over theirs.
-
 ### 5.1 Chain
 
 The chain is three ngspice runs: the power-up and search in d_cosim, a
-coarse compression probe, and the staircase from the operating point at the
-searched code. The probe places the staircase's 1 dB steps 12.5 dB of output
-below the point where its gain has fallen 0.5 dB. The staircase is
-trapezoidal at a uniform 0.6 ps step. The pairs' current is read at the vcco
-pin, and the output cascodes' Vce at each of their 16 emitter nets.
+coarse compression probe, and the staircase. The search run writes its final
+node voltages, and both tone runs start from them at the searched code. The
+probe takes six steps (-40 dBm, then -31 to -19 dBm available). The
+staircase's 1 dB steps start at the lower of two levels, 10.5 dB of output
+below the probe's 0.5 dB point and 12.5 dB below its highest step short of
+1 dB, and run in steps of about 0.95 dB to 1.2 dB past OP1dB. Below them,
+equal steps of at most 2.7 dB join the small-signal step. Each step is a
+2-cycle ramp and a 10-cycle hold (16 for the first step and the overdrive
+step), read over its last 6 cycles. A step whose gain moves by more than
+0.01 dB or whose phase moves by more than 0.1 degrees between the halves of
+that window is refused, and the run with it. Each step ends after a count of
+time points, since a stop time is a breakpoint after which the simulator
+restarts from short steps (failures, 3.31). The staircase is trapezoidal at
+a uniform 0.6 ps step. The pairs' current is read at the vcco pin, and the
+output cascodes' Vce at each of their 16 emitter nets. Every phase prints
+its CPU, time points and iterations.
 
 The half-bound comparison below was made with `make chain-halfstep
-CORNERS="typ slow_hot fast_hot"` and `make chain-halfstep CORNERS="slow_cold
-fast_cold"` at commit 4e23c6e, and with `make chain-halfstep
-CORNERS=fast_hot` at commit c5df805, which lets a probe that the simulator
-stopped past its onset still place the staircase. The two commits run the
-same decks wherever the probe finishes. Both commits come before the
-passive retune and the OTA change of section 3 (commits 46e6f07 and
-21e0cf5); the comparison has not been rerun on the circuit as it now
-stands.
+CORNERS=<corner>` at commit ae90d58, one corner a process.
 
 | Corner | Bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Half bound (ps) | OP1dB (dBm) | AM-PM (deg) | CPU (s) | Agree |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 0.6 | 3.06 | 2.43 | 670 | 0.3 | 3.04 | 2.44 | 1210 | yes |
-| slow_cold | 0.6 | 2.02 | 1.00 | 717 | 0.3 | 2.00 | 1.01 | 1240 | yes |
-| slow_hot | 0.6 | 1.49 | 0.65 | 667 | 0.3 | 1.46 | 0.67 | 1168 | yes |
-| fast_cold | 0.6 | 4.42 | 4.85 | 928 | 0.3 | 4.39 | 4.86 | 1281 | yes |
-| fast_hot | the chain gave no figures at its bound | | | 1199 | not run | | | | no |
+| typ | 0.6 | 2.89 | 2.73 | 345 | 0.3 | 2.86 | 2.73 | 588 | yes |
+| slow_cold | 0.6 | 1.57 | 1.31 | 357 | 0.3 | 1.54 | 1.31 | 578 | yes |
+| slow_hot | 0.6 | 1.66 | 1.67 | 362 | 0.3 | 1.63 | 1.68 | 545 | yes |
+| fast_cold | 0.6 | 3.25 | 3.27 | 371 | 0.3 | 3.24 | 3.27 | 540 | yes |
+| fast_hot | the staircase is refused at its bound (section 5.2) | | | | not run | | | | no |
 
-The chain printed the figures below at its 0.6 ps bound in the same runs
-(commit 4e23c6e, before the passive retune).
+The chain printed the figures below at its 0.6 ps bound in the same runs.
 
-| Corner | Code | Small-signal gain (dB) | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Boost at OP1dB (mV) | Tail rise at OP1dB (mV) | Driver compression (dB) | Steps |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 16 | 28.20 | 3.07 | 3.5 | 2.43 | 1.1 | 15.1 | -0.18 | 24 |
-| slow_cold | 24 | 29.32 | 2.03 | 3.1 | 1.00 | 0.9 | 8.7 | -0.12 | 23 |
-| slow_hot | 26 | 21.31 | 1.49 | 2.7 | 0.65 | 0.2 | 12.9 | 0.03 | 23 |
-| fast_cold | 7 | 35.04 | 4.42 | 4.2 | 4.85 | 1.8 | 16.7 | -0.38 | 25 |
-| fast_hot | 10 | 27.04 | refused | | | | | | 40 |
+| Corner | Code | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Boost at OP1dB (mV) | Tail rise at OP1dB (mV) | Steps | Search (s) | Probe (s) | Staircase (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 16 | 2.886 | 3.47 | 2.727 | 0.85 | 11.7 | 21 | 84.6 | 21.2 | 238.9 |
+| slow_cold | 24 | 1.566 | 2.86 | 1.311 | 0.76 | 7.4 | 20 | 103.9 | 27.1 | 225.6 |
+| slow_hot | 26 | 1.659 | 2.81 | 1.669 | 0.28 | 13.1 | 21 | 71.9 | 32.0 | 258.2 |
+| fast_cold | 7 | 3.250 | 3.55 | 3.267 | 0.82 | 9.5 | 21 | 104.2 | 24.8 | 242.0 |
 
-The gain falls from the first steps at every corner, so OP1dB comes 6 to 9 dB
-below the 10.5 dBm of the design's budget, before the detector has lifted vbo by more than
-2 mV. At typical the gain is 28.2 dB at -14.9 dBm out, 27.7 dB at -1.0 dBm,
-27.2 dB at 3.3 dBm and 26.8 dB at 9.2 dBm, while the insertion phase rises
-by 0.9, 2.7 and 6.4 degrees. The figures are the circuit's, and the rows
-``op1db_typ``, ``op1db_corners`` and ``pae_typ`` fail on them.
+OP1dB lies in the gain dip from the class-A to class-AB transition at every
+corner, before the detector has lifted vbo by 1 mV, and the rows
+``op1db_typ``, ``op1db_corners`` and ``pae_typ`` fail on these figures.
 
-The staircase agrees with the half-bound run within 0.03 dB and 0.02 degrees
-wherever both printed, but the chain takes 670 to 930 s of CPU against
-300 s. The table below gives its three runs.
-
-| Corner | Search (s) | Probe (s) | Staircase (s) | Whole chain (s) |
-|---|---|---|---|---|
-| typ | 127.3 | 77.0 | 466.3 | 672 |
-| slow_cold | 176.8 | 83.7 | 456.3 | 719 |
-| slow_hot | 138.1 | 61.7 | 467.7 | 669 |
-| fast_cold | 202.7 | 134.8 | 590.6 | 931 |
-| fast_hot | 118.2 | 68.0, stopped | 1009.6 | 1199 |
-
-No change to the benches alone brings the chain within 300 s. The search in
-d_cosim takes 118 to 203 s and the probe 62 to 135 s, half of the budget or
-more before the first step. Each staircase step costs about 19 s at 0.6 ps.
-The agreement above, with an error that falls as the square of the step,
-suggested room for a longer bound, but a 1.2 ps bound moved OP1dB by 0.2 dB
-(section 5.3). The rest needs a search by operating points in
-place of the d_cosim run, which the trim bench already covers with the
-logic, or a circuit whose gain holds until the detector acts, which would put
-the 1 dB steps 12 dB below a higher OP1dB and shorten the staircase.
+The staircase agrees with the half-bound run within 0.03 dB and 0.01
+degrees wherever both printed. At commit 6bfd165 the chain took 711 s at
+typ, of which the staircase took 559 s over 24 steps of 0.95 ns and the
+search 104 s (failures, 3.35). The shorter settled steps, the 1 dB steps
+placed closer to OP1dB, the operating points taken from the search run and
+a search clock that starts at the reset release roughly halve it, and the
+figures moved by at most 0.007 dB and 0.008 degrees (chain at typ and
+slow_cold, old against new bench). The staircase's uniform 0.6 ps step still
+sets about 750 time points a step, and the search run's cost is set by the
+logic clock and the start-up of the bias loops, so the chain stays 45 to
+70 s over its budget.
 
 ### 5.2 Refused corner
 
