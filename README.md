@@ -330,7 +330,29 @@ fast_slowrc_cold end at code 22 with +0.23 % (`signoff sim
 crossed/crossed.toml trim --corner fast_slowrc_cold` on a branch, failures
 2.15). It came with a comparator change under which the trim bench read
 -5.46 % at fast_cold, sample 9, so neither change is in the circuit as it
-stands, and fast_slowrc_cold still trims nothing. The chain has not been run at the crossings on this circuit.
+stands, and fast_slowrc_cold still trims nothing.
+
+The chain was run at every crossing on the circuit as it stands, by
+`signoff sim crossed/crossed.toml chain -j 3` at commit ae90d58 (core
+extracted, the rest schematic). The table below gives its figures.
+
+| Crossing | Code | OP1dB (dBm) | PAE (%) | AM-PM (deg) | Boost at OP1dB (mV) | Peak Vcb (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ | 16 | 2.886 | 3.47 | 2.727 | 0.85 | 1.685 | 340 |
+| slow_cold_hv | 22 | 1.582 | 2.58 | 1.331 | 0.77 | 1.542 | 358 |
+| fast_hot_lv | refused | | | | | | |
+| slow_fastrc_cold | 9 | 2.098 | 3.13 | 1.974 | 0.56 | 1.320 | 366 |
+| slow_fastrc_hot | 12 | 2.854 | 3.49 | 3.103 | -0.06 | 1.691 | 362 |
+| fast_slowrc_cold | none | | | | | | |
+| fast_slowrc_hot | 24 | 3.824 | 3.99 | 3.898 | 1.74 | 2.150 | 342 |
+
+OP1dB misses 7 dBm at every crossing, as at the locked corners, because it
+lies in the class-A to class-AB gain dip. AM-PM and the cascodes' Vcb meet
+their limits wherever the chain printed. At fast_hot_lv the staircase was
+refused at step 24 (-12.15 dBm in), whose gain moved 0.010 dB between the
+halves of its window, as at fast_hot (section 5.2). At fast_slowrc_cold the
+search did not finish, because the supply canary blocks the comparator copy
+there.
 
 The configuration was run once before, on the circuit before the passive retune
 and the OTA change of section 3, by `signoff run crossed/crossed.toml -j 1`
