@@ -250,6 +250,146 @@ Figures name the bench and corner that produced them.
    degrees. No setting of the detector, its cap or the tails met 6 degrees at
    typical, and the row stays open with its figure.
 
+1.27 Detector emitter resistors and the centre-tap lead
+   Scratch staircases at typical (code 16, 2 dB steps, extracted core
+   variants with schematic passives, PAE from vcc alone) went on from 1.26.
+   The circuit of 1.26 read OP1dB 2.89 dBm, AM-PM 2.6 degrees and PAE
+   3.5 %, with a class-A to class-AB dip of 1.57 dB. The variants below were
+   tried on it in turn.
+
+   ======================================================  ===========  ===========  =======
+   Variant                                                 OP1dB (dBm)  AM-PM (deg)  PAE (%)
+   ======================================================  ===========  ===========  =======
+   Tail caps of 60 um in place of 30 um                    3.42         0.93         3.9
+   Same, with a 15 pH interstage centre-tap lead           0.35         2.79         2.0
+   Same, with a 30 pH lead                                 0.05         0.77         1.9
+   Coupling 12 um, divider 3 um, tail caps of 60 um        14.95        20.89        25.9
+   Same, 6 pH lead, icap's cap 8 um with 4 kohm (F2)       13.90        11.93        23.8
+   Same, 6 pH lead, 120 ohm emitter resistors (G2)         13.68        9.67         23.0
+   G2 with a diode resistor as well (H1)                   9.91         1.33         12.8
+   M: 150 ohm a side, 1.1 kohm diode resistor, 6 pH lead   13.20        4.86         21.5
+   N: M with an 8 pH lead                                  8.14         4.65         9.4
+   S: M with 160 ohm a side and a 1.3 kohm diode resistor  13.10        4.01         21.3
+   ======================================================  ===========  ===========  =======
+
+   With the coupling raised the gain expanded, so OP1dB came at the
+   collapse of 1.18 with 20 degrees of AM-PM. An emitter resistor on each
+   detector side turns the detector's exponential rise into a nearly linear
+   one, and a resistor under its bias diode restores the quiescent current
+   that the emitter resistors take away; the dummy carries both sides'
+   resistors in parallel. M also ran at slow_hot (OP1dB 2.12 dBm, dip
+   1.67 dB, boost 15 mV) and at fast_hot (15.42 dBm, AM-PM 20.3 degrees).
+   The deepest point of the dip in M and S was 0.97 to 0.98 dB, so their
+   OP1dB at typical stood on a margin of a few hundredths of a dB.
+
+1.28 OP1dB in the collapse with state S
+   State S of 1.27 was drawn on a branch (commit 36f075f): detector emitter
+   resistors of 160 ohm a side (rppd 4 um by 2.2 um), 80 ohm under the
+   dummy, 1.3 kohm under the detector's bias diode, coupling 12 um and
+   divider 3 um, tail caps of 60 um and a 6 pH lead in the interstage centre
+   tap. The chain (``signoff sim signoff/pa26.toml chain --corner typ`` on
+   that commit, core extracted) read OP1dB 13.98 dBm, PAE 24.3 % and AM-PM
+   10.19 degrees. Its 0.85 dB steps found the dip 0.99 dB deep from 9.0 to
+   10.7 dBm out, just short of 1 dB, and the gain back at 0.89 dB below the
+   first step by 13.3 dBm, as the boost kept rising (16.8 mV at 12.4 dBm
+   out against 74 mV of tail rise). The 1 dB point therefore fell in the
+   collapse of 1.18, where the phase turned from -1.6 to -11.4 degrees within
+   1.5 dB of output. The scratch run of S read 4.01 degrees only because its
+   2 dB steps interpolated across that turn. Had the dip reached 1 dB, OP1dB
+   would have come near 9 dBm with a PAE of about 11 %. State S would have
+   lost the ampm_typ row, which the circuit meets, so it was not taken into
+   the circuit. On the same branch the stronger coupling and the dummy's
+   emitter resistor raised a resonance of the bias follower's output with
+   its 0.6 pF cap near 76 GHz, and reverse_a of the core alone read -52.9 dB
+   at fast_hot (``signoff run signoff/core.toml``). xcbf returned through
+   10 ohm of rsil damped it (-60.4 dB at worst, SIGNOFF PASS on that commit).
+
+1.29 Gain curve that can't be turned down at the top
+   AM-PM at typical needs the 1 dB point between about 10.8 dBm (PAE 15 %)
+   and 13.4 dBm out (where the phase turns), so the gain must fall through
+   1 dB on the way up with the dip above it. Scratch staircases at typical
+   (code 16, extracted core of branch commit 36f075f patched per variant,
+   schematic passives, 19 steps from -40 to -9 dBm available, PAE from vcc
+   alone) tried the levers below. The table gives the deepest point of the
+   dip below 10.8 dBm out and the range of the gain from 12 to 13.4 dBm out,
+   both against the first step.
+
+   ====================================================  ======  ============  ===========  ===========  =======
+   Variant                                               Dip     12-13.4 dBm   OP1dB (dBm)  AM-PM (deg)  PAE (%)
+   ====================================================  ======  ============  ===========  ===========  =======
+   S as drawn (T1)                                       -1.00   -0.95, -0.90  13.93        9.57         24.1
+   Emitter resistors 186 ohm (T2)                        -1.07   -1.04, -0.99  7.72         1.58         8.8
+   Diode resistor 1.52 kohm (T3)                         -0.97   -0.92, -0.87  13.99        10.40        24.3
+   Both (T4)                                             -1.04   -1.01, -0.97  8.31         1.47         9.7
+   Driver tail of 8 units, about 5.2 mA (T5)             -1.10   -1.08, -1.04  7.47         1.50         8.6
+   Driver tail of 6 units, about 4.5 mA (T6)             -1.22   -1.22, -1.20  6.62         1.47         7.5
+   Detector collectors through 7.5 kohm (T7)             -1.05   -1.04, -1.00  8.06         1.58         9.3
+   Same through 10 kohm (T8)                             -1.06   -1.04, -1.01  8.01         1.58         9.3
+   7.5 kohm, base feeds of 20 kohm (T9)                  -1.04   -1.02, -0.99  8.30         1.55         9.7
+   Base feeds of 20 kohm (T10)                           -0.97   -0.90, -0.85  14.04        11.10        24.4
+   Same, icap of 130 uA (T11, mirror patched)            -0.99   -0.94, -0.90  13.88        8.95         24.0
+   T11 with emitter resistors of 140 ohm (T12)           -0.93   -0.86, -0.82  14.05        11.28        24.5
+   ====================================================  ======  ============  ===========  ===========  =======
+
+   In every variant but T6 the gain stands 0.05 to 0.1 dB higher from 12
+   to 13.4 dBm than at the deepest point of the dip, because the boost keeps
+   rising with the drive. The emitter resistors and the diode resistor move
+   the whole curve, the former 0.04 dB more at the top for 26 ohm. A lower
+   driver current compresses the driver at the top and flattens the curve
+   (T6), but lowers its middle as much. Limiting the detector's collector
+   current, by a resistor or by a smaller icap, did not limit the boost,
+   since the saturated detector drew the difference through its base, as
+   1.19 found, even with 20 kohm base feeds. No variant put the 1 dB point
+   in that window.
+
+1.30 State S at the other corners
+   The chain ran at the four other corners on branch commit 36f075f (``signoff sim
+   signoff/pa26.toml chain --corner CORNER``, core extracted). The table
+   below gives its figures; slow_hot and fast_hot come from scratch
+   staircases on the same netlists (code 26 and 10, 2 dB steps), since the
+   chain gave none there.
+
+   ==========  ===========  =======  ===========  =========  ==========  ============
+   Corner      OP1dB (dBm)  PAE (%)  AM-PM (deg)  Gain (dB)  Boost (mV)  Tail (mV)
+   ==========  ===========  =======  ===========  =========  ==========  ============
+   typ         13.98        24.3     10.19        25.77      22.8        95.8
+   slow_cold   2.94         3.8      3.51         27.71      2.1         10.5
+   fast_cold   15.11        26.0     34.83        30.62      24.1        91.1
+   slow_hot    2.16         2.9      3.17         20.02      1.9 (a)     17.9 (a)
+   fast_hot    none         none     none         23.04      none        none
+   ==========  ===========  =======  ===========  =========  ==========  ============
+
+   (a) At the scratch step next above OP1dB.
+
+   At slow_hot the chain's probe found no operating point: gmin stepping,
+   source stepping and the transient operating point all failed. The same
+   probe deck converged at slow_hot with the 10 ohm resistor of 1.28 drawn
+   1.7 um long in place of 1.6 um, but then failed at typical, and the
+   netlist without that resistor failed at typical too, so the operating
+   point of the whole chain turns on small changes (3.18). At fast_hot the
+   gain expanded, the probe's first part did not reach its 0.5 dB onset,
+   and its second part stopped with a time step too small in the driver's
+   xq1 at -7 dBm available (3.26). The scratch staircase there found no
+   1 dB point up to 15.0 dBm out: the gain fell 0.28 dB, rose 0.63 dB above
+   the first step at 14.4 dBm and only then collapsed.
+
+   Split by stage (scratch, same runs), the output stage alone loses 0.3 dB
+   at fast_hot, 0.9 dB at typical and 1.8 dB at slow_hot before the boost
+   can hold it, while the driver gains 0.2 to 0.4 dB and the interstage
+   loses 0.2 to 0.4 dB at every corner. At equal base swing (0.2 V across
+   the bases) the boost is 6.4 mV at typical, 5 mV at fast_hot and 3.2 mV
+   at slow_hot, where the detector's quiescent current is about half of
+   typical's (quiescent lift 5.3 mV with R_iso 40 % higher). At slow_cold
+   the gain fell 0.97 dB with the tails up only 10 mV (0.5 Vt) and the boost
+   at 2 mV. The detector's share of the base swing is 0.73 to 0.75 at every
+   corner. The corners therefore want the boost in the opposite order from
+   the one the detector gives.
+
+   No state of 1.27 to 1.30 meets OP1dB and AM-PM together at typical, and
+   the corners want the boost in the opposite order from the one the
+   detector gives. The rows op1db_typ, op1db_corners and pae_typ stay open
+   with the circuit's figures.
+
 2. Failures in the bias and trim blocks
 ---------------------------------------
 
@@ -436,6 +576,23 @@ Figures name the bench and corner that produced them.
    changes were backed out before the closing run. The cause of the fast_cold
    miss has not been found. The canary of 2.15 is still needed at
    fast_slowrc_cold.
+
+2.19 Cascode-bias hold-down and canary without a closing run
+   On a branch, casc_bias held vcas at ground while en is low, through a
+   level-shifted enable, a PMOS switch above the stack resistor and an NMOS
+   hold-down (commit 24597ec), and the canary change of 2.15 was taken
+   alone, without the comparator of 2.16 (commit 88a92b6). With both, the
+   trim bench over its ten samples (``signoff sim signoff/pa26.toml trim
+   --corner CORNER``, core extracted) read -2.56 to +2.65 % at typ, -1.16 to
+   +2.46 % at slow_cold, -1.31 to +2.22 % at slow_hot, -3.16 to +1.18 % at
+   fast_cold and -2.82 to +1.14 % at fast_hot, the 50 us supply ramp met
+   its row at slow_hot and fast_hot (+3.41 and +0.84 %), vcas started within
+   14 to 28 ns of en, and fast_slowrc_cold trimmed to +0.23 %. The 1 ms
+   supply ramp of outside/outside.toml, run on the branch after the
+   casc_bias change, ended with rdy never rising, where the circuit as it
+   stands rose once at 1.964 V. Its cause was not found before the closing
+   run, so neither change is in the circuit, and the time-step stop of 2.14
+   and the blocked copy at fast_slowrc_cold stay open.
 
 3. Failures in the benches and the search
 -----------------------------------------
