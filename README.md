@@ -49,13 +49,13 @@ The top level, `pa26` in rf/pa26.sp, has the pins below.
 
 ## 3. Results
 
-The figures below come from one `signoff run signoff/pa26.toml` at commit
-46e6f07, with the core simulated from its extracted layout and every other
-block from its schematic (build/signoff/pa26/report.json of that run). The
-OTA's zero resistor was halved after that run, and the bias-loop rows come
-from `signoff sim signoff/pa26.toml loop` with that change at every corner
-(same netlists otherwise). A row is met only where it holds at every corner
-and sample that it names; the rows not met are on the list of open items.
+The figures below come from the CI run of commit 98c1709 (`bash .ci/run` on
+a clean clone, which ends in `signoff run signoff/pa26.toml`), with the core
+simulated from its extracted layout and every other block from its
+schematic. The run took 43 minutes of wall time while two other workers
+shared the machine, against the 30 minutes of the budget. A row is met only
+where it holds at every corner and sample that it names; the rows not met
+are on the list of open items.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,8 +69,8 @@ and sample that it names; the rows not met are on the list of open items.
 | Quiescent current after the search, 10 samples (%) | within +/-5 | -1.46 to +1.74 | -2.67 to +3.26 | -3.05 to +4.74 | -3.51 to +2.22 | -4.69 to +3.36 | met |
 | Quiescent current at the reset code, 10 samples (%, stretch) | none | -2.9 to +4.4 | -20.4 to -13.7 | -21.6 to -16.0 | +22.1 to +31.6 | +14.8 to +22.6 | |
 | Quiescent power (mW) | at most 75 | 49.72 | | | | | met |
-| Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1183 | 1657 | 1401 | 1051 | 1120 | met |
-| Quiescent current with vcc rising last over 50 us (%, own row) | within +/-5 | +0.81 | timed out | | | +0.84 | open run |
+| Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1061 | 1651 | 1301 | 931 | 1141 | met |
+| Quiescent current with vcc rising last over 50 us (%, own row) | within +/-5 | +0.81 | -0.38 | | | +0.84 | met |
 | OTA loop phase margin at code 31 (deg) | at least 50 | 118.9 | 129.0 | 91.8 | 85.9 | 104.8 | met after the change |
 | OTA loop crossover at code 31 (MHz, printed) | none | 11.8 | 13.3 | 4.5 | 67.2 | 15.4 | |
 | Boost kept by the settled loop (%, own row) | at least 95 | 102.0 | 101.2 | 101.5 | 102.5 | 102.7 | met |
@@ -78,22 +78,17 @@ and sample that it names; the rows not met are on the list of open items.
 | Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.6 | 79.8 | 79.6 | 80.1 | met |
 | Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.39 | 0.71 | 0.40 | 0.43 | 0.32 | met |
 | Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 5, 1091 | 153, 7, 1542 | 170, 8, 1158 | 92, 4, 1002 | 107, 4, 794 | met |
-| Output P1dB (dBm) | at least 7, 8 at typ | 2.88 (a) | 1.57 | 1.60 | 3.28 | not measured | open |
-| PAE at OP1dB (%) | at least 15 at typ | 3.47 (a) | 2.85 | 2.79 | 3.57 | not measured | open |
-| AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | 2.72 (a) | 1.31 | 1.64 | 3.29 | not measured | open |
-| Output cascodes' peak Vcb (V, own row) | at most 5.1 | 1.69 (a) | 1.31 | 1.62 | 1.68 | not measured | open |
-| vbf shift at the overdrive step (mV, own row) | within +/-50 | 0.05 (a) | 0.04 | 0.05 | 0.07 | not measured | open |
+| Output P1dB (dBm) | at least 7, 8 at typ | 2.886 | 1.566 | 1.659 | 3.250 | refused (a) | open |
+| PAE at OP1dB (%) | at least 15 at typ | 3.47 | 2.86 | 2.81 | 3.55 | refused (a) | open |
+| AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | 2.727 | 1.311 | 1.669 | 3.267 | refused (a) | open |
+| Output cascodes' peak Vcb (V, own row) | at most 5.1 | 1.685 | 1.316 | 1.629 | 1.691 | refused (a) | open |
+| vbf shift at the overdrive step (mV, own row) | within +/-50 | 0.04 | 0.03 | -0.02 | 0.07 | refused (a) | open |
 
-(a) At typ the chain's probe of that run stopped with a time step too small in
-the driver's xq1 at its last step, so signoff voided the chain there. The typ
-figures come from `signoff sim signoff/pa26.toml chain --corner typ` at commit
-9d69dca, whose probe drives the chain hard only where the compression comes
-late (failures, 3.30); same circuit. At fast_hot the staircase did not finish
-within the bench's 30 minutes while the machine was shared, so it printed no
-figures. At the three other corners OP1dB lies in the gain dip
-from the class-A to class-AB transition, 1 dB below the small-signal gain
-at 1.6 to 3.3 dBm, with the boost under 1 mV and the tails up 7 to 13 mV
-there (chain, same run). The core's own rows (signoff/core.toml, core
+(a) At fast_hot the staircase was refused at step 24 (-12.16 dBm in), whose
+gain moved 0.011 dB between the halves of its window, so the chain printed
+no figures there (section 5.2). At the four other corners OP1dB lies in the
+gain dip from the class-A to class-AB transition, with the boost under 1 mV
+there. The core's own rows (signoff/core.toml, core
 alone, extracted) are met at every corner: DRC and LVS clean, the ratio
 row, the gain of pair A (11.9 to 17.4 dB into 300 ohm) and its reverse
 transfer (-59.0 dB or less), and both planted faults caught.
