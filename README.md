@@ -446,4 +446,6 @@ a failure that the failure notes record.
 
 The real-number model, the logic bench, the reset test, the flow and the
 datasheet are not built yet, and the rows that need them are open.
-signoff/pending lists them with every row that is measured and not met.
+signoff/pending lists them with every row that is measured and not met. The
+transistor figures that the model is to be fitted to already miss
+op1db_model at four corners and ampm_model at fast_hot.
