@@ -29,7 +29,8 @@ if su_window eq 1
   let irep_set  = mean(irep*su_w)/mean(su_w)
   let iq_err_untrimmed_pct = 100*(iq_unt/$&iq_target - 1)
   let irep_off_pct = 100*su_on/irep_set
-  print iq_err_untrimmed_pct irep_off_pct
+  let iq_peak_ma = 1e3*vecmax(su_after*(time lt t_move)*iq)
+  print iq_err_untrimmed_pct irep_off_pct iq_peak_ma
   let su_band   = (abs(irep/irep_set - 1) gt 0.01)*(time lt t_move - 100n)*su_after
   let su_last   = vecmax(su_band*time)
   let su_settle = vecmin(time + (time le su_last)*1e3)

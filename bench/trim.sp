@@ -8,25 +8,33 @@ trim: quiescent current after the search, start-up from enable
 * ---- power-up sequence ----
 * By default vcc rises first, then vddl and en, so start-up is timed from en
 * with vcc in range and the untrimmed current is read at the reset code
-* before the search first moves it. With vcc_last = 1, vddl and en come
-* first and vcc rises last over t_rise, so the search must wait for the bias
-* to settle before it trusts the comparator; start-up is not timed then.
+* before the search first moves it. With en_settled = 1, vcc, vddl and iref
+* are up from the start and the run begins at the operating point with en
+* low, so en rises from a settled power-down, with every node that leaks
+* while disabled already at its leaked level. The wake bench runs that case
+* from the node voltages of its settle run. With vcc_last = 1, vddl and en
+* come first and vcc rises last over t_rise, so the search must wait for the
+* bias to settle before it trusts the comparator; start-up is not timed then.
 * A toggle of en with vcc up stopped the simulator with "timestep too small"
-* at fast_hot, so the two cases are separate runs.
-.param vcc_last = 0
-.param t_rise   = 1u
-.param t_vcc    = {vcc_last ? 1.5u : 0.1u}
-.param t_vddl   = {vcc_last ? 0.1u : 1.5u}
-.param t_en     = {vcc_last ? 1.0u : 2.5u}
-.param t_por    = {t_vddl+0.7u}
-.param t_stop   = {vcc_last ? t_vcc+t_rise+7u : 10u}
+* at fast_hot, so the cases are separate runs.
+.param vcc_last   = 0
+.param en_settled = 0
+.param t_rise     = 1u
+.param t_vcc      = {vcc_last ? 1.5u : 0.1u}
+.param t_vddl     = {vcc_last ? 0.1u : 1.5u}
+.param t_en       = {vcc_last ? 1.0u : 2.5u}
+.param t_por      = {t_vddl+0.7u}
+.param t_stop     = {vcc_last ? t_vcc+t_rise+7u : 10u}
+.param vcc_start  = {en_settled ? vdd : 0}
+.param vddl_start = {en_settled ? vddl : 0}
+.param iref_start = {en_settled ? 10u : 0}
 
-vvcc    vcc    0     pwl(0 0 {t_vcc} 0 {t_vcc+t_rise} {vdd})
+vvcc    vcc    0     pwl(0 {vcc_start} {t_vcc} {vcc_start} {t_vcc+t_rise} {vdd})
 vvcco   vcc    vcco  0
-vvddl   vddl   0     pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} {vddl})
+vvddl   vddl   0     pwl(0 {vddl_start} {t_vddl} {vddl_start} {t_vddl+0.5u} {vddl})
 ven     en_s   0     pwl(0 0 {t_en} 0 {t_en+10n} {vddl})
 ren     en_s   en    1k
-iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
+iiref   0      iref  pwl(0 {iref_start} {t_vddl} {iref_start} {t_vddl+0.5u} 10u)
 
 .include cosim.inc
 
@@ -41,6 +49,7 @@ iiref   0      iref  pwl(0 0 {t_vddl} 0 {t_vddl+0.5u} 10u)
 .csparam ready_half = {vddl/2}
 .csparam en_on      = {t_en+5n}
 .csparam iq_target  = 8m
+.csparam settled    = {en_settled}
 
 * ---- device, no RF ----
 rsrc    rf_in  0     50
@@ -53,6 +62,12 @@ rload   rf_out 0     50
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the analog part needs no such step control.
 set xtrtol=7
+
+* The settle run that gives the power-down state carries a 1 Tohm shunt on
+* each node, so this run does too.
+if $&settled eq 1
+  option rshunt=1e12
+end
 run
 
 * ---- currents ----

@@ -89,6 +89,23 @@ def test_untrimmed_error_keeps_its_sign(tmp_path, error):
     assert figures["iq_err_untrimmed_pct"] == pytest.approx(100 * error, abs=0.01)
 
 
+def test_peak_current_after_en_without_a_bump_is_the_settled_one(tmp_path):
+    figures, _ = run_case("startup_case.sp", tmp_path)
+    assert figures["iq_peak_ma"] == pytest.approx(8.4, abs=0.01)
+
+
+def test_peak_current_after_en_includes_an_overshoot(tmp_path):
+    # At 10.5 us the output current has risen to 8.4 mA x (1 - exp(-2.5)).
+    figures, _ = run_case("startup_case.sp", tmp_path, {"bump": "30m"})
+    assert figures["iq_peak_ma"] == pytest.approx(30 + 8.4 * (1 - math.exp(-2.5)), abs=0.05)
+
+
+@pytest.mark.parametrize("t_bump", ["5u", "13.5u"])
+def test_peak_current_outside_en_to_the_first_move_is_left_out(tmp_path, t_bump):
+    figures, _ = run_case("startup_case.sp", tmp_path, {"bump": "30m", "t_bump": t_bump})
+    assert figures["iq_peak_ma"] == pytest.approx(8.4, abs=0.01)
+
+
 def test_startup_from_a_bias_that_was_not_off_is_refused(tmp_path):
     figures, output = run_case("startup_case.sp", tmp_path, {"i_start": "0.3m"})
     assert "startup_ns" not in figures

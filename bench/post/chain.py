@@ -107,7 +107,7 @@ def deck(root, title, parts, before="", after=""):
     return "\n".join(lines)
 
 
-def simulate(name, text, folder, attempts=1):
+def simulate(name, text, folder, attempts=1, bench="chain"):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -118,7 +118,7 @@ def simulate(name, text, folder, attempts=1):
                                     stderr=subprocess.STDOUT)
         used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         CPU[name] = CPU.get(name, 0.0) + used
-        print(f"chain: {name} run took {used:.1f} s of CPU", file=sys.stderr)
+        print(f"{bench}: {name} run took {used:.1f} s of CPU", file=sys.stderr)
         # ngspice 45 can echo freed text after its paused runs, which is not
         # always valid UTF-8; the figures come from the waveforms anyway.
         with open(os.path.join(folder, name + ".log"), errors="replace") as log:
@@ -128,7 +128,7 @@ def simulate(name, text, folder, attempts=1):
         if result.returncode == 0 and not errors:
             return output
         reason = errors[0].strip() if errors else f"exit status {result.returncode}"
-        print(f"chain: {name} run failed, attempt {attempt + 1}: {reason}", file=sys.stderr)
+        print(f"{bench}: {name} run failed, attempt {attempt + 1}: {reason}", file=sys.stderr)
     raise BenchError(f"{name} run failed: {reason} (see {name}.log)")
 
 
@@ -143,19 +143,14 @@ def time_points(output):
     return tuple(counts)
 
 
-def nodesets(path):
-    """.nodeset lines for the tone runs from the node voltages that ended the search run.
-
-    Only the device's own nodes and its pins behind a resistor are kept: the
-    logic and supply nodes are not those of the tone runs.
-    """
-    kept = {"en", "iref", "cmp", "rdy", "d0", "d1", "d2", "d3", "d4"}
-    lines = []
+def node_voltages(path, source="the search"):
+    """Node voltages of a file of .ic lines, as ngspice's wrnodev writes them."""
+    voltages = {}
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
-        raise BenchError(f"no node voltages from the search ({error})")
+        raise BenchError(f"no node voltages from {source} ({error})")
     for line in text.splitlines():
         if not line.strip() or line.startswith("*"):
             continue
@@ -164,11 +159,21 @@ def nodesets(path):
             raise BenchError(f"unread line in {os.path.basename(path)}: {line.strip()}")
         node, value = match.groups()
         try:
-            volts = float(value)
+            voltages[node] = float(value)
         except ValueError:
             raise BenchError(f"unread voltage in {os.path.basename(path)}: {line.strip()}")
-        if node.startswith("xdut.") or node in kept:
-            lines.append(f".nodeset v({node})={volts:.9g}")
+    return voltages
+
+
+def nodesets(path, source="the search", statement=".nodeset"):
+    """.nodeset (or .ic) lines from the node voltages that ended an earlier run.
+
+    Only the device's own nodes and its pins behind a resistor are kept: the
+    logic and supply nodes are not those of the runs that start from them.
+    """
+    kept = {"en", "iref", "cmp", "rdy", "d0", "d1", "d2", "d3", "d4"}
+    lines = [f"{statement} v({node})={volts:.9g}" for node, volts in node_voltages(path, source).items()
+             if node.startswith("xdut.") or node in kept]
     if not lines:
         raise BenchError(f"{os.path.basename(path)} holds no node of the device")
     return "\n".join(lines) + "\n"
