@@ -9,6 +9,12 @@ xmlsn   enx   en    gnd   gnd   sg13_hv_nmos w=2u    l=1u    ng=1  ; pulls enx l
 xmlsp   enx   gnd   vcc   vcc   sg13_hv_pmos w=0.5u  l=30u   ng=1  ; 0.3 uA pull-up
 xmoff   out   enx   gnd   gnd   sg13_hv_nmos w=2u    l=0.5u  ng=1  ; holds vbref low when disabled
 
+* While disabled the tails' subthreshold current would charge vo and its
+* 20 pF towards vcc, and an enable from there drives the output pairs at
+* several times their current until the OTA slews vo back down. vo is held
+* at ground instead, so the loop always starts from below.
+xmhold  vo    enx   gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1  ; 3.2 k at most, drains 20 pF within 1 us
+
 * ---- bias currents ----
 xmtb    ib    ib    gnd   gnd   sg13_hv_nmos w=4u    l=4u    ng=1  ; 10 uA bias diode
 xmtp    pb    ib    gnd   gnd   sg13_hv_nmos w=4u    l=4u    ng=1  ; 10 uA into the PMOS diode
