@@ -385,3 +385,9 @@ that covers it, and says where the fix does not hold yet.
      - The step is bounded during the tone only, and the half-bound run is
        a make target over every corner.
      - ``make chain-halfstep``, with its results recorded
+   * - 38
+     - en after a long power-down: leakage had charged the OTA's vo, and
+       start-up took 2470 ns at slow_hot.
+     - Blocking
+     - vo is held at ground while disabled.
+     - own row ``startup_settled`` (wake bench)

@@ -594,6 +594,33 @@ Figures name the bench and corner that produced them.
    run, so neither change is in the circuit, and the time-step stop of 2.14
    and the blocked copy at fast_slowrc_cold stay open.
 
+2.20 OTA output node charged while disabled
+   With en low nothing held the OTA's internal node vo, which carries the
+   20 pF compensation capacitor through the 4 k zero resistor, and the
+   tails' subthreshold current charged it to within 7 mV of vcc (settle run
+   of the wake bench at slow_hot and fast_hot). An enable from there found
+   the output follower off, so vbref ran towards the rail and the output
+   pairs carried several times their current until the OTA had slewed vo
+   back down. The trim bench raises vcc only 1.4 us before en, when vo is
+   still near 0 V, so its start-up row had not seen it. The wake bench
+   starts from the DC state with en low (3.37), and at commit 1a12f57 it
+   read the figures below, against 2000 ns. An hv NMOS on the OTA's enable
+   level shift now holds vo at ground while disabled (commit 3a8171b). The
+   trim bench's own start-up figures did not move, and over ten samples at
+   each corner the wake bench reads 927 to 1331 ns.
+
+   ==========  ============  ============  ===========  ===========
+   Corner      Start-up      Start-up      Peak pairs'  Peak pairs'
+               before (ns)   after (ns)    current      current
+                                           before (mA)  after (mA)
+   ==========  ============  ============  ===========  ===========
+   typ         1527          1191          82.9         8.1
+   slow_cold   1670          930           68.2         15.1
+   slow_hot    2470          1311          39.7         6.5
+   fast_cold   1061          972           139.2        10.2
+   fast_hot    1326          1101          81.8         9.5
+   ==========  ============  ============  ===========  ===========
+
 3. Failures in the benches and the search
 -----------------------------------------
 
@@ -939,6 +966,28 @@ Figures name the bench and corner that produced them.
    0.1 dB and 0.5 degrees of the rule. The longer holds were taken out, so
    fast_hot prints no figure, as before. The fix belongs to the circuit
    (3.27).
+
+3.37 Operating point of the settled power-down
+   The settled case first started the trim bench's transient at the
+   operating point with every supply up and en low. With the HBTs at zero
+   current, where their self-heating goes to NaN, every homotopy failed on
+   4 of 10 samples at slow_hot, and on the nominal and 7 of 10 samples once
+   vo was held low. A 1 Tohm shunt on each node, KLU, a larger gmin and an
+   isothermal operating point each failed somewhere. DC sweeps, which start
+   each point from the one below, converge far more often, but each single
+   path stalled somewhere: vcc alone at its first point at both cold
+   corners, and all supplies in step near 0.4 V of vcc at slow_hot (5 mV
+   steps) and at slow_cold (1 mV). Over the five corners and ten samples at
+   three of them (scratch sweeps), the first of the wake bench's five
+   sweeps failed once in 35 cases and none failed all five, and sweeps that
+   converged on different paths agreed within 7 mV. An isothermal sweep put
+   repc at 23 mV instead of 2.38 V at typ and was dropped. The wake run
+   first started from nodesets at the settled voltages, and its operating
+   point still failed on 3 of 10 samples at slow_hot. It now holds every
+   node at its settled voltage through .ic, and the state just before en
+   must lie within 25 mV of the settled one. Over ten samples at every
+   corner the bench gave a figure in all 55 runs, one of which needed the
+   second sweep, and the state before en lay within 0.05 mV.
 
 4. Failures in the layout
 -------------------------

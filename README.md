@@ -53,9 +53,12 @@ The figures below come from the CI run of commit 98c1709 (`bash .ci/run` on
 a clean clone, which ends in `signoff run signoff/pa26.toml`), with the core
 simulated from its extracted layout and every other block from its
 schematic. The run took 43 minutes of wall time while two other workers
-shared the machine, against the 30 minutes of the budget. A row is met only
-where it holds at every corner and sample that it names; the rows not met
-are on the list of open items.
+shared the machine, against the 30 minutes of the budget. The start-up rows
+come instead from `signoff sim signoff/pa26.toml trim --corner CORNER` and
+`signoff sim signoff/pa26.toml wake --corner CORNER` at commit 3a8171b,
+nominal sample, on the same split of extracted core and schematics. A row
+is met only where it holds at every corner and sample that it names; the
+rows not met are on the list of open items.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,6 +73,8 @@ are on the list of open items.
 | Quiescent current at the reset code, 10 samples (%, stretch) | none | -2.9 to +4.4 | -20.4 to -13.7 | -21.6 to -16.0 | +22.1 to +31.6 | +14.8 to +22.6 | |
 | Quiescent power (mW) | at most 75 | 49.72 | | | | | met |
 | Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1061 | 1651 | 1301 | 931 | 1141 | met |
+| The same from a settled power-down (ns, own row) | at most 2000 | 1191 | 930 | 1311 | 972 | 1101 | met |
+| Output pairs' peak current from en to the first decision, settled power-down (mA, printed) | none | 8.06 | 15.10 | 6.49 | 10.17 | 9.49 | |
 | Quiescent current with vcc rising last over 50 us (%, own row) | within +/-5 | +0.81 | -0.38 | | | +0.84 | met |
 | OTA loop phase margin at code 31 (deg) | at least 50 | 118.9 | 129.0 | 91.8 | 85.9 | 104.8 | met after the change |
 | OTA loop crossover at code 31 (MHz, printed) | none | 11.8 | 13.3 | 4.5 | 67.2 | 15.4 | |
@@ -77,7 +82,7 @@ are on the list of open items.
 | Driver bias loop phase margin (deg, own row) | at least 50 | 149.2 | 148.7 | 139.9 | 140.2 | 148.4 | met |
 | Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.6 | 79.8 | 79.6 | 80.1 | met |
 | Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.39 | 0.71 | 0.40 | 0.43 | 0.32 | met |
-| Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 5, 1091 | 153, 7, 1542 | 170, 8, 1158 | 92, 4, 1002 | 107, 4, 794 | met |
+| Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 5, 832 | 153, 7, 1169 | 170, 9, 933 | 92, 4, 701 | 107, 4, 731 | met |
 | Output P1dB (dBm) | at least 7, 8 at typ | 2.886 | 1.566 | 1.659 | 3.250 | refused (a) | open |
 | PAE at OP1dB (%) | at least 15 at typ | 3.47 | 2.86 | 2.81 | 3.55 | refused (a) | open |
 | AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | 2.727 | 1.311 | 1.669 | 3.267 | refused (a) | open |
@@ -137,6 +142,7 @@ rest schematic).
 | chain | fast_cold | 371 s | 300 s | same target, CORNERS=fast_cold |
 | trim | fast_hot | about 123 s a run | 60 s | 51 runs in 104.5 minutes of user CPU, 50-sample run at 80848b6 |
 | core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
+| wake | every corner | 31 to 115 s a run | none | `signoff sim signoff/pa26.toml wake --corner CORNER --samples 10` at 3a8171b |
 
 The chain and the trim bench are over their budgets; both are on the list of
 open items. The CPU of the whole CI run is given in section 3.
@@ -157,6 +163,19 @@ self-biased blocks from the middle of the en edge, at the reset code, into a
 1 % band about each one's settled value. The rows
 ``startup_reference``, ``startup_cascode_bias`` and ``startup_ota_loop``
 hold each block to 2000 ns.
+
+trim raises vcc 1.4 us before en, so its start-up begins with the bias
+loop's capacitors near their power-up levels. The wake bench times the
+same start-up from the state after a long power-down, in which leakage
+alone has set the disabled blocks' nodes. A DC sweep of the circuit with en
+low brings vddl, iref and vcc up from zero and writes the node voltages it
+ends at. The trim bench then holds every node there for its operating point
+and raises en, and the state just before en must lie within 25 mV of the
+settled one. No sweep path converged at every corner and sample, so the
+bench tries five in order (failures, 3.37). Over ten mismatch samples at
+each corner (`signoff sim signoff/pa26.toml wake --corner CORNER --samples
+10` at commit 3a8171b) the start-up read 927 to 1331 ns, and each run took
+31 to 115 s of CPU, 2 to 79 s of it in the sweeps.
 
 ### 5.1 Chain
 
@@ -443,6 +462,7 @@ a failure that the failure notes record.
 | Search timing | 4 clocks a bit | 4 clocks a bit, the comparator sampled 350 ns after each trial code | one-LSB decisions take up to 350 ns at slow_hot |
 | Code step settling | 1 % within 300 ns | 1 % within about 0.7 us | the 800-finger replica output hangs off the mirror gate through 800 ohm |
 | Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror | a slow vcc let the search run on a starved reference |
+| OTA while disabled | vo left to leakage | vo held at ground by an hv NMOS on the enable level shift | leakage charged vo towards vcc, and an enable from there took 2470 ns at slow_hot (failures, 2.20) |
 
 The real-number model, the logic bench, the reset test, the flow and the
 datasheet are not built yet, and the rows that need them are open.
