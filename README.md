@@ -49,16 +49,13 @@ The top level, `pa26` in rf/pa26.sp, has the pins below.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 98c1709 (`bash .ci/run` on
+The figures below come from the CI run of commit 2b1aa97 (`bash .ci/run` on
 a clean clone, which ends in `signoff run signoff/pa26.toml`), with the core
 simulated from its extracted layout and every other block from its
-schematic. The run took 43 minutes of wall time while two other workers
-shared the machine, against the 30 minutes of the budget. The start-up rows
-come instead from `signoff sim signoff/pa26.toml trim --corner CORNER` and
-`signoff sim signoff/pa26.toml wake --corner CORNER` at commit 3a8171b,
-nominal sample, on the same split of extracted core and schematics. A row
-is met only where it holds at every corner and sample that it names; the
-rows not met are on the list of open items.
+schematic. The run took 8 minutes 40 s of wall time and 58.5 minutes of
+CPU with no other simulation on the machine. The chain took 119 to 128 s of
+CPU a corner in it. A row is met only where it holds at every corner and
+sample that it names; the rows not met are on the list of open items.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,8 +66,8 @@ rows not met are on the list of open items.
 | Frequency of the least mu (GHz, printed) | none | 54.5 | 17.25 | 17.25 | 58.0 | 57.75 | |
 | S11 at 26.5 GHz (dB, stretch) | at most -10 | -15.90 | -18.66 | -21.16 | -11.16 | -11.45 | met |
 | Code after the search | none | 16 | 24 | 26 | 7 | 10 | |
-| Quiescent current after the search, 10 samples (%) | within +/-5 | -1.46 to +1.74 | -2.67 to +3.26 | -3.05 to +4.74 | -3.51 to +2.22 | -4.69 to +3.36 | met |
-| Quiescent current at the reset code, 10 samples (%, stretch) | none | -2.9 to +4.4 | -20.4 to -13.7 | -21.6 to -16.0 | +22.1 to +31.6 | +14.8 to +22.6 | |
+| Quiescent current after the search, 10 samples (%) | within +/-5 | -2.82 to +2.77 | -1.35 to +3.23 | -1.72 to +4.72 | -3.84 to +2.35 | -3.34 to +3.46 | met |
+| Quiescent current at the reset code, 10 samples (%, stretch) | none | -2.0 to +4.4 | -19.6 to -13.7 | -20.9 to -16.1 | +23.5 to +31.7 | +15.8 to +22.4 | |
 | Quiescent power (mW) | at most 75 | 49.72 | | | | | met |
 | Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1061 | 1651 | 1301 | 931 | 1141 | met |
 | The same from a settled power-down (ns, own row) | at most 2000 | 1191 | 930 | 1311 | 972 | 1101 | met |
@@ -81,7 +78,7 @@ rows not met are on the list of open items.
 | Boost kept by the settled loop (%, own row) | at least 95 | 102.0 | 101.2 | 101.5 | 102.5 | 102.7 | met |
 | Driver bias loop phase margin (deg, own row) | at least 50 | 149.2 | 148.7 | 139.9 | 140.2 | 148.4 | met |
 | Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.6 | 79.8 | 79.6 | 80.1 | met |
-| Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.39 | 0.71 | 0.40 | 0.43 | 0.32 | met |
+| Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.35 | 0.48 | 0.35 | 0.42 | 0.29 | met |
 | Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 5, 832 | 153, 7, 1169 | 170, 9, 933 | 92, 4, 701 | 107, 4, 731 | met |
 | Output P1dB (dBm) | at least 7, 8 at typ | 2.886 | 1.566 | 1.659 | 3.250 | refused (a) | open |
 | PAE at OP1dB (%) | at least 15 at typ | 3.47 | 2.86 | 2.81 | 3.55 | refused (a) | open |
