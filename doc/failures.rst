@@ -621,6 +621,13 @@ Figures name the bench and corner that produced them.
    fast_hot    1326          1101          81.8         9.5
    ==========  ============  ============  ===========  ===========
 
+2.21 Slow vcc at slow_hot
+   The 50 us ramp with vcc rising last ends at code 28 with +5.41 % at
+   slow_hot (``signoff sim signoff/pa26.toml trim --corner slow_hot``,
+   nominal sample, core extracted, at 1a12f57 and at 3a8171b alike), a
+   corner that the slow_vcc row leaves out. The cause has not been looked
+   into, and the case is on the open list.
+
 3. Failures in the benches and the search
 -----------------------------------------
 

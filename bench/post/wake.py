@@ -30,7 +30,7 @@ SETTLE_SWEEPS = (
 # settled voltage, and the nodes are released at the first time point. Its
 # own operating point failed on 3 of 10 samples at slow_hot even from
 # nodesets at these voltages. The state that en meets must still be the
-# settled one: a node that the hold put off its equilibrium moves away
+# settled one: a fast node that the hold put off its equilibrium moves away
 # before en, and a run that started from a power-up would be volts away.
 START_MV = 25.0
 

@@ -139,7 +139,7 @@ rest schematic).
 | chain | fast_cold | 371 s | 300 s | same target, CORNERS=fast_cold |
 | trim | fast_hot | about 123 s a run | 60 s | 51 runs in 104.5 minutes of user CPU, 50-sample run at 80848b6 |
 | core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
-| wake | every corner | 31 to 115 s a run | none | `signoff sim signoff/pa26.toml wake --corner CORNER --samples 10` at 3a8171b |
+| wake | every corner | 31 to 115 s a run | 60 s, as trim | `signoff sim signoff/pa26.toml wake --corner CORNER --samples 10` at 3a8171b |
 
 The chain and the trim bench are over their budgets; both are on the list of
 open items. The CPU of the whole CI run is given in section 3.
@@ -171,8 +171,9 @@ and raises en, and the state just before en must lie within 25 mV of the
 settled one. No sweep path converged at every corner and sample, so the
 bench tries five in order (failures, 3.37). Over ten mismatch samples at
 each corner (`signoff sim signoff/pa26.toml wake --corner CORNER --samples
-10` at commit 3a8171b) the start-up read 927 to 1331 ns, and each run took
-31 to 115 s of CPU, 2 to 79 s of it in the sweeps.
+10` at commit 3a8171b, core extracted, the rest schematic) the start-up
+read 927 to 1331 ns, and each run took 31 to 115 s of CPU, 2 to 79 s of it
+in the sweeps.
 
 ### 5.1 Chain
 
