@@ -10,7 +10,7 @@ BUILD      := build
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_SRC := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all logic layout figures chain chain-halfstep iq-mismatch crossed outside test check clean
+.PHONY: all logic layout figures logic-bench flow chain chain-halfstep iq-mismatch crossed outside test check clean
 
 all: logic layout
 
@@ -41,6 +41,12 @@ doc/figures/core_layout.png: $(BUILD)/layout/core.gds layout/plot_core.py
 # ------------------------------------------------------------------------------
 # Benches and checks
 # ------------------------------------------------------------------------------
+
+logic-bench:
+	sh bench/logic/run.sh
+
+flow:
+	sh flow/run.sh
 
 chain: logic
 	$(SIGNOFF) sim signoff/pa26.toml chain --corner typ

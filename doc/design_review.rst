@@ -146,8 +146,9 @@ to 19 are faults of the benches against the rule that a figure exists only
 once its event happened, rows 20 to 24 faults of the loop and start-up
 benches on the redesigned circuit, rows 25 to 32 faults of the circuit at
 the corners and over mismatch, and rows 33 to 37 the faults found in the
-changed architecture before the redesign. Each names the test, row or run
-that covers it, and says where the fix does not hold yet.
+changed architecture before the redesign. Row 38 was found by the wake
+bench and row 39 by the reset test of the search. Each names the test, row
+or run that covers it, and says where the fix does not hold yet.
 
 .. list-table::
    :header-rows: 1
@@ -391,3 +392,11 @@ that covers it, and says where the fix does not hold yet.
      - Blocking
      - vo is held at ground while disabled.
      - own row ``startup_settled`` (wake bench)
+   * - 39
+     - rst_n low from time 0 with the clock stopped: code and ready stayed
+       unknown until the first clock edge, so a simulation of the product
+       saw no DAC code during reset.
+     - Minor
+     - The outputs take their reset values from rst_n and the synchronised
+       reset, whatever the flops hold.
+     - row ``logic_reset`` (Icarus reset test)

@@ -1146,3 +1146,16 @@ Figures name the bench and corner that produced them.
    one build stopped in the kit's PCell library, which preprocesses its
    modules into fixed file names in the temporary folder and removes them
    again. layout/core.py now gives the library a private temporary folder.
+
+5. Failures in the search logic
+-------------------------------
+
+5.1 Outputs unknown under a reset from time 0
+   The first run of the Icarus reset test read 30 unknown output bits: with
+   rst_n low from time 0 and the clock stopped, code and ready stayed
+   unknown at all five samples up to 11 us. The flops clear on the falling
+   edge of rst_n, and a reset that is low from the start gives simulation no
+   edge, so they kept their unknown state until the first clock edge. The
+   synchronised reset is now anded with rst_n, and the outputs take code 16
+   and ready low from it while it is low. The reset test then read no
+   unknown bit, and the testbench's 104 cases passed as before.

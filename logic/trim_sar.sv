@@ -20,7 +20,9 @@ module trim_sar (
 
   // ---- reset synchroniser ----
   // Assertion is asynchronous, release follows the clock so that no flop sees
-  // rst_n rise inside its recovery window.
+  // rst_n rise inside its recovery window. rst_n also gates the release
+  // directly, so the outputs below take their reset values while rst_n is
+  // low even before the first clock edge.
   logic [1:0] reset_pipe;
   logic       reset_n;
 
@@ -29,7 +31,7 @@ module trim_sar (
     else        reset_pipe <= {reset_pipe[0], 1'b1};
   end
 
-  assign reset_n = reset_pipe[1];
+  assign reset_n = rst_n & reset_pipe[1];
 
   // ---- input synchronisers ----
   logic [1:0] en_pipe, rdy_pipe;
@@ -67,17 +69,19 @@ module trim_sar (
 
   localparam search_t IDLE = {WAIT, 5'd0, 3'd4, 2'd0, 1'b0};
 
-  search_t search;
+  search_t    search;
+  logic [4:0] trial;
 
-  assign ready = search.ready;
+  assign code  = reset_n ? trial : CODE_RESET;
+  assign ready = reset_n & search.ready;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       search <= IDLE;
-      code   <= CODE_RESET;
+      trial  <= CODE_RESET;
     end else if (!en_sync || !rdy_sync) begin
       search <= IDLE;
-      code   <= CODE_RESET;
+      trial  <= CODE_RESET;
     end else begin
       case (search.state)
         WAIT: begin
@@ -93,13 +97,13 @@ module trim_sar (
           if (search.phase == 2'(BIT_CLOCKS - 1)) begin
             search.phase <= '0;
             if (search.bit_index == 3'd0) begin
-              code[0]        <= cmp_late;
-              search.state   <= DONE;
-              search.ready   <= 1'b1;
+              trial[0]     <= cmp_late;
+              search.state <= DONE;
+              search.ready <= 1'b1;
             end else begin
-              code[search.bit_index]        <= cmp_late;
-              code[search.bit_index - 3'd1] <= 1'b1;
-              search.bit_index              <= search.bit_index - 3'd1;
+              trial[search.bit_index]        <= cmp_late;
+              trial[search.bit_index - 3'd1] <= 1'b1;
+              search.bit_index               <= search.bit_index - 3'd1;
             end
           end else begin
             search.phase <= search.phase + 2'd1;
