@@ -55,7 +55,9 @@ simulated from its extracted layout and every other block from its
 schematic. The run took 8 minutes 40 s of wall time and 58.5 minutes of
 CPU with no other simulation on the machine. The chain took 119 to 128 s of
 CPU a corner in it. A row is met only where it holds at every corner and
-sample that it names; the rows not met are on the list of open items.
+sample that it names; the rows not met are on the list of open items. The
+rows of the search logic, which runs at no analog corner, are in section
+5.5.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,6 +108,8 @@ The make targets below cover the work.
 | `make crossed` | runs crossed/crossed.toml, the shortest benches at the crossed corners of process, supply and passives; outside CI |
 | `make outside` | runs outside/outside.toml at typ: the trim bench with vcc rising last over 1 ms (row slow_vcc_1ms) and the chain with a tone held 150 ns at its input 1 dB point (row held_tone); outside CI, about 95 minutes |
 | `make iq-mismatch` | runs the trim bench over 50 mismatch samples at the corners in IQ_CORNERS (fast_hot and slow_hot unless set); outside CI |
+| `make logic-bench` | runs the search's self-checking testbench and its reset test in Icarus, as the logic bench does |
+| `make flow` | places and routes the search with the stock OpenROAD flow and prints its slack and violations, as the flow bench does; the routed GDS and ODB stay in build/flow |
 | `make check` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/; this is the test command of CI |
 
 `make check` fails on SIGNOFF FAIL or ERROR and passes on SIGNOFF PASS or
@@ -118,15 +122,18 @@ The project needs these tools, which the machine image provides:
 |---|---|
 | signoff | the sign-off command, which runs the benches at every corner and judges each figure against the locked limits |
 | ngspice 45 with XSPICE and ivlng | the benches, and the search logic in d_cosim |
-| Icarus Verilog | builds the search logic for d_cosim |
+| Icarus Verilog | builds the search logic for d_cosim, and runs its testbench and reset test |
 | KLayout Python module ($PYTHON_EXE) | draws the core from the kit's PCells |
+| OpenROAD-flow-scripts ($FLOW_HOME) with OpenROAD and Yosys | place and route the search on sg13g2_stdcell |
+| KLayout | runs the kit's DRC on the routed search |
 | IHP SG13G2 kit under PDK_ROOT | device models |
 | Python 3 with numpy and pytest | the staircase measurement and its tests |
 
 ## 5. Benches on the redesigned circuit
 
 Each bench is held to a CPU budget for one run at one corner: sparam 30 s,
-loop 30 s, trim 60 s and chain 300 s, with CI within 30 minutes on 8 cores.
+loop 30 s, trim 60 s, chain 300 s, logic 30 s and flow 300 s, with CI within
+30 minutes on 8 cores.
 The figures below are user CPU on this machine while other simulations
 shared it, which stretches CPU time as well as wall time (core extracted,
 rest schematic).
@@ -140,6 +147,8 @@ rest schematic).
 | trim | fast_hot | about 123 s a run | 60 s | 51 runs in 104.5 minutes of user CPU, 50-sample run at 80848b6 |
 | core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
 | wake | every corner | 31 to 115 s a run | 60 s, as trim | `signoff sim signoff/pa26.toml wake --corner CORNER --samples 10` at 3a8171b |
+| logic | none | 0.1 s | 30 s | `sh bench/logic/run.sh` at 307c177, build included |
+| flow | none | 131 s (110 s user, 21 s system) | 300 s | `sh flow/run.sh` at 307c177 from an empty build/flow, no other simulation on the machine |
 
 The chain and the trim bench are over their budgets; both are on the list of
 open items. The CPU of the whole CI run is given in section 3.
@@ -298,6 +307,90 @@ code of the fast ramp, and the quiescent current was +0.81 % from target
 FAIL, because a configuration of kind analog also judges every row on the
 schematic blocks, which have no layout; both rows are met on the schematic
 with the core extracted.
+
+### 5.5 Search logic
+
+The search, trim_sar in logic/trim_sar.sv, runs from a 10 MHz clock on the
+1.2 V rail. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 10 MHz clock |
+| rst_n | in | reset, active low, asserted asynchronously and released on the clock |
+| en | in | enable; low restarts the search |
+| rdy | in | bias-ready flag from the comparator; low restarts the search |
+| cmp | in | comparator, high while the current is below target |
+| code[4:0] | out | DAC code, 16 in reset and while the search waits |
+| ready | out | high once the search has ended with en and rdy held high |
+
+en and rdy pass through two-flop synchronisers. Once both are high, the
+search waits 20 clocks (2 us) and then decides one bit every 4 clocks from
+the MSB, sampling cmp on the falling edge 350 ns after each trial code, so
+ready rises 42 clocks after the first edge that sees en and rdy high. The
+code then holds while en and rdy stay high. While rst_n is low, code is 16
+and ready is low whether or not the clock runs.
+
+The logic bench runs two Icarus simulations. The self-checking testbench
+(bench/logic/trim_sar_tb.sv) closes the search through a behavioural DAC and
+comparator (bench/logic/search_plant.sv) and runs the cases below.
+
+| Cases | Number |
+|---|---|
+| Every target code, 0.3 LSB below and 0.3 LSB above it | 64 |
+| Targets above code 31 and below code 0 | 2 |
+| Comparator settling 345 ns after each code step, every code | 32 |
+| rdy falling in the wait, in the search and after it | 3 |
+| en low for two clocks in the search, target moving after the search, rst_n asserted in the search | 3 |
+
+Monitors check the outputs on every falling clock edge: no unknown bit, code
+16 and ready low from the third clock after en or rdy fell, ready rising
+exactly 42 clocks after en and rdy are both seen high (44 after a reset),
+the nearest code while ready is high, a steady code while ready is high, and
+ready falling only after en or rdy fell. A case fails on its first miss, and
+logic.failures counts the failed cases. The reset test
+(bench/logic/trim_sar_reset_tb.sv) holds rst_n low from time 0 with en, rdy
+and cmp unknown and the clock stopped, and samples the outputs from 1 ns to
+10 us. It then runs the clock for two edges in reset, releases rst_n with
+known inputs, samples through a whole search, and asserts rst_n again with
+the clock stopped. logic.reset_unknowns counts the unknown output bits over
+its 68 samples. In simulation the flops clear only on an event, so they need
+one clock edge with rst_n low before release; the outputs do not wait for
+it. tests/test_logic_bench.py runs both benches on the search as it stands
+and on five faulty copies, and the planted fault no_restart_on_rdy removes
+the restart on a falling rdy, which logic_bench must fail.
+
+The flow bench (flow/run.sh) runs the stock OpenROAD flow as installed on
+trim_sar for sg13g2_stdcell. Synthesis uses the slang front end. The flow
+repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+with a hold margin of 0.1 ns, against a 100 ns clock with 0.2 ns of setup
+uncertainty, input and output delays of 20 ns, and a 5 % derate (0.95 early,
+1.05 late) in the SDC. The block is 122 cells after synthesis, in a core 100
+um square inside a 140 um die. After routing, an OpenSTA session reads the
+final ODB and SPEF with both corners' Liberty and the same derate, and
+prints the worst setup and hold slack over the two corners. flow.violations
+adds the detailed router's DRC violations, the antenna violations of its
+last check, and the markers of the kit's KLayout DRC (full rule set with the
+antenna rules, flat) on the final GDS. The density rules are left out of
+that DRC run, because they hold for a whole chip's metal fill and the block
+has no fill of its own. The platform's minimal deck, which includes them,
+reported 15 markers on this block, all of them density and fill rules.
+
+The figures below come from the CI run of commit 307c177 (`bash .ci/run`
+on a clean clone), which gave SIGNOFF OPEN for pa26 and SIGNOFF PASS for
+core as before, with every miss on the list of open items.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Failed cases of the self-checking testbench | 0 | 0 of 104 | met |
+| Unknown output bits in the reset test | 0 | 0 in 68 samples | met |
+| Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 28.794 | met |
+| Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.133 | met |
+| Routing, antenna and DRC violations | 0 | 0 | met |
+
+The planted fault no_restart_on_rdy was caught in the same run. That run
+shared the machine with a second CI run for most of its 26 minutes, so its
+wall time says nothing of CI's own. The CPU of both benches is in the table
+at the head of this section.
 
 ## 6. Crossed corners
 
@@ -462,8 +555,8 @@ a failure that the failure notes record.
 | Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror | a slow vcc let the search run on a starved reference |
 | OTA while disabled | vo left to leakage | vo held at ground by an hv NMOS on the enable level shift | leakage charged vo towards vcc, and an enable from there took 2470 ns at slow_hot (failures, 2.20) |
 
-The real-number model, the logic bench, the reset test, the flow and the
-datasheet are not built yet, and the rows that need them are open.
+The real-number model and the datasheet are not built yet, and the rows
+that need them are open.
 signoff/pending lists them with every row that is measured and not met. The
 transistor figures that the model is to be fitted to already miss
 op1db_model at four corners and ampm_model at fast_hot.
