@@ -625,8 +625,18 @@ Figures name the bench and corner that produced them.
    The 50 us ramp with vcc rising last ends at code 28 with +5.41 % at
    slow_hot (``signoff sim signoff/pa26.toml trim --corner slow_hot``,
    nominal sample, core extracted, at 1a12f57 and at 3a8171b alike), a
-   corner that the slow_vcc row leaves out. The cause has not been looked
-   into, and the case is on the open list.
+   corner that the slow_vcc row leaves out. The run at 74095a8
+   (``signoff sim signoff/pa26.toml trim --corner slow_hot --samples 0 --at
+   t_rise=5e-05 --at vcc_last=1``, core extracted) read the same, and rdy
+   rose once, at 40.9 us with vcc at 1.80 V, 0.48 V below the corner's
+   2.28 V. At typ it rises at 2.17 V of 2.4 V. The search decides its bits
+   about 2.6 to 4.2 us after rdy, with vcc between about 1.92 and 1.99 V,
+   and the two codes that it keeps above the full-supply code 26 show that
+   the current at a given code is still short there. Why the supply canary
+   passes that far below the supply at slow_hot was not traced further. The canary that
+   copies the DAC current (2.15) met this ramp at slow_hot with +3.41 % on
+   the branch of 2.19, and it is not in the circuit (2.18 and 2.19). The
+   case stays on the open list.
 
 3. Failures in the benches and the search
 -----------------------------------------
