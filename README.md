@@ -553,6 +553,7 @@ a failure that the failure notes record.
 | Search timing | 4 clocks a bit | 4 clocks a bit, the comparator sampled 350 ns after each trial code | one-LSB decisions take up to 350 ns at slow_hot |
 | Code step settling | 1 % within 300 ns | 1 % within about 0.7 us | the 800-finger replica output hangs off the mirror gate through 800 ohm |
 | Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror | a slow vcc let the search run on a starved reference |
+| Search outputs in reset | taken from the flops | code 16 and ready low from rst_n and the synchronised reset, whatever the flops hold | with rst_n low from time 0, simulation left them unknown until the first clock edge (failures, 5.1) |
 | OTA while disabled | vo left to leakage | vo held at ground by an hv NMOS on the enable level shift | leakage charged vo towards vcc, and an enable from there took 2470 ns at slow_hot (failures, 2.20) |
 
 The real-number model and the datasheet are not built yet, and the rows
