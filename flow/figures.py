@@ -73,7 +73,7 @@ def route_counts(path):
     The step checks antennas once after repair and again at its end, and
     writes each key both times: the last value is the final one."""
     try:
-        metrics = json.loads(read(path), object_pairs_hook=dict)
+        metrics = json.loads(read(path))
     except json.JSONDecodeError as error:
         raise FlowError(f"{path}: {error}") from None
     if not isinstance(metrics, dict):

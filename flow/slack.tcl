@@ -10,20 +10,18 @@ foreach corner {slow fast} {
   }
 }
 
+# The SDC carries the 5 % derate as well as the clock and port delays.
 read_db $::env(FINAL_ODB)
 read_sdc $::env(FINAL_SDC)
 set_propagated_clock [all_clocks]
 
-# ---- parasitics and derate ----
+# ---- parasitics ----
 # The SPEF is read once for each corner, because a single read for both gave
 # the fast corner's hold slack 4 ps below that of a session with the fast
 # corner alone.
 foreach corner {slow fast} {
   read_spef -corner $corner $::env(FINAL_SPEF)
 }
-
-set_timing_derate -early 0.95
-set_timing_derate -late  1.05
 
 # ---- slack by corner ----
 set report [open $::env(SLACK_REPORT) w]

@@ -79,27 +79,42 @@ def test_route_counts_missing_or_garbled_fail(tmp_path, text, message):
 
 # ---- KLayout DRC ----
 
-def test_drc_count_known_answer_counts_markers_not_values():
-    count = figures.drc_count(str(CASES / "flow_drc.lyrdb"), str(CASES / "flow_drc_failed.log"))
+MARKER = """  <item>
+   <category>'M1.a'</category>
+   <cell>trim_sar</cell>
+   <values>
+    <value>edge-pair: (5,5;5,8)|(5.1,8;5.1,5)</value>
+    <value>text: 'width 0.1'</value>
+   </values>
+  </item>
+"""
+
+
+def drc_report(tmp_path, markers):
+    """A report database with the given number of markers, two values each."""
+    text = ("<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n"
+            " <top-cell>trim_sar</top-cell>\n <items>\n" + MARKER * markers +
+            " </items>\n</report-database>\n")
+    return written(tmp_path, "drc.lyrdb", text)
+
+
+def test_drc_count_known_answer_counts_markers_not_values(tmp_path):
+    count = figures.drc_count(drc_report(tmp_path, 3), str(CASES / "flow_drc_failed.log"))
     assert count == 3
 
 
 def test_drc_count_clean_report_passes(tmp_path):
-    text = (CASES / "flow_drc.lyrdb").read_text(encoding="utf-8")
-    head, _, rest = text.partition(" <items>")
-    _, _, tail = rest.partition(" </items>")
-    report = written(tmp_path, "clean.lyrdb", head + " <items>\n </items>" + tail)
-    assert figures.drc_count(report, str(CASES / "flow_drc_passed.log")) == 0
+    assert figures.drc_count(drc_report(tmp_path, 0), str(CASES / "flow_drc_passed.log")) == 0
 
 
-def test_drc_count_against_a_passed_verdict_fails():
+def test_drc_count_against_a_passed_verdict_fails(tmp_path):
     with pytest.raises(figures.FlowError, match="verdict disagrees with 3 markers"):
-        figures.drc_count(str(CASES / "flow_drc.lyrdb"), str(CASES / "flow_drc_passed.log"))
+        figures.drc_count(drc_report(tmp_path, 3), str(CASES / "flow_drc_passed.log"))
 
 
-def test_drc_count_without_a_verdict_fails():
+def test_drc_count_without_a_verdict_fails(tmp_path):
     with pytest.raises(figures.FlowError, match="no verdict"):
-        figures.drc_count(str(CASES / "flow_drc.lyrdb"), str(CASES / "flow_drc_crashed.log"))
+        figures.drc_count(drc_report(tmp_path, 3), str(CASES / "flow_drc_crashed.log"))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -119,15 +134,15 @@ def test_drc_count_without_a_report_fails(tmp_path):
 
 # ---- figures ----
 
-def arguments(drc="flow_drc.lyrdb"):
+def arguments(drc):
     return ["--slack", str(CASES / "flow_slack.rpt"),
             "--route", str(CASES / "flow_route.json"),
-            "--drc", str(CASES / drc),
+            "--drc", drc,
             "--drc-log", str(CASES / "flow_drc_failed.log")]
 
 
-def test_figures_known_answer(capsys):
-    assert figures.main(arguments()) == 0
+def test_figures_known_answer(tmp_path, capsys):
+    assert figures.main(arguments(drc_report(tmp_path, 3))) == 0
     assert capsys.readouterr().out.splitlines() == [
         "setup_slack_ns = 28.794",
         "hold_slack_ns = 0.133",
@@ -136,7 +151,7 @@ def test_figures_known_answer(capsys):
 
 
 def test_figures_without_a_drc_report_print_no_count(capsys):
-    assert figures.main(arguments(drc="flow_missing.lyrdb")) == 1
+    assert figures.main(arguments(str(CASES / "flow_missing.lyrdb"))) == 1
     output = capsys.readouterr()
     assert "violations" not in output.out
     assert output.out.splitlines() == ["setup_slack_ns = 28.794", "hold_slack_ns = 0.133"]

@@ -2,6 +2,7 @@
 # test_logic_bench.py  testbench and reset test against known faulty searches
 # ==============================================================================
 
+import os
 import pathlib
 import re
 import shutil
@@ -25,7 +26,7 @@ def run_bench(tmp_path, edits=(), drop=None):
     if drop:
         (tmp_path / drop).unlink()
     result = subprocess.run(["sh", "bench/logic/run.sh"], cwd=tmp_path, capture_output=True,
-                            text=True, env={"PATH": shutil.os.environ["PATH"],
+                            text=True, env={"PATH": os.environ["PATH"],
                                             "SIGNOFF_DIR": str(tmp_path / "work")})
     figures = {name: int(value) for name, value in FIGURE.findall(result.stdout)}
     return result, figures

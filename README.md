@@ -377,7 +377,9 @@ reported 15 markers on this block, all of them density and fill rules.
 
 The figures below come from the CI run of commit 307c177 (`bash .ci/run`
 on a clean clone), which gave SIGNOFF OPEN for pa26 and SIGNOFF PASS for
-core as before, with every miss on the list of open items.
+core as before, with every miss on the list of open items. The CI run of
+41529f5 read the same. The logic rows come from the RTL in Icarus, and the
+flow rows from the routed layout with its extracted parasitics.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
