@@ -34,8 +34,8 @@ xref    iu ib_ota en vcc 0 refc ref_gate                       ref
 
 * ---- trim path ----
 xdac    idac iu d0 d1 d2 d3 d4 vddl vcc 0                      dac5
-xmir    idac repc icmp idd icap idrv en vcc 0                  mirror
-xcomp   icmp iref cmp rdy en vddl 0                            comp
+xmir    idac iu repc icmp idd icap idrv en vcc 0               mirror
+xcomp   icmp iref iu cmp rdy en vddl 0                         comp
 
 * ---- loop breaks ----
 * Every break is zero at DC, so each operating point is that of the closed

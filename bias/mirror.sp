@@ -2,7 +2,7 @@
 * mirror.sp  cascoded PMOS mirror to replica and comparator
 * ==============================================================================
 
-.subckt mirror in rep cmp det cap drv en vcc gnd
+.subckt mirror in iu rep cmp det cap drv en vcc gnd
 
 * ---- input, low-voltage cascode ----
 * The DAC current through the resistor sets the cascode gate 0.45 V below the mirror gate.
@@ -39,21 +39,21 @@ xmh1n   hb    hraw  gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 * ---- supply canary ----
 * The loop can regulate from about 1.7 V, where the reference current is still 2 to 4 %
 * short of its value at the supply. The canary stacks the reference core's PMOS diode and
-* Vbe over a margin resistor and passes the copy only above 1.77 V (slow_hot) to 2.06 V
-* (slow_cold, fast_cold) at code 16, 0.22 V or more below the lowest supply. Its sinks
-* copy the DAC current and its margin resistor is split like the reference's, so the
-* margin drop is a fixed share of a Vbe at every corner. Sinks gated by en alone moved
-* the threshold from 1.5 to 2.7 V with the MOS corner, vddl and rhigh.
-xmkr    kr    gate  vcc   vcc   sg13_hv_pmos w=4.8u  l=2.4u  ng=1   ; 2 uA at code 16
-xmkd    kr    kr    gnd   gnd   sg13_hv_nmos w=1u    l=4u    ng=1   ; diode for the two stack sinks
+* Vbe over a margin resistor and passes the copy only above 1.76 V (fast_hot) to 2.08 V
+* (slow_cold), 0.20 V or more below the lowest supply. Its sinks copy the DAC's LSB
+* reference (iu), so the threshold is the same at every code, and its margin resistor
+* is split like the reference's, so the margin drop is a fixed share of a Vbe at every
+* corner. Sinks gated by en alone moved the threshold from 1.5 to 2.7 V with the MOS
+* corner, vddl and rhigh; sinks that copied the coded DAC current raised it 0.13 V from
+* code 16 to 31, so a slow supply restarted the search.
 xmkp    k1    k1    vcc   vcc   sg13_hv_pmos w=4u    l=3u    ng=1   ; reference diode stand-in
 xqk     k1    k1    k2    gnd   npn13G2 Nx=1                        ; reference Vbe stand-in
-xrkp    k2    km    gnd         rppd  w=1u   l=122u                 ; 32 k margin
-xrkh    km    k3    gnd         rhigh w=1u   l=24.4u                ; 33 k margin
-xmks1   k3    kr    gnd   gnd   sg13_hv_nmos w=2u    l=4u    ng=2   ; 4 uA stack sink
+xrkp    k2    km    gnd         rppd  w=1u   l=102u                 ; 27 k margin
+xrkh    km    k3    gnd         rhigh w=1u   l=19.8u                ; 27 k margin
+xmks1   k3    iu    gnd   gnd   sg13_hv_nmos w=8u    l=2u    ng=1   ; one DAC unit, one LSB into the stack
 xmkc    k4    k1    vcc   vcc   sg13_hv_pmos w=4u    l=3u    ng=1   ; copies the stack current
-xmks2   k4    kr    gnd   gnd   sg13_hv_nmos w=1u    l=4u    ng=1   ; half the stack sink
-xmkl    k4    en    gnd   gnd   sg13_hv_nmos w=0.5u  l=40u   ng=1   ; holds k4 low before the DAC conducts
+xmks2   k4    iu    gnd   gnd   sg13_hv_nmos w=4u    l=2u    ng=1   ; half an LSB
+xmkl    k4    en    gnd   gnd   sg13_hv_nmos w=0.5u  l=40u   ng=1   ; holds k4 low before the reference conducts
 xmk1p   kb    k4    vcc   vcc   sg13_hv_pmos w=1u    l=0.5u  ng=1
 xmk1n   kb    k4    gnd   gnd   sg13_hv_nmos w=1u    l=0.5u  ng=1
 
@@ -83,7 +83,6 @@ xcw14   k2    gnd   cparasitic c=3f                              ; short local n
 xcw15   k3    gnd   cparasitic c=3f                              ; short local net
 xcw16   k4    gnd   cparasitic c=3f                              ; short local net
 xcw17   kb    gnd   cparasitic c=2f                              ; short local net
-xcw24   kr    gnd   cparasitic c=3f                              ; short local net
 xcw25   km    gnd   cparasitic c=3f                              ; short local net
 xcw18   nrm   gnd   cparasitic c=2f                              ; short local net
 xcw19   hokb  gnd   cparasitic c=3f                              ; short local net

@@ -18,7 +18,7 @@ xref    iu ib_ota en vcc gnd refc refc                         ref
 
 * quiescent current trim
 xdac    idac iu d0 d1 d2 d3 d4 vddl vcc gnd                    dac5
-xmir    idac repc icmp idd icap idrv en vcc gnd                mirror
-xcomp   icmp iref cmp rdy en vddl gnd                          comp
+xmir    idac iu repc icmp idd icap idrv en vcc gnd             mirror
+xcomp   icmp iref iu cmp rdy en vddl gnd                       comp
 
 .ends pa26
