@@ -70,12 +70,12 @@ outside: logic layout
 	$(SIGNOFF) run outside/outside.toml -j 2
 
 # The trim bench over 50 fixed-seed mismatch samples at the corners in
-# IQ_CORNERS. Outside CI: each corner takes about 100 minutes of CPU.
-IQ_CORNERS ?= fast_hot slow_hot
+# IQ_CORNERS. Outside CI: each corner takes about 30 minutes of CPU.
+IQ_CORNERS ?= typ slow_cold slow_hot fast_cold fast_hot
 
 iq-mismatch: logic layout
 	@for corner in $(IQ_CORNERS); do \
-	  $(SIGNOFF) sim signoff/pa26.toml trim --corner $$corner --samples 50 -j 2 || exit 1; \
+	  $(SIGNOFF) sim signoff/pa26.toml trim --corner $$corner --samples 50 -j 2 --out $(BUILD)/signoff/iq-mismatch.$$corner || exit 1; \
 	done
 
 test:

@@ -63,11 +63,12 @@ rload   rf_out 0     50
 * XSPICE lowers trtol to 1 for the whole circuit; the analog part needs no such step control.
 set xtrtol=7
 
-* The settle run that gives the power-down state carries a 1 Tohm shunt on
-* each node, so this run does too.
-if $&settled eq 1
-  option rshunt=1e12
-end
+* A 1 Tohm shunt on each node, as in the settle run that gives the power-down
+* state. With en low and vcas held at ground every driver device is off, and
+* without the shunt one mismatch sample stopped there with a time step too
+* small while vcc rose (failures, 2.24). It carries 2.4 pA a node, and over 49
+* samples at typ it moved no current by more than 0.0003 %.
+option rshunt=1e12
 run
 
 * ---- currents ----

@@ -112,8 +112,9 @@ cut, and each is kept as a row of the project's own configuration.
        the first cut.
      - Serious in use
      - A supply canary in the mirror passes the comparator copy only once vcc
-       is above the level where the reference has settled (1.95 V at typical),
-       through an hv PMOS pass device. The search ends at code 16 with the 1 ms
+       is above 1.76 to 2.08 V over the corners (1.94 V at typical), at every
+       code, through an hv PMOS pass device; its sinks copy the DAC's LSB
+       reference (failures, 2.22). The search ends at code 16 with the 1 ms
        ramp, as with a fast one.
      - own row ``slow_vcc`` (trim with a 50 us ramp, three corners); row
        ``slow_vcc_1ms`` of ``make outside`` (1 ms ramp at typical)
@@ -343,10 +344,12 @@ or run that covers it, and says where the fix does not hold yet.
        a percent of the quiescent-current limit at fast_hot.
      - Blocking
      - A replica of 32 separate units at 4 mA, tails and R_iso of equal
-       units, a full-size dummy detector at a 3 mV lift, and the error
-       budget recomputed on the circuit as built.
-     - ``iq_trim`` (10 samples, every corner); the 50-sample run outside CI;
-       core rows ``ratio`` and ``ratio_mismatch``
+       units, a full-size dummy detector at a 3 mV lift, a comparator trip
+       half an LSB above target at every code (failures, 2.23), and the
+       error budget recomputed on the circuit as built.
+     - ``iq_trim`` (10 samples, every corner); ``make iq-mismatch`` (50
+       samples at every corner, outside CI); core rows ``ratio`` and
+       ``ratio_mismatch``
    * - 33
      - Boost cap from the untrimmed reference: with the reference 25 % off,
        a cap spreads from 112 to 188 mV, below what the tails need at one

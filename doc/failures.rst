@@ -638,6 +638,87 @@ Figures name the bench and corner that produced them.
    the branch of 2.19, and it is not in the circuit (2.18 and 2.19). The
    case stays on the open list.
 
+2.22 Supply canary whose threshold followed the code
+   The canary of 2.15 and the cascode-bias hold-down of 2.19 were taken into
+   the circuit (commit a225b4f). casc_bias's enable is shifted by a ratioed
+   inverter, an hv NMOS on en against a 0.3 uA PMOS pull-up as in the
+   reference, which follows en at any vcc and holds no state; the level
+   shift of the 2.19 branch is not in the repository. The 1 ms supply ramp
+   (``signoff sim outside/outside.toml trim``, at a225b4f, core extracted)
+   then stopped at 0.83 ms, with vcc at 1.99 V, on "timestep too small" in
+   the driver's xq7. A copy of its deck that raises vcc to 1.80 V in 15 us
+   and then at the 1 ms ramp's slope stopped at the same supply, and its
+   waveforms gave the cause: rdy rose at 1.934 V, the search tried codes 24
+   and 28, rdy fell, and the search restarted from code 16, three times,
+   until the simulator stopped in the third restart. DC sweeps of vcc with
+   en high and the code held (scratch decks on the trim bench's netlist,
+   core extracted) showed that those canary sinks, which copied the coded
+   DAC current from the mirror gate, raised the canary's threshold from
+   1.94 V at code 16 to 2.01 V at code 24 and 2.07 V at code 31 (typ), where
+   the sinks gated by en alone had held 1.96 V at every code. The sinks now
+   copy the DAC's LSB reference (iu), as the DAC's units do, and the margin
+   resistor is scaled to keep the threshold at code 16. The threshold is then
+   the same at codes 16 and 31: 1.76 V (fast_hot) to 2.08 V (slow_cold) over
+   the locked corners and 1.99 V at fast_slowrc_cold, 0.20 V or more below
+   the lowest supply. The copy of the deck then ran through: the search's
+   ready rose once, and the search ended at code 16 at 1.943 V with
+   +0.80 %. The same sweeps
+   show the replica current at code 16 still rising about 2.3 %/V above the
+   threshold (0.93 % from 2.0 to 2.4 V at typ), most of it in the
+   reference's output current, so a search that decides at the threshold
+   ends 0.7 % (slow_cold) to 3.3 % (fast_hot) high once vcc is up. The
+   whole 1 ms ramp at typ (``signoff sim outside/outside.toml trim`` on the
+   circuit of 6e848e8, core extracted, the rest schematic, 31 minutes of CPU)
+   then ran through: the search's ready rose once, at 811 us with vcc at
+   1.943 V, and the search ended at code 16 with +0.80 % (row slow_vcc_1ms).
+   With vcas held at ground while disabled, the wake bench's peak pairs'
+   current from en to the first decision rose from 10.2 to 15.7 mA at
+   fast_cold (``signoff sim signoff/pa26.toml wake -j 3`` at 6e848e8,
+   nominal); it has no limit, and its start-up moved from 972 to 951 ns.
+
+2.23 Trip fixed in percent against an LSB that changes with the code
+   The comparator tripped a fixed 1.25 % (its 81st finger) above four times
+   iref, plus the error of the pairs-to-copy ratio, while one LSB is
+   1/(24 + code) of the current, 3.2 % at code 7 and 2.0 % at code 26.
+   Sweeps of iref at the code that each corner's search ends on (scratch,
+   extracted core, nominal sample) put the trip 1.33 % (fast_cold), 1.66 %
+   (fast_hot), 1.52 % (typ), 1.54 % (slow_cold) and 2.30 % (slow_hot) above
+   target. fast_cold's window so reached 1.9 % below target and slow_hot's
+   2.3 % above it, and over 50 samples at slow_hot (``signoff sim
+   signoff/pa26.toml trim --corner slow_hot --samples 50 -j 3`` on the
+   circuit of a225b4f) one sample read +5.01 %. The comparator is now that of
+   2.16 (both NMOS mirrors of one unit at one density, no cascodes, a
+   differential first stage) with its offset changed: xmp2 has 320 fingers
+   against a 321-finger diode, and an hv NMOS of a tenth of a DAC unit,
+   gated by iu, sinks half an LSB's share of the node current from the
+   diode. The trip then follows the code at half an LSB above target, less
+   0.31 %. The same sweeps put it 2.07 % above target at fast_cold (half an
+   LSB is 1.61 % there), 1.87 % at fast_hot (1.47 %), 1.21 % at typ
+   (1.25 %), 1.03 % at slow_cold (1.04 %) and 0.67 % at slow_hot (1.00 %).
+   The mirror's split outputs of 2.17 were not taken. Over 50 samples at
+   each corner (``signoff sim signoff/pa26.toml trim --corner CORNER
+   --samples 50 -j 2`` at 6e848e8, core extracted) the current read -3.42
+   to +1.27 % at slow_hot, against -2.50 to +5.01 % before, -3.31 to
+   +3.36 % at fast_hot (-4.25 to +4.04 % before), -4.34 to +3.17 % at
+   fast_cold (-4.34 to +2.32 % before), -3.24 to +3.20 % at slow_cold and
+   -3.29 to +2.89 % at typ. The worst sample,
+   fast_cold sample 7 at -4.34 %, read the same on both comparators, so its
+   error lies before the comparator.
+
+2.24 Time step too small with every driver device off
+   In the 50-sample run at typ on the circuit of 6e848e8 sample 34 stopped
+   at 0.92 us with "timestep too small" in the driver's xq1, while vcc rose
+   with en low. Its waveforms (a copy of the sample's deck) show nothing
+   moving: vcas held at ground by casc_bias, the driver's cascodes and
+   common-emitter devices off, mp and mn near 50 mV, every HBT at zero
+   current, where the model's self-heating reports NaN (3.37). With a
+   1 Tohm shunt on each node (``option rshunt=1e12``, as the settle run of
+   the wake bench has) or with gmin at 1e-11 the sample ran through, at
+   code 15 with +1.78 %. The trim bench now sets the shunt on every run.
+   The 50-sample run at typ again (same command) gave a figure for every
+   sample, and the 49 samples of both runs agree within 0.0003 %.
+
+
 3. Failures in the benches and the search
 -----------------------------------------
 

@@ -52,7 +52,19 @@ The top level, `pa26` in rf/pa26.sp, has the pins below.
 The figures below come from the CI run of commit 2b1aa97 (`bash .ci/run` on
 a clean clone, which ends in `signoff run signoff/pa26.toml`), with the core
 simulated from its extracted layout and every other block from its
-schematic. The run took 8 minutes 40 s of wall time and 58.5 minutes of
+schematic, except the rows of the trim and wake benches, which come from
+`signoff sim signoff/pa26.toml trim -j 5` and `signoff sim
+signoff/pa26.toml wake -j 3` on the circuit of commit 6e848e8 (supply canary
+and comparator of failures 2.22 and 2.23, casc_bias cut while disabled), and
+the 50 us ramp at slow_hot and fast_cold, which comes from `signoff sim
+signoff/pa26.toml trim --corner slow_hot,fast_cold --samples 0 --at
+t_rise=5e-05 --at vcc_last=1` on the same circuit. The chain at typ on the
+circuit of a225b4f, with the canary and casc_bias changes but the earlier
+comparator (`signoff sim signoff/pa26.toml chain --corner typ`), read OP1dB
+2.885 dBm, PAE 3.48 %, AM-PM 2.725 degrees, peak Vcb 1.692 V and a vbf
+shift of 0.04 mV, and on the circuit of 6e848e8 at fast_hot it was refused
+at the same step. The CI
+run of 2b1aa97 took 8 minutes 40 s of wall time and 58.5 minutes of
 CPU with no other simulation on the machine. The chain took 119 to 128 s of
 CPU a corner in it. A row is met only where it holds at every corner and
 sample that it names; the rows not met are on the list of open items. The
@@ -67,21 +79,21 @@ rows of the search logic, which runs at no analog corner, are in section
 | mu, 1 to 80 GHz | at least 1 | 1.211 | 1.194 | 1.194 | 1.211 | 1.212 | met |
 | Frequency of the least mu (GHz, printed) | none | 54.5 | 17.25 | 17.25 | 58.0 | 57.75 | |
 | S11 at 26.5 GHz (dB, stretch) | at most -10 | -15.90 | -18.66 | -21.16 | -11.16 | -11.45 | met |
-| Code after the search | none | 16 | 24 | 26 | 7 | 10 | |
-| Quiescent current after the search, 10 samples (%) | within +/-5 | -2.82 to +2.77 | -1.35 to +3.23 | -1.72 to +4.72 | -3.84 to +2.35 | -3.34 to +3.46 | met |
-| Quiescent current at the reset code, 10 samples (%, stretch) | none | -2.0 to +4.4 | -19.6 to -13.7 | -20.9 to -16.1 | +23.5 to +31.7 | +15.8 to +22.4 | |
-| Quiescent power (mW) | at most 75 | 49.72 | | | | | met |
-| Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1061 | 1651 | 1301 | 931 | 1141 | met |
-| The same from a settled power-down (ns, own row) | at most 2000 | 1191 | 930 | 1311 | 972 | 1101 | met |
-| Output pairs' peak current from en to the first decision, settled power-down (mA, printed) | none | 8.06 | 15.10 | 6.49 | 10.17 | 9.49 | |
-| Quiescent current with vcc rising last over 50 us (%, own row) | within +/-5 | +0.81 | -0.38 | | | +0.84 | met |
+| Code after the search | none | 16 | 24 | 25 | 7 | 10 | |
+| Quiescent current after the search, 10 samples (%) | within +/-5 | -1.84 to +2.73 | -3.24 to +1.68 | -3.09 to +1.22 | -4.34 to +2.68 | -2.52 to +3.36 | met |
+| Quiescent current at the reset code, 10 samples (%, stretch) | none | -1.8 to +2.7 | -19.3 to -15.2 | -20.9 to -17.4 | +23.7 to +29.8 | +15.9 to +20.7 | |
+| Quiescent power (mW) | at most 75 | 49.70 | | | | | met |
+| Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1061 | 1651 | 1301 | 941 | 1141 | met |
+| The same from a settled power-down (ns, own row) | at most 2000 | 1191 | 951 | 1311 | 951 | 1111 | met |
+| Output pairs' peak current from en to the first decision, settled power-down (mA, printed) | none | 8.06 | 15.17 | 6.49 | 15.68 | 9.49 | |
+| Quiescent current with vcc rising last over 50 us (%, own row; slow_hot and fast_cold printed) | within +/-5 | +0.80 | -0.38 | +1.38 | -1.40 | +0.85 | met |
 | OTA loop phase margin at code 31 (deg) | at least 50 | 118.9 | 129.0 | 91.8 | 85.9 | 104.8 | met after the change |
 | OTA loop crossover at code 31 (MHz, printed) | none | 11.8 | 13.3 | 4.5 | 67.2 | 15.4 | |
 | Boost kept by the settled loop (%, own row) | at least 95 | 102.0 | 101.2 | 101.5 | 102.5 | 102.7 | met |
 | Driver bias loop phase margin (deg, own row) | at least 50 | 149.2 | 148.7 | 139.9 | 140.2 | 148.4 | met |
 | Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.6 | 79.8 | 79.6 | 80.1 | met |
 | Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.35 | 0.48 | 0.35 | 0.42 | 0.29 | met |
-| Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 5, 832 | 153, 7, 1169 | 170, 9, 933 | 92, 4, 701 | 107, 4, 731 | met |
+| Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 22, 832 | 153, 34, 1171 | 170, 29, 933 | 91, 18, 710 | 108, 17, 741 | met |
 | Output P1dB (dBm) | at least 7, 8 at typ | 2.886 | 1.566 | 1.659 | 3.250 | refused (a) | open |
 | PAE at OP1dB (%) | at least 15 at typ | 3.47 | 2.86 | 2.81 | 3.55 | refused (a) | open |
 | AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | 2.727 | 1.311 | 1.669 | 3.267 | refused (a) | open |
@@ -140,18 +152,21 @@ rest schematic).
 
 | Bench | Corner | CPU time | Budget | Run |
 |---|---|---|---|---|
-| chain | typ | 345 s | 300 s | `make chain-halfstep CORNERS=typ` at ae90d58, bench run (cpu_s) |
-| chain | slow_cold | 357 s | 300 s | same target, CORNERS=slow_cold |
-| chain | slow_hot | 362 s | 300 s | same target, CORNERS=slow_hot |
-| chain | fast_cold | 371 s | 300 s | same target, CORNERS=fast_cold |
-| trim | fast_hot | about 123 s a run | 60 s | 51 runs in 104.5 minutes of user CPU, 50-sample run at 80848b6 |
+| chain | typ | 103 s (search 23 s, probe 6 s, staircase 71 s) | 300 s | `signoff sim signoff/pa26.toml chain --corner typ` at a225b4f |
+| chain | fast_slowrc_cold (crossing) | 111 s | 300 s | `signoff sim crossed/crossed.toml chain --corner fast_slowrc_cold` at 6e848e8 |
+| chain | fast_hot | 173 s until the staircase was refused at step 24 | 300 s | `signoff sim signoff/pa26.toml chain --corner fast_hot` at 6e848e8 |
+| trim | fast_hot | 33 s a run | 60 s | 51 runs in 1676 s of user CPU, `signoff sim signoff/pa26.toml trim --corner fast_hot --samples 50 -j 2` at 6e848e8 |
+| trim | slow_cold | 45 s a run; 85 s for the 50 us ramp | 60 s | 51 runs in 2270 s, the same at slow_cold; the ramp by `signoff sim signoff/pa26.toml trim --corner slow_cold --samples 0 --at t_rise=5e-05 --at vcc_last=1` |
 | core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
-| wake | every corner | 31 to 115 s a run | 60 s, as trim | `signoff sim signoff/pa26.toml wake --corner CORNER --samples 10` at 3a8171b |
+| wake | every corner | 25 to 86 s a run (86 s at typ, whose first sweep failed) | 60 s, as trim | `signoff sim signoff/pa26.toml wake -j 3` at 6e848e8 |
 | logic | none | 0.1 s | 30 s | `sh bench/logic/run.sh` at 307c177, build included |
 | flow | none | 131 s (110 s user, 21 s system) | 300 s | `sh flow/run.sh` at 307c177 from an empty build/flow, no other simulation on the machine |
 
-The chain and the trim bench are over their budgets; both are on the list of
-open items. The CPU of the whole CI run is given in section 3.
+The 50 us ramp of the trim bench and the wake bench at typ are over their
+budgets; both are on the list of open items. The chain meets its budget at
+typ; the runs of `make chain-halfstep` at ae90d58 had read 345 to 371 s a
+corner on a heavily shared machine. The CPU of the whole CI run is given in
+section 3.
 
 The loop bench opens the OTA output at the bias follower's base. The
 stability bench opens the driver's bias loop between its replica's collector
@@ -300,13 +315,16 @@ run shows little of the loop's hold on a large boost; the boost_kept row
 covers that at every corner. The chain with the hold took 1899 s of CPU.
 
 The slow supply run holds en and vddl high and raises vcc to 2.4 V over
-1 ms. In the same run (commit 9d69dca, 95 minutes of wall time on the shared
-machine) rdy rose once, at vcc = 1.964 V, the search ended at code 16, the
-code of the fast ramp, and the quiescent current was +0.81 % from target
-(row slow_vcc_1ms, limit +/-5 %). The configuration's verdict is SIGNOFF
-FAIL, because a configuration of kind analog also judges every row on the
-schematic blocks, which have no layout; both rows are met on the schematic
-with the core extracted.
+1 ms. On the circuit of commit 6e848e8 (`signoff sim outside/outside.toml
+trim`, 31 minutes of CPU with other simulations on the machine) the
+search's ready rose once, at 811 us with vcc at 1.943 V, the search ended at
+code 16, the code of the fast ramp, and the quiescent current was +0.80 %
+from target (row slow_vcc_1ms, limit +/-5 %). The run before, on the canary
+of commit a225b4f, stopped at 0.83 ms with the search restarting (failures,
+2.22). The held tone was not run again on the present circuit. The whole
+configuration, run at 9d69dca, gave SIGNOFF FAIL, because a configuration of
+kind analog also judges every row on the schematic blocks, which have no
+layout; both rows were met there on the schematic with the core extracted.
 
 ### 5.5 Search logic
 
@@ -416,28 +434,24 @@ The passive crossings keep the supply of their transistor corner, so only
 the passives are crossed there.
 
 The sparam, loop and trim benches were run again on the circuit as it
-stands, by `signoff sim crossed/crossed.toml sparam loop trim -j 1` at commit
-24a78e1 (core extracted, the rest schematic). The table below gives their
-figures. Every figure meets its limit except at fast_slowrc_cold, where the
-search kept every bit (code 31 in sparam) and in trim rdy never rose, so the
-search never ran and trim printed no current, start-up or code.
+stands, by `signoff sim crossed/crossed.toml sparam loop trim -j 3` at commit
+6e848e8 (core extracted, the rest schematic, 152 s of wall time and 412 s of
+user CPU). The table below gives their figures. Every figure meets its
+limit at every crossing. At commit 24a78e1 the supply canary blocked the
+comparator copy at fast_slowrc_cold, so rdy never rose there, the sparam
+search kept every bit (code 31) and trim printed no current, start-up or
+code (failures, 2.15); the canary whose sinks copy the DAC's LSB reference
+mends it (failures, 2.22).
 
 | Crossing | Code | Gain (dB) | mu | S11 (dB) | Loop margin (deg) | Iq error (%) | Iq error at reset code (%) | Start-up (ns) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 16 | 25.73 | 1.211 | -15.9 | 118.9 | +0.81 | +0.81 | 1061 |
+| typ | 16 | 25.73 | 1.211 | -15.9 | 118.8 | +0.80 | +0.8 | 1061 |
 | slow_cold_hv | 22 | 27.73 | 1.194 | -18.6 | 130.5 | -0.49 | -13.5 | 1501 |
-| fast_hot_lv | 11 | 22.84 | 1.212 | -11.5 | 104.3 | +0.99 | +15.4 | 1151 |
-| slow_fastrc_cold | 9 | 27.40 | 1.214 | -13.5 | 75.3 | -1.08 | +19.7 | 831 |
-| slow_fastrc_hot | 11 (12 in trim) | 19.72 | 1.216 | -14.1 | 98.3 | +2.96 | +14.3 | 1161 |
-| fast_slowrc_cold | 31 | 33.63 | 1.192 | -15.3 | 121.4 | none | none | none |
-| fast_slowrc_hot | 24 | 22.99 | 1.192 | -15.5 | 101.8 | -0.22 | -16.8 | 1351 |
-
-A supply canary whose sinks copy the DAC current let the trim bench at
-fast_slowrc_cold end at code 22 with +0.23 % (`signoff sim
-crossed/crossed.toml trim --corner fast_slowrc_cold` on a branch, failures
-2.15). It came with a comparator change under which the trim bench read
--5.46 % at fast_cold, sample 9, so neither change is in the circuit as it
-stands, and fast_slowrc_cold still trims nothing.
+| fast_hot_lv | 11 | 22.83 | 1.212 | -11.5 | 104.3 | +0.99 | +15.4 | 1151 |
+| slow_fastrc_cold | 9 | 27.40 | 1.214 | -13.5 | 78.1 | -1.08 | +19.7 | 833 |
+| slow_fastrc_hot | 11 | 19.71 | 1.216 | -14.1 | 98.3 | +0.16 | +14.3 | 1161 |
+| fast_slowrc_cold | 22 | 31.21 | 1.191 | -14.9 | 121.4 | +0.23 | -12.8 | 1291 |
+| fast_slowrc_hot | 24 | 22.99 | 1.192 | -15.5 | 101.8 | -0.20 | -16.8 | 1351 |
 
 The chain was run at every crossing on the circuit as it stands, by
 `signoff sim crossed/crossed.toml chain -j 3` at commit ae90d58 (core
@@ -450,7 +464,7 @@ extracted, the rest schematic). The table below gives its figures.
 | fast_hot_lv | refused | | | | | | |
 | slow_fastrc_cold | 9 | 2.098 | 3.13 | 1.974 | 0.56 | 1.320 | 366 |
 | slow_fastrc_hot | 12 | 2.854 | 3.49 | 3.103 | -0.06 | 1.691 | 362 |
-| fast_slowrc_cold | none | | | | | | |
+| fast_slowrc_cold | 22 | 2.549 | 3.14 | 2.400 | 0.93 | 1.304 | 111 (b) |
 | fast_slowrc_hot | 24 | 3.824 | 3.99 | 3.898 | 1.74 | 2.150 | 342 |
 
 OP1dB misses 7 dBm at every crossing, as at the locked corners, because it
@@ -458,8 +472,13 @@ lies in the class-A to class-AB gain dip. AM-PM and the cascodes' Vcb meet
 their limits wherever the chain printed. At fast_hot_lv the staircase was
 refused at step 24 (-12.15 dBm in), whose gain moved 0.010 dB between the
 halves of its window, as at fast_hot (section 5.2). At fast_slowrc_cold the
-search did not finish, because the supply canary blocks the comparator copy
-there.
+search did not finish at ae90d58, because the supply canary blocked the
+comparator copy there.
+
+(b) The fast_slowrc_cold row comes from `signoff sim crossed/crossed.toml
+chain --corner fast_slowrc_cold` at commit 6e848e8, with the canary of
+failures 2.22, on a machine shared with other simulations. The other rows
+were not run again on that circuit.
 
 The configuration was run once before, on the circuit before the passive retune
 and the OTA change of section 3, by `signoff run crossed/crossed.toml -j 1`
@@ -502,41 +521,68 @@ crossings with slow passives (-9.3 and -9.2 dB).
 
 ## 7. Quiescent-current error budget
 
-The search ends on the largest code whose comparator copy stays below
-iref x 4 x 81/80, so the trimmed current lies within one LSB below a trip
-point. The DAC adds code LSBs to 24 fixed ones, so one LSB is 1/(24 + code)
-of the current: 2.9 % at code 10 (fast_hot) and 2.0 % at code 26. The
-trip point itself lies 1.9 % above target at every corner, 1.25 % from the
-comparator's 81st finger and 0.65 % from the pairs-to-copy ratio at the
-trimmed bias (scratch operating points at code 16, schematic, extracted
-core). The terms below were measured at fast_hot, with mismatch switched on
-in one group of blocks at a time (scratch operating points with iref swept
-for the comparator's trip, extracted core, 5 to 9 samples a group, so each
-sigma is known to about 30 %), except the ratio term, which comes from the
-core's own ratio bench.
+The search ends on the largest code whose comparator copy stays below the
+trip point, so the trimmed current lies within one LSB below it. The DAC
+adds code LSBs to 24 fixed ones, so one LSB is 1/(24 + code) of the
+current: 3.2 % at code 7 (fast_cold), 2.9 % at code 10 (fast_hot) and
+2.0 % at code 26. The comparator's offset is half a DAC LSB, taken from the
+DAC's own LSB reference, less one spare diode finger (0.31 %), so the trip
+lies half an LSB above target at every code, plus what is left of the
+pairs-to-copy ratio error. Sweeps of iref at the code that each corner's
+search ended on before the change (scratch DC sweeps on the trim bench's
+netlist, nominal sample, core extracted, the rest schematic; failures, 2.23)
+put the trip at the figures below.
+
+| Corner | Code of the sweep | Half an LSB (%) | Trip above target (%) | Window at that code (%) | Trip with the fixed 1.25 % offset before (%) |
+|---|---|---|---|---|---|
+| typ | 16 | 1.25 | 1.21 | -1.29 to +1.21 | 1.52 |
+| slow_cold | 24 | 1.04 | 1.03 | -1.05 to +1.03 | 1.54 |
+| slow_hot | 26 | 1.00 | 0.67 | -1.33 to +0.67 | 2.30 |
+| fast_cold | 7 | 1.61 | 2.07 | -1.16 to +2.07 | 1.33 |
+| fast_hot | 10 | 1.47 | 1.87 | -1.07 to +1.87 | 1.66 |
+
+The mismatch terms below were measured at fast_hot on the earlier
+comparator, with mismatch switched on in one group of blocks at a time
+(scratch operating points with iref swept for the comparator's trip,
+extracted core, 5 to 9 samples a group, so each sigma is known to about
+30 %), except the ratio term, which comes from the core's own ratio bench.
+They were not measured again on the comparator as it stands; failures 2.17
+gives 0.41 % for its spread alone (blocks alone, 30 seeds).
 
 | Term | Sigma or bound | Source |
 |---|---|---|
-| Quantization, one LSB below the trip point | -1.0 to +1.9 % at code 10, -0.1 to +1.9 % at code 26 | arithmetic |
+| Quantization, one LSB below the trip point | the window of the table above | arithmetic |
 | Pairs to replica ratio (64 output and 32 replica units, detector and dummy) | 1.1 to 1.2 % | core_ratio, 30 samples, typ and fast_hot |
-| Comparator (quarter copy and half-LSB mirror) | about 0.8 % | group run, 5 samples |
+| Comparator (earlier design) | about 0.8 % | group run, 5 samples |
 | Mirror (comparator copy against the replica output) | about 0.45 % | group run, 5 samples |
 | DAC | about 0.35 % | group run, 5 samples |
 | OTA, reference and casc_bias | about 0.35 % | group run, 5 samples |
 | Sum of the mismatch terms (root sum of squares) | about 1.6 % | |
 
-The trim bench over 50 fixed-seed samples at fast_hot
-(`signoff sim signoff/pa26.toml trim --corner fast_hot --samples 50 -j 2`
-at commit 80848b6, with the trim bench's pin current read with the sign it
-has now, core extracted, the rest schematic; `make iq-mismatch` runs the
-same) gave 48 figures from -3.75 to +3.36 % with a sigma of
-1.75 %, against the limit of +/-5 %. Two runs (samples 27 and 34) stopped
-with a time step too small in the driver's xq1 at 2.89 us, during the
-start-up after en, and gave no figure; they are on the open list. The
-other corners were not run with 50 samples. With a mismatch sigma of
-1.6 % and the quantization window above, the worst of 50 samples lies
-beyond 5 % in about one set in three (numpy draw, 20000 sets), so the
-margin is thin; the ratio and comparator terms are the ones to reduce.
+The trim bench over 50 fixed-seed samples at each corner (`signoff sim
+signoff/pa26.toml trim --corner CORNER --samples 50 -j 2`, what `make
+iq-mismatch` runs, at commit 6e848e8, core extracted, the rest schematic)
+read the figures below, against the limit of +/-5 %. At typ one sample
+stopped with a time step too small, and the run was made again with the
+trim bench's node shunt (failures, 2.24), which then gave a figure for
+every sample; at the other corners every sample gave a figure. The runs at
+commit a225b4f, before the comparator change, are beside them where they
+were made.
+
+| Corner | Mean (%) | Sigma (%) | Least (%) | Largest (%) | Before: least to largest (%) |
+|---|---|---|---|---|---|
+| typ | -0.33 | 1.52 | -3.29 | +2.89 | not run |
+| slow_cold | -0.05 | 1.28 | -3.24 | +3.20 | not run |
+| slow_hot | -0.74 | 1.18 | -3.42 | +1.27 | -2.50 to +5.01 (one sample missed) |
+| fast_cold | -0.87 | 1.67 | -4.34 | +3.17 | -4.34 to +2.32 |
+| fast_hot | +0.04 | 1.59 | -3.31 | +3.36 | -4.25 to +4.04 |
+
+Every sample of the 250 meets the limit. The least margin is 0.66 %, at
+fast_cold sample 7 (-4.34 %), which read the same on both comparators, so
+its error lies before the comparator, in the pairs-to-replica ratio or the
+mirror. The 50-sample sets of the bench's seed are one draw each: with a
+mismatch sigma of 1.6 % and the windows above, a sample beyond 5 % stays
+possible, and the ratio term is the one to reduce.
 
 ## 8. Design notes
 
@@ -554,7 +600,9 @@ a failure that the failure notes record.
 | Output supply | vcc | its own pin vcco | benches read the pairs' current at the pin |
 | Search timing | 4 clocks a bit | 4 clocks a bit, the comparator sampled 350 ns after each trial code | one-LSB decisions take up to 350 ns at slow_hot |
 | Code step settling | 1 % within 300 ns | 1 % within about 0.7 us | the 800-finger replica output hangs off the mirror gate through 800 ohm |
-| Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror | a slow vcc let the search run on a starved reference |
+| Bias-ready flag | copy above a quarter of iref | the same, with the copy passed only above a supply canary in the mirror, whose sinks copy the DAC's LSB reference | a slow vcc let the search run on a starved reference; sinks on en alone blocked the copy at fast_slowrc_cold, and sinks on the coded DAC current restarted the search on a 1 ms ramp (failures, 2.15 and 2.22) |
+| Comparator offset | iref plus half an LSB | half a DAC LSB at every code, from the DAC's LSB reference (comp and mirror take iu), less one spare diode finger, on NMOS mirrors of one unit | the first cut's fixed 81st finger (1.25 %) against an LSB of 1/(24 + code) left windows from 1.9 % below to 2.3 % above target (failures, 2.23) |
+| Cascode bias while disabled | vcas pulled to vcc through the stack resistor | stack cut from vcc by an hv PMOS and vcas held at ground, through a ratioed enable level shift | the cascodes' emitters charged towards vcc and the turn-on stopped the simulator (failures, 2.14 and 2.22) |
 | Search outputs in reset | taken from the flops | code 16 and ready low from rst_n and the synchronised reset, whatever the flops hold | with rst_n low from time 0, simulation left them unknown until the first clock edge (failures, 5.1) |
 | OTA while disabled | vo left to leakage | vo held at ground by an hv NMOS on the enable level shift | leakage charged vo towards vcc, and an enable from there took 2470 ns at slow_hot (failures, 2.20) |
 
