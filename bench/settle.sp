@@ -45,8 +45,12 @@ rload   rf_out 0     50
 .dc vramp 0 1 {settle_step}
 
 .control
-* The same shunt as the wake run's, so both solve one circuit.
+* The same shunt and gmin as the wake run's, so both solve one circuit. With
+* vcas held at ground every driver HBT is at zero current while en is low,
+* and at the cold crossings every sweep stopped there at the default gmin
+* (failures, 2.25); 1e-11 S carries some 10 pA a junction.
 option rshunt=1e12
+option gmin=1e-11
 run
 wrnodev settled.ic
 .endc

@@ -69,6 +69,10 @@ set xtrtol=7
 * small while vcc rose (failures, 2.24). It carries 2.4 pA a node, and over 49
 * samples at typ it moved no current by more than 0.0003 %.
 option rshunt=1e12
+* The wake run starts from the settle run's state, so it takes its gmin too.
+if $&settled eq 1
+  option gmin=1e-11
+end
 run
 
 * ---- currents ----
