@@ -719,6 +719,24 @@ Figures name the bench and corner that produced them.
    sample, and the 49 samples of both runs agree within 0.0003 %.
 
 
+2.25 Settle sweeps that stopped at the cold crossings
+   The wake bench, run at the crossings for the first time (``signoff sim
+   crossed/crossed.toml loop stability trim wake -j 5`` at 955c5c2), gave
+   no figure at slow_cold_hv, slow_fastrc_cold and fast_slowrc_cold: all
+   five settle sweeps stopped ("timestep too small" in the driver's xq1 at
+   vramp = 0.372 at slow_cold_hv). With vcas held at ground while en is low
+   every driver HBT sits at zero current, as in 2.24. The settle deck of
+   slow_cold_hv ran through in 7 s of CPU with gmin at 1e-11 S. The settle
+   run and the wake run now both set it, so they still solve one circuit,
+   and the wake bench gives a figure at every crossing and locked corner
+   (``signoff sim crossed/crossed.toml wake -j 4`` and ``signoff sim
+   signoff/pa26.toml wake -j 3``). gmin moves the power-down state where
+   leakage is smallest: start-up from it moved from 1191 to 1126 ns at typ,
+   from 951 to 1491 ns at slow_cold and from 951 to 941 ns at fast_cold, and
+   stayed at 1311 and 1111 ns at slow_hot and fast_hot. At -40 C the junctions leak far
+   less than the 1 Tohm node shunt and 1e-11 S carry, so the cold power-down
+   state is the simulator's, not the devices'; the row holds with either.
+
 3. Failures in the benches and the search
 -----------------------------------------
 

@@ -17,10 +17,12 @@ START_FILE = "start.ic"
 # Sweeps to the power-down state, tried in order until one reaches vdd: step
 # of ramp, and the leads of vcc and of vddl with iref. Over the five corners
 # and ten samples at three of them, no case failed them all, and those that
-# converged on several agreed within 7 mV.
+# converged on several agreed within 7 mV. vddl leads in the first: with vcc
+# leading, the first sweep stopped at typ and cost it a minute of CPU, while
+# vddl first reached the state at every corner and crossing (nominal).
 SETTLE_SWEEPS = (
-    ("5m", 2, 1),
     ("5m", 1, 2),
+    ("5m", 2, 1),
     ("2m", 2, 1),
     ("2m", 1, 2),
     ("1m", 1, 2),

@@ -53,17 +53,18 @@ The figures below come from the CI run of commit 2b1aa97 (`bash .ci/run` on
 a clean clone, which ends in `signoff run signoff/pa26.toml`), with the core
 simulated from its extracted layout and every other block from its
 schematic, except the rows of the trim and wake benches, which come from
-`signoff sim signoff/pa26.toml trim -j 5` and `signoff sim
-signoff/pa26.toml wake -j 3` on the circuit of commit 6e848e8 (supply canary
-and comparator of failures 2.22 and 2.23, casc_bias cut while disabled), and
+`signoff sim signoff/pa26.toml trim -j 5` on the circuit of commit 6e848e8
+(supply canary and comparator of failures 2.22 and 2.23, casc_bias cut
+while disabled) and `signoff sim signoff/pa26.toml wake -j 3` at commit
+c6851be (the same circuit, settle and wake runs at gmin 1e-11), and
 the 50 us ramp at slow_hot and fast_cold, which comes from `signoff sim
 signoff/pa26.toml trim --corner slow_hot,fast_cold --samples 0 --at
-t_rise=5e-05 --at vcc_last=1` on the same circuit. The chain at typ on the
-circuit of a225b4f, with the canary and casc_bias changes but the earlier
-comparator (`signoff sim signoff/pa26.toml chain --corner typ`), read OP1dB
-2.885 dBm, PAE 3.48 %, AM-PM 2.725 degrees, peak Vcb 1.692 V and a vbf
-shift of 0.04 mV, and on the circuit of 6e848e8 at fast_hot it was refused
-at the same step. The CI
+t_rise=5e-05 --at vcc_last=1` on the same circuit. The chain at typ
+(`signoff sim signoff/pa26.toml chain --corner typ`) at commit 955c5c2, and
+at a225b4f before the comparator change, read OP1dB 2.885 dBm, PAE 3.47 %
+(3.48 % at a225b4f), AM-PM 2.725 degrees, peak Vcb 1.692 V and a vbf shift
+of 0.04 mV, and at fast_hot on the circuit of 6e848e8 it was refused at the
+same step. The CI
 run of 2b1aa97 took 8 minutes 40 s of wall time and 58.5 minutes of
 CPU with no other simulation on the machine. The chain took 119 to 128 s of
 CPU a corner in it. A row is met only where it holds at every corner and
@@ -84,8 +85,8 @@ rows of the search logic, which runs at no analog corner, are in section
 | Quiescent current at the reset code, 10 samples (%, stretch) | none | -1.8 to +2.7 | -19.3 to -15.2 | -20.9 to -17.4 | +23.7 to +29.8 | +15.9 to +20.7 | |
 | Quiescent power (mW) | at most 75 | 49.70 | | | | | met |
 | Start-up, en to the replica current within 1 % (ns) | at most 2000 | 1061 | 1651 | 1301 | 941 | 1141 | met |
-| The same from a settled power-down (ns, own row) | at most 2000 | 1191 | 951 | 1311 | 951 | 1111 | met |
-| Output pairs' peak current from en to the first decision, settled power-down (mA, printed) | none | 8.06 | 15.17 | 6.49 | 15.68 | 9.49 | |
+| The same from a settled power-down (ns, own row) | at most 2000 | 1126 | 1491 | 1311 | 941 | 1111 | met |
+| Output pairs' peak current from en to the first decision, settled power-down (mA, printed) | none | 9.91 | 14.05 | 6.49 | 15.99 | 9.49 | |
 | Quiescent current with vcc rising last over 50 us (%, own row; slow_hot and fast_cold printed) | within +/-5 | +0.80 | -0.38 | +1.38 | -1.40 | +0.85 | met |
 | OTA loop phase margin at code 31 (deg) | at least 50 | 118.9 | 129.0 | 91.8 | 85.9 | 104.8 | met after the change |
 | OTA loop crossover at code 31 (MHz, printed) | none | 11.8 | 13.3 | 4.5 | 67.2 | 15.4 | |
@@ -152,13 +153,13 @@ rest schematic).
 
 | Bench | Corner | CPU time | Budget | Run |
 |---|---|---|---|---|
-| chain | typ | 103 s (search 23 s, probe 6 s, staircase 71 s) | 300 s | `signoff sim signoff/pa26.toml chain --corner typ` at a225b4f |
+| chain | typ | 103 to 113 s (search 23 to 27 s, probe 6 to 8 s, staircase 71 to 75 s) | 300 s | `signoff sim signoff/pa26.toml chain --corner typ` at a225b4f and 955c5c2 |
 | chain | fast_slowrc_cold (crossing) | 111 s | 300 s | `signoff sim crossed/crossed.toml chain --corner fast_slowrc_cold` at 6e848e8 |
 | chain | fast_hot | 173 s until the staircase was refused at step 24 | 300 s | `signoff sim signoff/pa26.toml chain --corner fast_hot` at 6e848e8 |
 | trim | fast_hot | 33 s a run | 60 s | 51 runs in 1676 s of user CPU, `signoff sim signoff/pa26.toml trim --corner fast_hot --samples 50 -j 2` at 6e848e8 |
 | trim | slow_cold | 45 s a run; 85 s for the 50 us ramp | 60 s | 51 runs in 2270 s, the same at slow_cold; the ramp by `signoff sim signoff/pa26.toml trim --corner slow_cold --samples 0 --at t_rise=5e-05 --at vcc_last=1` |
 | core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
-| wake | every corner | 25 to 86 s a run (86 s at typ, whose first sweep failed) | 60 s, as trim | `signoff sim signoff/pa26.toml wake -j 3` at 6e848e8 |
+| wake | every corner | 30 to 98 s a run (98 s at typ, whose first sweep failed) | 60 s, as trim | `signoff sim signoff/pa26.toml wake -j 3` at c6851be |
 | logic | none | 0.1 s | 30 s | `sh bench/logic/run.sh` at 307c177, build included |
 | flow | none | 131 s (110 s user, 21 s system) | 300 s | `sh flow/run.sh` at 307c177 from an empty build/flow, no other simulation on the machine |
 
@@ -193,11 +194,15 @@ low brings vddl, iref and vcc up from zero and writes the node voltages it
 ends at. The trim bench then holds every node there for its operating point
 and raises en, and the state just before en must lie within 25 mV of the
 settled one. No sweep path converged at every corner and sample, so the
-bench tries five in order (failures, 3.37). Over ten mismatch samples at
-each corner (`signoff sim signoff/pa26.toml wake --corner CORNER --samples
-10` at commit 3a8171b, core extracted, the rest schematic) the start-up
-read 927 to 1331 ns, and each run took 31 to 115 s of CPU, 2 to 79 s of it
-in the sweeps.
+bench tries five in order (failures, 3.37). Both the sweep and the wake run
+carry a 1 Tohm shunt on each node and gmin at 1e-11 S; at the cold corners
+these, not the junctions' leakage, set the nodes that nothing else holds
+(failures, 2.25). Over ten mismatch samples at each corner (`signoff sim
+signoff/pa26.toml wake --corner CORNER --samples 10` at commit 3a8171b,
+before the changes of failures 2.22 to 2.25, core extracted, the rest
+schematic) the start-up read 927 to 1331 ns, and each run took 31 to 115 s
+of CPU, 2 to 79 s of it in the sweeps. The nominal runs at c6851be read
+941 to 1491 ns (section 3); the mismatch samples were not run again.
 
 ### 5.1 Chain
 
@@ -416,8 +421,9 @@ at the head of this section.
 
 The crossed corners are a configuration of their own, crossed/crossed.toml,
 of kind analog with the pa26 cells and the core drawn. Its rows hold the
-sparam, loop, trim and chain figures to the specification's limits at every
-crossing, with the trim rows on the nominal sample only. `make crossed` runs
+sparam, loop, stability, trim, wake and chain figures to the specification's
+limits and to those of pa26's own rows at every crossing, with the trim rows
+on the nominal sample only. `make crossed` runs
 it with `signoff run`, outside CI. The corners are listed below.
 
 | Crossing | Process | vcc (V) | vddl (V) | Temperature (C) | Resistors and capacitors | HBT |
@@ -452,6 +458,25 @@ mends it (failures, 2.22).
 | slow_fastrc_hot | 11 | 19.71 | 1.216 | -14.1 | 98.3 | +0.16 | +14.3 | 1161 |
 | fast_slowrc_cold | 22 | 31.21 | 1.191 | -14.9 | 121.4 | +0.23 | -12.8 | 1291 |
 | fast_slowrc_hot | 24 | 22.99 | 1.192 | -15.5 | 101.8 | -0.20 | -16.8 | 1351 |
+
+The loop, stability, trim and wake benches were run at every crossing once
+more with the configuration's added rows (boost, the driver's and the
+reference's loop margins, the vbo peaking, the blocks' start-up, the 50 us
+ramp and the start-up from a settled power-down): `signoff sim
+crossed/crossed.toml loop stability trim wake -j 5` at commit 955c5c2, and
+the wake bench again by `signoff sim crossed/crossed.toml wake -j 4` at
+c6851be, after the settle sweeps had stopped at the three cold crossings
+(failures, 2.25). Every figure meets its limit.
+
+| Crossing | Boost kept (%) | Driver loop margin (deg) | Reference loop margin (deg) | vbo peaking (dB) | Start-up of reference, casc_bias, OTA loop (ns) | 50 us ramp: code, Iq error (%) | Start-up from settled power-down (ns) |
+|---|---|---|---|---|---|---|---|
+| typ | 102.0 | 149.2 | 79.0 | 0.35 | 126, 22, 833 | 16, +0.80 | 1126 |
+| slow_cold_hv | 101.3 | 148.0 | 77.9 | 0.48 | 141, 25, 1070 | 23, +1.68 | 1341 |
+| fast_hot_lv | 102.6 | 147.9 | 80.6 | 0.25 | 119, 20, 737 | 11, +0.99 | 1120 |
+| slow_fastrc_cold | 101.4 | 145.8 | 79.0 | 0.48 | 116, 26, 776 | 9, -1.08 | 891 |
+| slow_fastrc_hot | 101.8 | 142.9 | 80.2 | 0.32 | 136, 24, 772 | 11, +0.16 | 1120 |
+| fast_slowrc_cold | 102.1 | 143.1 | 78.8 | 0.41 | 120, 23, 984 | 22, +0.23 | 1051 |
+| fast_slowrc_hot | 102.2 | 145.3 | 79.3 | 0.29 | 138, 21, 891 | 25, +1.87 | 1320 |
 
 The chain was run at every crossing on the circuit as it stands, by
 `signoff sim crossed/crossed.toml chain -j 3` at commit ae90d58 (core
