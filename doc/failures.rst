@@ -736,6 +736,13 @@ Figures name the bench and corner that produced them.
    stayed at 1311 and 1111 ns at slow_hot and fast_hot. At -40 C the junctions leak far
    less than the 1 Tohm node shunt and 1e-11 S carry, so the cold power-down
    state is the simulator's, not the devices'; the row holds with either.
+   The first sweep, with vcc leading, still stopped at typ, which took 98 s
+   of CPU against 60 s. With vddl leading in the first sweep every nominal
+   run at the corners and crossings reached the state at the first sweep,
+   with the same figures, in 25 to 36 s; over ten samples at slow_hot two
+   samples still needed the second sweep, at about 100 s each, and at typ the
+   ten took 32 to 37 s (``signoff sim signoff/pa26.toml wake --corner CORNER
+   --samples 10 -j 4`` at d10bdbc).
 
 3. Failures in the benches and the search
 -----------------------------------------

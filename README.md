@@ -159,12 +159,13 @@ rest schematic).
 | trim | fast_hot | 33 s a run | 60 s | 51 runs in 1676 s of user CPU, `signoff sim signoff/pa26.toml trim --corner fast_hot --samples 50 -j 2` at 6e848e8 |
 | trim | slow_cold | 45 s a run; 85 s for the 50 us ramp | 60 s | 51 runs in 2270 s, the same at slow_cold; the ramp by `signoff sim signoff/pa26.toml trim --corner slow_cold --samples 0 --at t_rise=5e-05 --at vcc_last=1` |
 | core_rf (core alone) | typ | 15 s | none | `signoff sim signoff/core.toml core_rf --corner typ`, extraction included |
-| wake | every corner | 30 to 98 s a run (98 s at typ, whose first sweep failed) | 60 s, as trim | `signoff sim signoff/pa26.toml wake -j 3` at c6851be |
+| wake | every corner | 25 to 36 s a run, nominal; about 100 s at two of ten samples at slow_hot, whose first sweeps failed | 60 s, as trim | `signoff sim signoff/pa26.toml wake -j 3`, `signoff sim crossed/crossed.toml wake -j 4` and `signoff sim signoff/pa26.toml wake --corner slow_hot --samples 10 -j 4` at d10bdbc |
 | logic | none | 0.1 s | 30 s | `sh bench/logic/run.sh` at 307c177, build included |
 | flow | none | 131 s (110 s user, 21 s system) | 300 s | `sh flow/run.sh` at 307c177 from an empty build/flow, no other simulation on the machine |
 
-The 50 us ramp of the trim bench and the wake bench at typ are over their
-budgets; both are on the list of open items. The chain meets its budget at
+The 50 us ramp of the trim bench and the wake bench at a mismatch sample
+whose first sweep fails are over their budgets; both are on the list of
+open items. The chain meets its budget at
 typ; the runs of `make chain-halfstep` at ae90d58 had read 345 to 371 s a
 corner on a heavily shared machine. The CPU of the whole CI run is given in
 section 3.
