@@ -49,38 +49,30 @@ The top level, `pa26` in rf/pa26.sp, has the pins below.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 2b1aa97 (`bash .ci/run` on
-a clean clone, which ends in `signoff run signoff/pa26.toml`), with the core
-simulated from its extracted layout and every other block from its
-schematic, except the rows of the trim and wake benches, which come from
-`signoff sim signoff/pa26.toml trim -j 5` on the circuit of commit 6e848e8
-(supply canary and comparator of failures 2.22 and 2.23, casc_bias cut
-while disabled) and `signoff sim signoff/pa26.toml wake -j 3` at commit
-c6851be (the same circuit, settle and wake runs at gmin 1e-11), and
-the 50 us ramp at slow_hot and fast_cold, which comes from `signoff sim
-signoff/pa26.toml trim --corner slow_hot,fast_cold --samples 0 --at
-t_rise=5e-05 --at vcc_last=1` on the same circuit. The chain at typ
-(`signoff sim signoff/pa26.toml chain --corner typ`) at commit 955c5c2, and
-at a225b4f before the comparator change, read OP1dB 2.885 dBm, PAE 3.47 %
-(3.48 % at a225b4f), AM-PM 2.725 degrees, peak Vcb 1.692 V and a vbf shift
-of 0.04 mV, and at fast_hot on the circuit of 6e848e8 it was refused at the
-same step. The CI
-run of 2b1aa97 took 8 minutes 40 s of wall time and 58.5 minutes of
-CPU with no other simulation on the machine. The chain took 119 to 128 s of
-CPU a corner in it. A row is met only where it holds at every corner and
+The figures below come from the CI run of commit cd64718 (`bash .ci/run` on
+a clean clone in a folder from mktemp -d, with an empty HOME, which ends in
+`signoff run signoff/pa26.toml`), with the core simulated from its extracted
+layout and every other block from its schematic, except the 50 us ramp at
+slow_hot and fast_cold, which the slow_vcc row leaves out and which comes
+from `signoff sim signoff/pa26.toml trim --corner slow_hot,fast_cold
+--samples 0 --at t_rise=5e-05 --at vcc_last=1` on the circuit of 6e848e8.
+The CI run took 7 minutes 48 s of wall time and 46.7 minutes of user CPU
+with no other simulation on the machine. The chain took 107 to 115 s of CPU
+a corner in it. The trim and wake figures equal those of the runs named in
+failures 2.22 to 2.25. A row is met only where it holds at every corner and
 sample that it names; the rows not met are on the list of open items. The
 rows of the search logic, which runs at no analog corner, are in section
 5.5.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Small-signal gain at 26.5 GHz (dB) | at least 12 | 25.73 | 27.71 | 20.03 | 30.57 | 22.80 | met |
-| Least gain in 24.25 to 29.5 GHz (dB, printed) | none | 24.55 | 25.77 | 17.81 | 29.06 | 21.39 | |
-| Largest gain outside the band (dB, printed) | none | 24.53 | 27.21 | 19.77 | 30.39 | 22.41 | |
+| Small-signal gain at 26.5 GHz (dB) | at least 12 | 25.73 | 27.71 | 19.71 | 31.01 | 22.79 | met |
+| Least gain in 24.25 to 29.5 GHz (dB, printed) | none | 24.55 | 25.77 | 17.48 | 29.49 | 21.39 | |
+| Largest gain outside the band (dB, printed) | none | 24.53 | 27.21 | 19.46 | 30.83 | 22.40 | |
 | mu, 1 to 80 GHz | at least 1 | 1.211 | 1.194 | 1.194 | 1.211 | 1.212 | met |
 | Frequency of the least mu (GHz, printed) | none | 54.5 | 17.25 | 17.25 | 58.0 | 57.75 | |
-| S11 at 26.5 GHz (dB, stretch) | at most -10 | -15.90 | -18.66 | -21.16 | -11.16 | -11.45 | met |
-| Code after the search | none | 16 | 24 | 25 | 7 | 10 | |
+| S11 at 26.5 GHz (dB, stretch) | at most -10 | -15.91 | -18.67 | -21.13 | -11.22 | -11.46 | met |
+| Code after the search (trim; sparam's own search in brackets where it differs) | none | 16 | 24 | 25 | 7 (8) | 10 | |
 | Quiescent current after the search, 10 samples (%) | within +/-5 | -1.84 to +2.73 | -3.24 to +1.68 | -3.09 to +1.22 | -4.34 to +2.68 | -2.52 to +3.36 | met |
 | Quiescent current at the reset code, 10 samples (%, stretch) | none | -1.8 to +2.7 | -19.3 to -15.2 | -20.9 to -17.4 | +23.7 to +29.8 | +15.9 to +20.7 | |
 | Quiescent power (mW) | at most 75 | 49.70 | | | | | met |
@@ -88,17 +80,17 @@ rows of the search logic, which runs at no analog corner, are in section
 | The same from a settled power-down (ns, own row) | at most 2000 | 1126 | 1491 | 1311 | 941 | 1111 | met |
 | Output pairs' peak current from en to the first decision, settled power-down (mA, printed) | none | 9.91 | 14.05 | 6.49 | 15.99 | 9.49 | |
 | Quiescent current with vcc rising last over 50 us (%, own row; slow_hot and fast_cold printed) | within +/-5 | +0.80 | -0.38 | +1.38 | -1.40 | +0.85 | met |
-| OTA loop phase margin at code 31 (deg) | at least 50 | 118.9 | 129.0 | 91.8 | 85.9 | 104.8 | met after the change |
-| OTA loop crossover at code 31 (MHz, printed) | none | 11.8 | 13.3 | 4.5 | 67.2 | 15.4 | |
+| OTA loop phase margin at code 31 (deg) | at least 50 | 118.8 | 129.1 | 91.7 | 85.9 | 104.8 | met |
+| OTA loop crossover at code 31 (MHz, printed) | none | 11.8 | 13.2 | 4.4 | 67.2 | 15.4 | |
 | Boost kept by the settled loop (%, own row) | at least 95 | 102.0 | 101.2 | 101.5 | 102.5 | 102.7 | met |
 | Driver bias loop phase margin (deg, own row) | at least 50 | 149.2 | 148.7 | 139.9 | 140.2 | 148.4 | met |
-| Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.6 | 79.8 | 79.6 | 80.1 | met |
+| Reference core loop phase margin (deg, own row) | at least 50 | 79.0 | 78.5 | 79.8 | 79.6 | 80.1 | met |
 | Peaking of the vbo impedance, detector-sink loop (dB, own row) | at most 3 | 0.35 | 0.48 | 0.35 | 0.42 | 0.29 | met |
-| Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 22, 832 | 153, 34, 1171 | 170, 29, 933 | 91, 18, 710 | 108, 17, 741 | met |
-| Output P1dB (dBm) | at least 7, 8 at typ | 2.886 | 1.566 | 1.659 | 3.250 | refused (a) | open |
-| PAE at OP1dB (%) | at least 15 at typ | 3.47 | 2.86 | 2.81 | 3.55 | refused (a) | open |
-| AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | 2.727 | 1.311 | 1.669 | 3.267 | refused (a) | open |
-| Output cascodes' peak Vcb (V, own row) | at most 5.1 | 1.685 | 1.316 | 1.629 | 1.691 | refused (a) | open |
+| Start-up of the reference, casc_bias and OTA loop (ns, own rows) | at most 2000 | 126, 22, 833 | 153, 34, 1171 | 170, 29, 933 | 91, 18, 710 | 108, 17, 741 | met |
+| Output P1dB (dBm) | at least 7, 8 at typ | 2.885 | 1.565 | 1.615 | 3.249 | refused (a) | open |
+| PAE at OP1dB (%) | at least 15 at typ | 3.47 | 2.85 | 2.83 | 3.55 | refused (a) | open |
+| AM-PM, OP1dB - 10 dB to OP1dB (deg) | at most 6 | 2.725 | 1.310 | 1.806 | 3.267 | refused (a) | open |
+| Output cascodes' peak Vcb (V, own row) | at most 5.1 | 1.692 | 1.321 | 1.642 | 1.695 | refused (a) | open |
 | vbf shift at the overdrive step (mV, own row) | within +/-50 | 0.04 | 0.03 | -0.02 | 0.07 | refused (a) | open |
 
 (a) At fast_hot the staircase was refused at step 24 (-12.16 dBm in), whose
