@@ -71,7 +71,7 @@ xmr4n   rdy   r3    gnd   gnd   sg13_lv_nmos w=1u    l=0.13u ng=1
 * ---- wire loads ----
 xcw1    iin   gnd   cparasitic c=20f                             ; input pin and gate line
 xcw2    iref  gnd   cparasitic c=20f                             ; input pin and gate line
-xcw3    zref  gnd   cparasitic c=40f                             ; gate line across 681 fingers
+xcw3    zref  gnd   cparasitic c=40f                             ; gate line across 678 fingers
 xcw4    ycmp  gnd   cparasitic c=5f                              ; decision node, kept short
 xcw5    yrdy  gnd   cparasitic c=5f                              ; decision node, kept short
 xcw6    out   gnd   cparasitic c=30f                             ; route to the logic

@@ -715,8 +715,8 @@ Figures name the bench and corner that produced them.
    1 Tohm shunt on each node (``option rshunt=1e12``, as the settle run of
    the wake bench has) or with gmin at 1e-11 the sample ran through, at
    code 15 with +1.78 %. The trim bench now sets the shunt on every run.
-   The 50-sample run at typ again (same command) gave a figure for every
-   sample, and the 49 samples of both runs agree within 0.0003 %.
+   The 50-sample run at typ again (same command, at 955c5c2) gave a figure
+   for every sample, and the 49 samples of both runs agree within 0.0003 %.
 
 
 2.25 Settle sweeps that stopped at the cold crossings

@@ -314,7 +314,8 @@ covers that at every corner. The chain with the hold took 1899 s of CPU.
 
 The slow supply run holds en and vddl high and raises vcc to 2.4 V over
 1 ms. On the circuit of commit 6e848e8 (`signoff sim outside/outside.toml
-trim`, 31 minutes of CPU with other simulations on the machine) the
+trim`, core extracted, the rest schematic, 31 minutes of CPU with other
+simulations on the machine) the
 search's ready rose once, at 811 us with vcc at 1.943 V, the search ended at
 code 16, the code of the fast ramp, and the quiescent current was +0.80 %
 from target (row slow_vcc_1ms, limit +/-5 %). The run before, on the canary
@@ -459,7 +460,8 @@ ramp and the start-up from a settled power-down): `signoff sim
 crossed/crossed.toml loop stability trim wake -j 5` at commit 955c5c2, and
 the wake bench again by `signoff sim crossed/crossed.toml wake -j 4` at
 c6851be, after the settle sweeps had stopped at the three cold crossings
-(failures, 2.25). Every figure meets its limit.
+(failures, 2.25), both with the core extracted and the rest schematic. Every
+figure meets its limit.
 
 | Crossing | Boost kept (%) | Driver loop margin (deg) | Reference loop margin (deg) | vbo peaking (dB) | Start-up of reference, casc_bias, OTA loop (ns) | 50 us ramp: code, Iq error (%) | Start-up from settled power-down (ns) |
 |---|---|---|---|---|---|---|---|
@@ -582,8 +584,8 @@ signoff/pa26.toml trim --corner CORNER --samples 50 -j 2`, what `make
 iq-mismatch` runs, at commit 6e848e8, core extracted, the rest schematic)
 read the figures below, against the limit of +/-5 %. At typ one sample
 stopped with a time step too small, and the run was made again with the
-trim bench's node shunt (failures, 2.24), which then gave a figure for
-every sample; at the other corners every sample gave a figure. The runs at
+trim bench's node shunt at commit 955c5c2 (failures, 2.24), which then gave
+a figure for every sample; at the other corners every sample gave a figure. The runs at
 commit a225b4f, before the comparator change, are beside them where they
 were made.
 
